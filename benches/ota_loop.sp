@@ -1,4 +1,5 @@
 kolvi_ota loop gain in both integrators, both phases and both ranges
+* typed out by benches/write_ota_loop.py (edit the script, not this file)
 
 * Each configuration is its own copy of the OTA with the integrator around it,
 * switches held static, so one operating point and two AC runs cover all eight.
@@ -24,6 +25,7 @@ kolvi_ota loop gain in both integrators, both phases and both ranges
 * v(ibias), the level the refresh capacitors hold. The fixtures act below
 * about 30 Hz, far under every unity-gain frequency.
 
+
 .subckt loop_a ph1 ph1b ph2 ph2b rng rngb vcm vdd ibias injv inji dm=1
 xdut sp sn op on vcm ibias ph1 ph1b ph2 ph2b vdd 0 kolvi_ota
 
@@ -46,14 +48,14 @@ rsump fixp sp 1g
 rsumn fixn sn 1g
 
 * integration capacitors and range bank
-xcintp sn yp sky130_fd_pr__cap_mim_m3_1 w=60.83 l=60.83
-xcintn sp yn sky130_fd_pr__cap_mim_m3_1 w=60.83 l=60.83
-xcbankp bankp_top bankp_bot sky130_fd_pr__cap_mim_m3_1 w=105.36 l=105.36
+xcintp sn yp sky130_fd_pr__cap_mim_m3_1 w=62.84 l=62.84
+xcintn sp yn sky130_fd_pr__cap_mim_m3_1 w=62.84 l=62.84
+xcbankp bankp_top bankp_bot sky130_fd_pr__cap_mim_m3_1 w=105.49 l=105.49
 xsbankp1 bankp_top sn rng rngb vdd 0 kolvi_switch_wide
 xsbankp2 bankp_bot yp rng rngb vdd 0 kolvi_switch_wide
 xsbankp3 bankp_top vcm rngb rng vdd 0 kolvi_switch
 xsbankp4 bankp_bot vcm rngb rng vdd 0 kolvi_switch
-xcbankn bankn_top bankn_bot sky130_fd_pr__cap_mim_m3_1 w=105.36 l=105.36
+xcbankn bankn_top bankn_bot sky130_fd_pr__cap_mim_m3_1 w=105.49 l=105.49
 xsbankn1 bankn_top sp rng rngb vdd 0 kolvi_switch_wide
 xsbankn2 bankn_bot yn rng rngb vdd 0 kolvi_switch_wide
 xsbankn3 bankn_top vcm rngb rng vdd 0 kolvi_switch
@@ -80,12 +82,12 @@ xsc2n1 c2n_in vcm ph1 ph1b vdd 0 kolvi_switch
 xsc2n2 c2n_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc2n3 c2n_in vcm ph2 ph2b vdd 0 kolvi_switch
 xsc2n4 c2n_sum sn ph2 ph2b vdd 0 kolvi_switch
-xcc3p c3p_sum c3p_in sky130_fd_pr__cap_mim_m3_1 w=19.10 l=19.10
+xcc3p c3p_sum c3p_in sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 xsc3p1 c3p_in yp ph1 ph1b vdd 0 kolvi_switch
 xsc3p2 c3p_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc3p3 c3p_in vcm ph2 ph2b vdd 0 kolvi_switch
 xsc3p4 c3p_sum vcm ph2 ph2b vdd 0 kolvi_switch
-xcc3n c3n_sum c3n_in sky130_fd_pr__cap_mim_m3_1 w=19.10 l=19.10
+xcc3n c3n_sum c3n_in sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 xsc3n1 c3n_in yn ph1 ph1b vdd 0 kolvi_switch
 xsc3n2 c3n_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc3n3 c3n_in vcm ph2 ph2b vdd 0 kolvi_switch
@@ -120,36 +122,36 @@ rsump fixp sp 1g
 rsumn fixn sn 1g
 
 * integration capacitors and range bank
-xcintp sn yp sky130_fd_pr__cap_mim_m3_1 w=50.50 l=50.50
-xcintn sp yn sky130_fd_pr__cap_mim_m3_1 w=50.50 l=50.50
-xcbankp bankp_top bankp_bot sky130_fd_pr__cap_mim_m3_1 w=87.46 l=87.46
+xcintp sn yp sky130_fd_pr__cap_mim_m3_1 w=51.20 l=51.20
+xcintn sp yn sky130_fd_pr__cap_mim_m3_1 w=51.20 l=51.20
+xcbankp bankp_top bankp_bot sky130_fd_pr__cap_mim_m3_1 w=88.86 l=88.86
 xsbankp1 bankp_top sn rng rngb vdd 0 kolvi_switch_wide
 xsbankp2 bankp_bot yp rng rngb vdd 0 kolvi_switch_wide
 xsbankp3 bankp_top vcm rngb rng vdd 0 kolvi_switch
 xsbankp4 bankp_bot vcm rngb rng vdd 0 kolvi_switch
-xcbankn bankn_top bankn_bot sky130_fd_pr__cap_mim_m3_1 w=87.46 l=87.46
+xcbankn bankn_top bankn_bot sky130_fd_pr__cap_mim_m3_1 w=88.86 l=88.86
 xsbankn1 bankn_top sp rng rngb vdd 0 kolvi_switch_wide
 xsbankn2 bankn_bot yn rng rngb vdd 0 kolvi_switch_wide
 xsbankn3 bankn_top vcm rngb rng vdd 0 kolvi_switch
 xsbankn4 bankn_bot vcm rngb rng vdd 0 kolvi_switch
 
 * C3 and C4 transfer in ph2, C2 and C4 sample the output in ph1, ADC load
-xcc3p c3p_sum c3p_in sky130_fd_pr__cap_mim_m3_1 w=19.10 l=19.10
+xcc3p c3p_sum c3p_in sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 xsc3p1 c3p_in vcm ph1 ph1b vdd 0 kolvi_switch
 xsc3p2 c3p_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc3p3 c3p_in vcm ph2 ph2b vdd 0 kolvi_switch
 xsc3p4 c3p_sum sp ph2 ph2b vdd 0 kolvi_switch
-xcc3n c3n_sum c3n_in sky130_fd_pr__cap_mim_m3_1 w=19.10 l=19.10
+xcc3n c3n_sum c3n_in sky130_fd_pr__cap_mim_m3_1 w=19.41 l=19.41
 xsc3n1 c3n_in vcm ph1 ph1b vdd 0 kolvi_switch
 xsc3n2 c3n_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc3n3 c3n_in vcm ph2 ph2b vdd 0 kolvi_switch
 xsc3n4 c3n_sum sn ph2 ph2b vdd 0 kolvi_switch
-xcc4p c4p_sum c4p_in sky130_fd_pr__cap_mim_m3_1 w=18.77 l=18.77
+xcc4p c4p_sum c4p_in sky130_fd_pr__cap_mim_m3_1 w=19.12 l=19.12
 xsc4p1 c4p_in yp ph1 ph1b vdd 0 kolvi_switch
 xsc4p2 c4p_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc4p3 c4p_in vcm ph2 ph2b vdd 0 kolvi_switch
 xsc4p4 c4p_sum sp ph2 ph2b vdd 0 kolvi_switch
-xcc4n c4n_sum c4n_in sky130_fd_pr__cap_mim_m3_1 w=18.77 l=18.77
+xcc4n c4n_sum c4n_in sky130_fd_pr__cap_mim_m3_1 w=19.12 l=19.12
 xsc4n1 c4n_in yn ph1 ph1b vdd 0 kolvi_switch
 xsc4n2 c4n_sum vcm ph1 ph1b vdd 0 kolvi_switch
 xsc4n3 c4n_in vcm ph2 ph2b vdd 0 kolvi_switch
@@ -334,161 +336,9 @@ let ti_dm_b2_250 = ix_dm_b2_250/(0.5 - ix_dm_b2_250)
 let t_dm_b2_250 = (ac1.tv_dm_b2_250*ti_dm_b2_250 - 1)/(ac1.tv_dm_b2_250 + ti_dm_b2_250 + 2)
 let t_cm_b2_250 = ac1.t_cm_b2_250
 
-* margins
-let mag_dm_a1_1k = db(t_dm_a1_1k)
-let ph_dm_a1_1k = 180/pi*cph(t_dm_a1_1k)
-meas ac ugf_dm_a1_1k when mag_dm_a1_1k=0
-meas ac pha_dm_a1_1k find ph_dm_a1_1k when mag_dm_a1_1k=0
-let pm_dm_a1_1k = 180 + pha_dm_a1_1k
-let dc_dm_a1_1k = real(t_dm_a1_1k[0])
-print pm_dm_a1_1k dc_dm_a1_1k
-let mag_cm_a1_1k = db(t_cm_a1_1k)
-let ph_cm_a1_1k = 180/pi*ph(t_cm_a1_1k)
-meas ac ugf_cm_a1_1k when mag_cm_a1_1k=0
-meas ac pha_cm_a1_1k find ph_cm_a1_1k when mag_cm_a1_1k=0
-let pm_cm_a1_1k = 180 + pha_cm_a1_1k
-let dc_cm_a1_1k = real(t_cm_a1_1k[0])
-print pm_cm_a1_1k dc_cm_a1_1k
-let mag_dm_a1_250 = db(t_dm_a1_250)
-let ph_dm_a1_250 = 180/pi*cph(t_dm_a1_250)
-meas ac ugf_dm_a1_250 when mag_dm_a1_250=0
-meas ac pha_dm_a1_250 find ph_dm_a1_250 when mag_dm_a1_250=0
-let pm_dm_a1_250 = 180 + pha_dm_a1_250
-let dc_dm_a1_250 = real(t_dm_a1_250[0])
-print pm_dm_a1_250 dc_dm_a1_250
-let mag_cm_a1_250 = db(t_cm_a1_250)
-let ph_cm_a1_250 = 180/pi*ph(t_cm_a1_250)
-meas ac ugf_cm_a1_250 when mag_cm_a1_250=0
-meas ac pha_cm_a1_250 find ph_cm_a1_250 when mag_cm_a1_250=0
-let pm_cm_a1_250 = 180 + pha_cm_a1_250
-let dc_cm_a1_250 = real(t_cm_a1_250[0])
-print pm_cm_a1_250 dc_cm_a1_250
-let mag_dm_a2_1k = db(t_dm_a2_1k)
-let ph_dm_a2_1k = 180/pi*cph(t_dm_a2_1k)
-meas ac ugf_dm_a2_1k when mag_dm_a2_1k=0
-meas ac pha_dm_a2_1k find ph_dm_a2_1k when mag_dm_a2_1k=0
-let pm_dm_a2_1k = 180 + pha_dm_a2_1k
-let dc_dm_a2_1k = real(t_dm_a2_1k[0])
-print pm_dm_a2_1k dc_dm_a2_1k
-let mag_cm_a2_1k = db(t_cm_a2_1k)
-let ph_cm_a2_1k = 180/pi*ph(t_cm_a2_1k)
-meas ac ugf_cm_a2_1k when mag_cm_a2_1k=0
-meas ac pha_cm_a2_1k find ph_cm_a2_1k when mag_cm_a2_1k=0
-let pm_cm_a2_1k = 180 + pha_cm_a2_1k
-let dc_cm_a2_1k = real(t_cm_a2_1k[0])
-print pm_cm_a2_1k dc_cm_a2_1k
-let mag_dm_a2_250 = db(t_dm_a2_250)
-let ph_dm_a2_250 = 180/pi*cph(t_dm_a2_250)
-meas ac ugf_dm_a2_250 when mag_dm_a2_250=0
-meas ac pha_dm_a2_250 find ph_dm_a2_250 when mag_dm_a2_250=0
-let pm_dm_a2_250 = 180 + pha_dm_a2_250
-let dc_dm_a2_250 = real(t_dm_a2_250[0])
-print pm_dm_a2_250 dc_dm_a2_250
-let mag_cm_a2_250 = db(t_cm_a2_250)
-let ph_cm_a2_250 = 180/pi*ph(t_cm_a2_250)
-meas ac ugf_cm_a2_250 when mag_cm_a2_250=0
-meas ac pha_cm_a2_250 find ph_cm_a2_250 when mag_cm_a2_250=0
-let pm_cm_a2_250 = 180 + pha_cm_a2_250
-let dc_cm_a2_250 = real(t_cm_a2_250[0])
-print pm_cm_a2_250 dc_cm_a2_250
-let mag_dm_b1_1k = db(t_dm_b1_1k)
-let ph_dm_b1_1k = 180/pi*cph(t_dm_b1_1k)
-meas ac ugf_dm_b1_1k when mag_dm_b1_1k=0
-meas ac pha_dm_b1_1k find ph_dm_b1_1k when mag_dm_b1_1k=0
-let pm_dm_b1_1k = 180 + pha_dm_b1_1k
-let dc_dm_b1_1k = real(t_dm_b1_1k[0])
-print pm_dm_b1_1k dc_dm_b1_1k
-let mag_cm_b1_1k = db(t_cm_b1_1k)
-let ph_cm_b1_1k = 180/pi*ph(t_cm_b1_1k)
-meas ac ugf_cm_b1_1k when mag_cm_b1_1k=0
-meas ac pha_cm_b1_1k find ph_cm_b1_1k when mag_cm_b1_1k=0
-let pm_cm_b1_1k = 180 + pha_cm_b1_1k
-let dc_cm_b1_1k = real(t_cm_b1_1k[0])
-print pm_cm_b1_1k dc_cm_b1_1k
-let mag_dm_b1_250 = db(t_dm_b1_250)
-let ph_dm_b1_250 = 180/pi*cph(t_dm_b1_250)
-meas ac ugf_dm_b1_250 when mag_dm_b1_250=0
-meas ac pha_dm_b1_250 find ph_dm_b1_250 when mag_dm_b1_250=0
-let pm_dm_b1_250 = 180 + pha_dm_b1_250
-let dc_dm_b1_250 = real(t_dm_b1_250[0])
-print pm_dm_b1_250 dc_dm_b1_250
-let mag_cm_b1_250 = db(t_cm_b1_250)
-let ph_cm_b1_250 = 180/pi*ph(t_cm_b1_250)
-meas ac ugf_cm_b1_250 when mag_cm_b1_250=0
-meas ac pha_cm_b1_250 find ph_cm_b1_250 when mag_cm_b1_250=0
-let pm_cm_b1_250 = 180 + pha_cm_b1_250
-let dc_cm_b1_250 = real(t_cm_b1_250[0])
-print pm_cm_b1_250 dc_cm_b1_250
-let mag_dm_b2_1k = db(t_dm_b2_1k)
-let ph_dm_b2_1k = 180/pi*cph(t_dm_b2_1k)
-meas ac ugf_dm_b2_1k when mag_dm_b2_1k=0
-meas ac pha_dm_b2_1k find ph_dm_b2_1k when mag_dm_b2_1k=0
-let pm_dm_b2_1k = 180 + pha_dm_b2_1k
-let dc_dm_b2_1k = real(t_dm_b2_1k[0])
-print pm_dm_b2_1k dc_dm_b2_1k
-let mag_cm_b2_1k = db(t_cm_b2_1k)
-let ph_cm_b2_1k = 180/pi*ph(t_cm_b2_1k)
-meas ac ugf_cm_b2_1k when mag_cm_b2_1k=0
-meas ac pha_cm_b2_1k find ph_cm_b2_1k when mag_cm_b2_1k=0
-let pm_cm_b2_1k = 180 + pha_cm_b2_1k
-let dc_cm_b2_1k = real(t_cm_b2_1k[0])
-print pm_cm_b2_1k dc_cm_b2_1k
-let mag_dm_b2_250 = db(t_dm_b2_250)
-let ph_dm_b2_250 = 180/pi*cph(t_dm_b2_250)
-meas ac ugf_dm_b2_250 when mag_dm_b2_250=0
-meas ac pha_dm_b2_250 find ph_dm_b2_250 when mag_dm_b2_250=0
-let pm_dm_b2_250 = 180 + pha_dm_b2_250
-let dc_dm_b2_250 = real(t_dm_b2_250[0])
-print pm_dm_b2_250 dc_dm_b2_250
-let mag_cm_b2_250 = db(t_cm_b2_250)
-let ph_cm_b2_250 = 180/pi*ph(t_cm_b2_250)
-meas ac ugf_cm_b2_250 when mag_cm_b2_250=0
-meas ac pha_cm_b2_250 find ph_cm_b2_250 when mag_cm_b2_250=0
-let pm_cm_b2_250 = 180 + pha_cm_b2_250
-let dc_cm_b2_250 = real(t_cm_b2_250[0])
-print pm_cm_b2_250 dc_cm_b2_250
-
-let pm_deg = pm_dm_a1_1k
-let pm_deg = min(pm_deg, pm_dm_a1_250)
-let pm_deg = min(pm_deg, pm_dm_a2_1k)
-let pm_deg = min(pm_deg, pm_dm_a2_250)
-let pm_deg = min(pm_deg, pm_dm_b1_1k)
-let pm_deg = min(pm_deg, pm_dm_b1_250)
-let pm_deg = min(pm_deg, pm_dm_b2_1k)
-let pm_deg = min(pm_deg, pm_dm_b2_250)
-let ugf = ugf_dm_a1_1k
-let ugf = min(ugf, ugf_dm_a1_250)
-let ugf = min(ugf, ugf_dm_a2_1k)
-let ugf = min(ugf, ugf_dm_a2_250)
-let ugf = min(ugf, ugf_dm_b1_1k)
-let ugf = min(ugf, ugf_dm_b1_250)
-let ugf = min(ugf, ugf_dm_b2_1k)
-let ugf = min(ugf, ugf_dm_b2_250)
-let ugf_mhz = ugf/1e6
-let cm_pm = pm_cm_a1_1k
-let cm_pm = min(cm_pm, pm_cm_a1_250)
-let cm_pm = min(cm_pm, pm_cm_a2_1k)
-let cm_pm = min(cm_pm, pm_cm_a2_250)
-let cm_pm = min(cm_pm, pm_cm_b1_1k)
-let cm_pm = min(cm_pm, pm_cm_b1_250)
-let cm_pm = min(cm_pm, pm_cm_b2_1k)
-let cm_pm = min(cm_pm, pm_cm_b2_250)
-let cm_dc = dc_cm_a1_1k
-let cm_dc = min(cm_dc, dc_cm_a1_250)
-let cm_dc = min(cm_dc, dc_cm_a2_1k)
-let cm_dc = min(cm_dc, dc_cm_a2_250)
-let cm_dc = min(cm_dc, dc_cm_b1_1k)
-let cm_dc = min(cm_dc, dc_cm_b1_250)
-let cm_dc = min(cm_dc, dc_cm_b2_1k)
-let cm_dc = min(cm_dc, dc_cm_b2_250)
-print pm_deg ugf_mhz
-* cm_pm_deg is printed as -180 unless every CM loop gain is positive at 1 mHz,
-* that is negative feedback
-if cm_dc > 0
-  let cm_pm_deg = cm_pm
-else
-  let cm_pm_deg = -180
-end
-print cm_pm_deg
+* loop gains, margins in benches/loop_margin.py
+set wr_singlescale
+set wr_vecnames
+wrdata loop.dat t_dm_a1_1k t_cm_a1_1k t_dm_a1_250 t_cm_a1_250 t_dm_a2_1k t_cm_a2_1k t_dm_a2_250 t_cm_a2_250 t_dm_b1_1k t_cm_b1_1k t_dm_b1_250 t_cm_b1_250 t_dm_b2_1k t_cm_b2_1k t_dm_b2_250 t_cm_b2_250
 .endc
 .end

@@ -1,0 +1,230 @@
+#!/usr/bin/env python3
+"""Figures of the whole-filter benches, from the waveforms that each deck writes with wrdata."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+CLOCK_HZ = 64e3
+VECTORS_PER_BENCH = {
+    "passband": ["vd"],
+    "supply": ["idd"],
+    "powerup": ["cm_a", "cm_b", "supply"],
+    "swing": ["a_p", "a_n", "b_p", "b_n"],
+    "startup": ["ia", "ib", "ta", "tb", "vsup", "isup"],
+}
+
+
+class BadWaveform(Exception):
+    pass
+
+
+def read_wrdata(path, names):
+    """Time and the named columns of a file written with wr_singlescale and wr_vecnames set."""
+    path = Path(path)
+    if not path.is_file():
+        raise BadWaveform(f"{path} is missing")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header or header[0] != "time":
+        raise BadWaveform(f"{path} has no 'time' header")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise BadWaveform(f"{path} lacks {', '.join(missing)}")
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        if not line.strip():
+            continue
+        try:
+            values = [float(word) for word in line.split()]
+        except ValueError:
+            raise BadWaveform(f"{path}:{number} is not a row of numbers") from None
+        if len(values) != len(header):
+            raise BadWaveform(f"{path}:{number} has {len(values)} columns, not {len(header)}")
+        rows.append(values)
+    if len(rows) < 2:
+        raise BadWaveform(f"{path} holds fewer than two rows")
+    table = np.array(rows)
+    if not np.all(np.isfinite(table)):
+        raise BadWaveform(f"{path} holds a value that is not finite")
+    time = table[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise BadWaveform(f"{path} goes back in time")
+    return time, {name: table[:, header.index(name)] for name in names}
+
+
+def _window(time, value, start, stop):
+    # a window that ends on the last point may overshoot it by rounding
+    slack = 1e-9 * (time[-1] - time[0])
+    if stop > time[-1] and stop - time[-1] < slack:
+        stop = time[-1]
+    if not time[0] <= start < stop <= time[-1]:
+        raise BadWaveform(f"window {start:g} to {stop:g} s lies outside the run, {time[0]:g} to {time[-1]:g} s")
+    inside = (time > start) & (time < stop)
+    t = np.concatenate(([start], time[inside], [stop]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(stop, time, value)]))
+    return t, v
+
+
+def mean(time, value, start, stop):
+    """Time average over a window, trapezoidal on the simulator's own points."""
+    t, v = _window(time, value, start, stop)
+    return np.trapezoid(v, t) / (stop - start)
+
+
+def tone(time, value, frequency, start, periods):
+    """Amplitude of one frequency over whole periods from start (a single-bin DFT)."""
+    stop = start + periods / frequency
+    t, v = _window(time, value, start, stop)
+    phase = 2 * math.pi * frequency * t
+    real = np.trapezoid(v * np.cos(phase), t)
+    imaginary = np.trapezoid(v * np.sin(phase), t)
+    return 2 * math.hypot(real, imaginary) / (stop - start)
+
+
+def passband(time, vd, frequency, settle, step=0.1, periods=2):
+    """Cutoff error and offset from a run of 0 V, +step, then a tone of peak step, each settling for settle.
+
+    The DC gain is a slope on the same sample, so the offset of integrator A drops out of it.
+    """
+    # four clock periods, ending one period before the input moves
+    period = 1 / CLOCK_HZ
+    zero = mean(time, vd, settle - 5 * period, settle - period)
+    high = mean(time, vd, 2 * settle - 5 * period, 2 * settle - period)
+    dc_gain = (high - zero) / step
+    tone_gain = tone(time, vd, frequency, 3 * settle, periods) / step
+    if abs(dc_gain) < 1e-3:
+        raise BadWaveform(f"the DC gain is {dc_gain:.3g}, so the filter passes nothing")
+    return {
+        "dc_gain": dc_gain,
+        "tone_gain": tone_gain,
+        "fc_error_db": 20 * math.log10(tone_gain / abs(dc_gain)) + 3,
+        "offset_mv": 1e3 * zero,
+    }
+
+
+def supply(time, idd, start, stop):
+    """Average supply current in uA over whole clock periods; idd is the current into the vdd pin."""
+    periods = math.floor((stop - start) * CLOCK_HZ + 1e-6)
+    if periods < 1:
+        raise BadWaveform("the window is shorter than one clock period")
+    return {"idd_ua": 1e6 * mean(time, idd, stop - periods / CLOCK_HZ, stop)}
+
+
+def powerup(runs, hold):
+    """Largest distance of either OTA's output common mode from VDD/2 over every run, at the end of reset.
+
+    runs holds (time, cm_a, cm_b, supply) for each supply ramp. Each level is averaged over the last
+    hold seconds of its run. A collapsed output reads about VDD/2, never zero.
+    """
+    worst = -1.0
+    for time, cm_a, cm_b, vdd in runs:
+        half = mean(time, vdd, time[-1] - hold, time[-1]) / 2
+        for cm in (cm_a, cm_b):
+            level = mean(time, cm, time[-1] - hold, time[-1])
+            worst = max(worst, abs(level - half))
+    if worst < 0:
+        raise BadWaveform("no run to judge")
+    return {"cm_error_mv": 1e3 * worst}
+
+
+def settled_at(time, supply):
+    """First time at which the supply reaches its final value."""
+    final = supply[-1]
+    if final <= 0:
+        raise BadWaveform("the supply never rises")
+    return time[np.argmax(supply >= final * (1 - 1e-6))]
+
+
+def settle(time, current, target, start, band=0.05):
+    """Time after start beyond which the current stays within band of target.
+
+    A current still out of band at the end reads the whole run after start, so a bias that never
+    starts can't pass.
+    """
+    if not target > 0:
+        raise BadWaveform(f"the target current is {target:.3g} A; the forced operating point is not live")
+    outside = np.abs(current / target - 1) > band
+    if outside[-1]:
+        return time[-1] - start
+    late = time[outside]
+    return max(0.0, late[-1] - start) if len(late) else 0.0
+
+
+def startup(runs):
+    """Worst settling over every supply ramp and both outputs, with the live target and the bias current."""
+    worst = -1.0
+    for time, ia, ib, ta, tb, vsup, isup in runs:
+        start = settled_at(time, vsup)
+        worst = max(worst, settle(time, ia, ta[-1], start), settle(time, ib, tb[-1], start))
+    if worst < 0:
+        raise BadWaveform("no run to judge")
+    time, ia, ib, ta, tb, vsup, isup = runs[0]
+    return {"settle_us": 1e6 * worst, "ibias_ua": 1e6 * ta[-1], "idd_bias_ua": 1e6 * isup[-1]}
+
+
+def swing(time, sides, frequency, periods=2):
+    """Peak excursion in mV of the worse side about its own mean, over the last whole periods of a tone."""
+    stop = time[-1]
+    start = stop - periods / frequency
+    worst = -1.0
+    for side in sides:
+        t, v = _window(time, side, start, stop)
+        worst = max(worst, np.max(np.abs(v - mean(time, side, start, stop))))
+    if worst < 0:
+        raise BadWaveform("no side to judge")
+    return 1e3 * worst
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(VECTORS_PER_BENCH))
+    parser.add_argument("files", nargs="+", help="wrdata files, relative to SIGNOFF_DIR when it is set")
+    parser.add_argument("--tone", type=float, help="tone frequency in Hz (passband, swing)")
+    parser.add_argument("--settle", type=float, help="settling time of each segment in s (passband)")
+    parser.add_argument("--start", type=float, help="window start in s (supply)")
+    parser.add_argument("--hold", type=float, default=4 / CLOCK_HZ, help="averaging window in s (powerup)")
+    args = parser.parse_args(argv)
+
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    paths = [folder / name for name in args.files]
+    names = VECTORS_PER_BENCH[args.bench]
+    try:
+        if args.bench == "passband":
+            if args.tone is None or args.settle is None:
+                parser.error("passband needs --tone and --settle")
+            time, columns = read_wrdata(paths[0], names)
+            result = passband(time, columns["vd"], args.tone, args.settle)
+        elif args.bench == "supply":
+            if args.start is None:
+                parser.error("supply needs --start")
+            time, columns = read_wrdata(paths[0], names)
+            result = supply(time, columns["idd"], args.start, time[-1])
+        elif args.bench == "swing":
+            if args.tone is None:
+                parser.error("swing needs --tone")
+            time, columns = read_wrdata(paths[0], names)
+            result = {
+                "swing_a_mv": swing(time, [columns["a_p"], columns["a_n"]], args.tone),
+                "swing_b_mv": swing(time, [columns["b_p"], columns["b_n"]], args.tone),
+            }
+        else:
+            runs = []
+            for path in paths:
+                time, columns = read_wrdata(path, names)
+                runs.append((time, *(columns[name] for name in names)))
+            result = powerup(runs, args.hold) if args.bench == "powerup" else startup(runs)
+    except BadWaveform as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,21 @@
+Kolvi full-scale 490 Hz tone, swing of both integrators
+.param tsettle=2m ftone=490 step=0.6 range_level=0
+.param cm_start={vdd/2} tcm=1u
+.include benches/kolvi_fixture.inc
+
+Vdd vdd 0 {vdd}
+Vclock vclock 0 {vdd}
+Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
+
+.save v(xdut.xbiquad.oap) v(xdut.xbiquad.oan) v(outp) v(outn)
+.control
+tran 1u 10.1m
+let a_p = v(xdut.xbiquad.oap)
+let a_n = v(xdut.xbiquad.oan)
+let b_p = v(outp)
+let b_n = v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata swing.dat a_p a_n b_p b_n
+.endc
+.end

@@ -1,0 +1,41 @@
+* kolvi: anti-alias filter top
+.subckt kolvi inp inn outp outn clk rst_n range_sel ready vdd vss
+
+* pin buffers until the control logic exists
+Xrange range_sel vss vss vdd vdd range sky130_fd_sc_hd__buf_1
+Xrange_b range_sel vss vss vdd vdd range_b sky130_fd_sc_hd__inv_1
+Xrst rst_n vss vss vdd vdd int_rst sky130_fd_sc_hd__inv_1
+Xrst_b rst_n vss vss vdd vdd int_rst_b sky130_fd_sc_hd__buf_1
+
+* ready claims nothing yet, so it is held low
+Xready vss vss vdd vdd ready_hi ready sky130_fd_sc_hd__conb_1
+
+* references
+Xbias ibias_a ibias_b vdd vss kolvi_bias
+Xvcm vcm vdd vss kolvi_vcm
+Xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss kolvi_clkgen
+
+* signal path
+Xprefilter inp inn filter_p filter_n vss kolvi_prefilter
+Xbiquad filter_p filter_n outp outn vcm ibias_a ibias_b ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
++ range range_b int_rst int_rst_b vdd vss kolvi_biquad
+
+* estimated wire loads
+Cw_ph1 ph1 vss 100f
+Cw_ph1b ph1b vss 100f
+Cw_ph1d ph1d vss 100f
+Cw_ph1db ph1db vss 100f
+Cw_ph2 ph2 vss 100f
+Cw_ph2b ph2b vss 100f
+Cw_ph2d ph2d vss 100f
+Cw_ph2db ph2db vss 100f
+Cw_range range vss 20f
+Cw_range_b range_b vss 20f
+Cw_rst int_rst vss 20f
+Cw_rst_b int_rst_b vss 20f
+Cw_ibias_a ibias_a vss 30f
+Cw_ibias_b ibias_b vss 30f
+Cw_vcm vcm vss 100f
+Cw_filter_p filter_p vss 20f
+Cw_filter_n filter_n vss 20f
+.ends kolvi

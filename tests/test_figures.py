@@ -1,0 +1,223 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import figures  # noqa: E402
+
+CLOCK = figures.CLOCK_HZ
+
+
+def staircase(time, value):
+    """Hold each value for a clock period, as the filter output does."""
+    held = np.floor(time * CLOCK) / CLOCK
+    return value(held)
+
+
+def write(path, time, columns):
+    names = " ".join(["time", *columns])
+    rows = "\n".join(" ".join(f"{x:.12e}" for x in row) for row in zip(time, *columns.values()))
+    path.write_text(f"{names}\n{rows}\n")
+    return path
+
+
+def filter_output(time, settle, frequency, dc_gain, tone_gain, offset, phase=0.4):
+    """0 V, then 100 mV, then a 100 mV tone, through a gain with an offset."""
+    out = np.full_like(time, offset)
+    out[(time >= settle) & (time < 2 * settle)] += 0.1 * dc_gain
+    late = time >= 2 * settle
+    out[late] += 0.1 * tone_gain * np.sin(2 * math.pi * frequency * (time[late] - 2 * settle) + phase)
+    return out
+
+
+# averages and tones
+
+def test_mean_of_a_ramp_is_its_midpoint():
+    time = np.linspace(0, 1e-3, 1001)
+    assert figures.mean(time, 2 * time / 1e-3, 0.2e-3, 0.6e-3) == pytest.approx(0.8, rel=1e-9)
+
+
+def test_tone_reads_its_amplitude_and_ignores_dc_and_phase():
+    time = np.linspace(0, 4e-3, 20001)
+    for phase in (0.0, 1.0, -2.5):
+        value = 0.3 + 0.05 * np.sin(2 * math.pi * 1e3 * time + phase)
+        assert figures.tone(time, value, 1e3, 1e-3, 2) == pytest.approx(0.05, rel=1e-4)
+
+
+def test_tone_rejects_the_other_frequency():
+    time = np.linspace(0, 4e-3, 20001)
+    value = 0.05 * np.sin(2 * math.pi * 2e3 * time)
+    assert figures.tone(time, value, 1e3, 1e-3, 2) < 1e-6
+
+
+def test_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(figures.BadWaveform):
+        figures.mean(time, time, 0.5e-3, 2e-3)
+
+
+# passband
+
+@pytest.mark.parametrize("tone_gain", [1 / math.sqrt(2), 0.5, 1.0, 1.4])
+def test_passband_cutoff_error(tone_gain):
+    expected = 20 * math.log10(tone_gain) + 3
+    time = np.linspace(0, 6.5e-3, 130001)
+    vd = filter_output(time, 1.5e-3, 1e3, -1.0, tone_gain, 0.0)
+    result = figures.passband(time, np.concatenate(([0.0], vd[1:])), 1e3, 1.5e-3)
+    assert result["fc_error_db"] == pytest.approx(expected, abs=0.002)
+    assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-3)
+
+
+def test_passband_slope_removes_the_offset_and_keeps_its_sign():
+    time = np.linspace(0, 6.5e-3, 130001)
+    vd = filter_output(time, 1.5e-3, 1e3, -1.0, 0.7, 0.004)
+    result = figures.passband(time, vd, 1e3, 1.5e-3)
+    assert result["offset_mv"] == pytest.approx(4.0, rel=1e-3)
+    assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-3)
+    vd = filter_output(time, 1.5e-3, 1e3, -1.0, 0.7, -0.004)
+    assert figures.passband(time, vd, 1e3, 1.5e-3)["offset_mv"] == pytest.approx(-4.0, rel=1e-3)
+
+
+def test_passband_reads_a_held_output():
+    time = np.linspace(0, 6.5e-3, 260001)
+    vd = staircase(time, lambda t: filter_output(t, 1.5e-3, 1e3, -1.0, 1 / math.sqrt(2), 0.0))
+    hold = math.sin(math.pi * 1e3 / CLOCK) / (math.pi * 1e3 / CLOCK)
+    expected = 20 * math.log10(hold / math.sqrt(2)) + 3
+    assert figures.passband(time, vd, 1e3, 1.5e-3)["fc_error_db"] == pytest.approx(expected, abs=0.002)
+
+
+def test_dead_filter_fails():
+    time = np.linspace(0, 6.5e-3, 6501)
+    with pytest.raises(figures.BadWaveform):
+        figures.passband(time, np.zeros_like(time), 1e3, 1.5e-3)
+
+
+# supply
+
+def test_supply_averages_whole_periods():
+    time = np.linspace(0, 0.5e-3, 50001)
+    idd = 20e-6 + 5e-6 * np.sign(np.sin(2 * math.pi * CLOCK * time))
+    assert figures.supply(time, idd, 0.25e-3, 0.5e-3)["idd_ua"] == pytest.approx(20.0, rel=2e-3)
+
+
+def test_supply_window_too_short_fails():
+    time = np.linspace(0, 0.5e-3, 501)
+    with pytest.raises(figures.BadWaveform):
+        figures.supply(time, time, 0.495e-3, 0.5e-3)
+
+
+# power-up
+
+def run(cm_a, cm_b, vdd=1.62):
+    time = np.linspace(0, 1e-3, 1001)
+    return time, np.full_like(time, cm_a), np.full_like(time, cm_b), np.full_like(time, vdd)
+
+
+def test_powerup_takes_the_worse_ota_and_ramp_in_either_order():
+    good, bad = run(0.82, 0.80), run(0.81, 0.77)
+    assert figures.powerup([good, bad], 1e-4)["cm_error_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures.powerup([bad, good], 1e-4)["cm_error_mv"] == pytest.approx(40.0, rel=1e-6)
+    assert figures.powerup([run(0.77, 0.81)], 1e-4)["cm_error_mv"] == pytest.approx(40.0, rel=1e-6)
+
+
+def test_powerup_collapsed_output_reads_large():
+    assert figures.powerup([run(0.0, 0.81)], 1e-4)["cm_error_mv"] == pytest.approx(810.0, rel=1e-6)
+    assert figures.powerup([run(1.62, 0.81)], 1e-4)["cm_error_mv"] == pytest.approx(810.0, rel=1e-6)
+
+
+# files
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    time = np.linspace(0, 6.5e-3, 65001)
+    write(tmp_path / "passband.dat", time, {"vd": filter_output(time, 1.5e-3, 1e3, -1.0, 0.7, 0.0)})
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["passband", "passband.dat", "--tone", "1000", "--settle", "1.5e-3"]) == 0
+    out = capsys.readouterr().out
+    assert "fc_error_db = " in out and "offset_mv = " in out
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "x vd\n0 1\n1 2\n",
+    "time other\n0 1\n1 2\n",
+    "time vd\n0 1\n1 oops\n",
+    "time vd\n0 1\n1 2 3\n",
+    "time vd\n0 1\n1 nan\n",
+    "time vd\n0 1\n",
+])
+def test_garbled_files_fail(tmp_path, text):
+    path = tmp_path / "passband.dat"
+    path.write_text(text)
+    with pytest.raises(figures.BadWaveform):
+        figures.read_wrdata(path, ["vd"])
+
+
+def test_missing_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert figures.main(["supply", "absent.dat", "--start", "0"]) == 1
+
+
+# swing
+
+def test_swing_takes_the_worse_side_about_its_mean_in_either_order():
+    time = np.linspace(0, 10e-3, 100001)
+    small = 0.9 + 0.2 * np.sin(2 * math.pi * 490 * time)
+    large = 0.7 - 0.3 * np.sin(2 * math.pi * 490 * time)
+    assert figures.swing(time, [small, large], 490) == pytest.approx(300.0, rel=1e-3)
+    assert figures.swing(time, [large, small], 490) == pytest.approx(300.0, rel=1e-3)
+
+
+def test_swing_reads_the_last_periods_only():
+    time = np.linspace(0, 10e-3, 100001)
+    side = np.where(time < 5e-3, 1.0, 0.1) * np.sin(2 * math.pi * 490 * time)
+    assert figures.swing(time, [side], 490) == pytest.approx(100.0, rel=1e-3)
+
+
+# start-up
+
+def ramp_run(tramp, stop, target, start_delay, final=None):
+    """A supply ramp and an output current that reaches final after start_delay past the ramp."""
+    time = np.linspace(0, stop, 20001)
+    vsup = np.minimum(time / tramp, 1.0) * 1.8
+    final = target if final is None else final
+    current = np.where(time >= tramp + start_delay, final, 0.0)
+    column = np.full_like(time, target)
+    return time, current, current.copy(), column, column.copy(), vsup, np.full_like(time, 2.5e-6)
+
+
+def test_settle_measures_from_the_supply_settling():
+    result = figures.startup([ramp_run(10e-6, 110e-6, 1e-6, 20e-6)])
+    assert result["settle_us"] == pytest.approx(20.0, abs=0.05)
+    assert result["ibias_ua"] == pytest.approx(1.0)
+
+
+def test_settle_takes_the_worse_ramp_in_either_order():
+    fast, slow = ramp_run(10e-6, 110e-6, 1e-6, 5e-6), ramp_run(1e-3, 1.1e-3, 1e-6, 30e-6)
+    assert figures.startup([fast, slow])["settle_us"] == pytest.approx(30.0, abs=0.1)
+    assert figures.startup([slow, fast])["settle_us"] == pytest.approx(30.0, abs=0.1)
+
+
+def test_settle_takes_the_worse_output():
+    time, ia, ib, ta, tb, vsup, isup = ramp_run(10e-6, 110e-6, 1e-6, 5e-6)
+    late = np.where(time >= 50e-6, 1e-6, 0.0)
+    assert figures.startup([(time, ia, late, ta, tb, vsup, isup)])["settle_us"] == pytest.approx(40.0, abs=0.05)
+    assert figures.startup([(time, late, ib, ta, tb, vsup, isup)])["settle_us"] == pytest.approx(40.0, abs=0.05)
+
+
+def test_dead_bias_reads_the_whole_run():
+    result = figures.startup([ramp_run(10e-6, 110e-6, 1e-6, 1.0)])
+    assert result["settle_us"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_wrong_level_reads_the_whole_run():
+    # settles at half the live current: a factor of 2 must not pass
+    result = figures.startup([ramp_run(10e-6, 110e-6, 1e-6, 5e-6, final=0.5e-6)])
+    assert result["settle_us"] == pytest.approx(100.0, abs=0.01)
+
+
+def test_dead_target_fails():
+    with pytest.raises(figures.BadWaveform):
+        figures.startup([ramp_run(10e-6, 110e-6, 0.0, 5e-6)])

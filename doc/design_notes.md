@@ -1,0 +1,59 @@
+# Design notes
+
+Failures met while bringing up the first cut, each with its cause and fix. Figures are from schematic
+runs of `signoff sim` at the corner named.
+
+## OTA
+
+**Second stable state in the open-loop bench.** The first DC servo of `ota_ac` fed each output back to the
+opposite input, so the input common mode followed the output common mode. The pair turned off and both
+outputs sat at 0 V. The servo now acts on the differential mode only and the inputs stay at vcm.
+
+**CMFB control node without a DC path.** Inside `kolvi_ota` the node `ctrl` is touched only by
+capacitors and gates. A 1 POhm fixture lost against switch leakage and gmin, `ctrl` sat near 0.9 V and the
+outputs went to vss. The open-loop and loop benches now hold `ctrl` through 1 GOhm at the level that the
+switched capacitors hold in steady state, which acts only below about 30 Hz. The whole-filter benches use
+no fixture. They keep `rst_n` low for the first 200 us, which is long enough for the refresh capacitors to
+pull `ctrl` to its level from whatever the operating point gave it (about 150 us in a transient at ss).
+
+**Unwrapped common-mode phase.** In the common-mode loop the path through CA into the input pair turns the
+phase by about 270 degrees at low frequency. Unwrapping from DC gave a margin of 451 degrees. The bench now
+reads the phase wrapped to +-180 degrees at the unity crossing, with the sign of the loop gain taken at
+1 mHz.
+
+## Switches
+
+**Minimum transmission gate too resistive at ss.** The first `kolvi_switch` (regular-threshold devices,
+0.42/0.15) measured 877 kOhm at vcm at ss 1.62 V 0 C, because both devices sit at threshold at 0.81 V and
+the narrow NMOS loses more to the narrow-width effect. It now uses LVT devices (47 kOhm worst case at ss).
+The OTA's own CMFB switches still use regular-threshold devices, about 0.9 MOhm at ss into 0.1 pF, which is
+90 ns and well inside a phase.
+
+**Bank switches in the integrator feedback.** A minimum gate in series with the 22 pF bank capacitor gave a
+time constant of microseconds inside the integrator's feedback. The range bank and the reset shorts of
+the outputs use `kolvi_switch_wide`, ten times wider (2.4 kOhm at ss).
+
+## Biquad sizing
+
+**Delayed damping raises Q.** Sizing C4 from the continuous-time formula gives a pole Q of 0.73, because C4
+samples in ph1 and transfers in ph2. C4 is sized for the Q of the z-plane poles.
+
+**A plain 3x bank misses the 250 Hz cutoff.** Adding exactly 3 CA and 3 CB gives Q 0.689 and -3.42 dB at
+250 Hz, most of the row's margin. `model/biquad.py` solves the bank for Q and gain instead (2.818 CA and
+3.012 CB).
+
+**Poles outside the unit circle.** With C4 below C2 C3/CA the poles leave the unit circle, so the solver
+brackets C4 above that bound.
+
+## Bias and clock
+
+**Start-up detector drew too much current.** A dead-core detector with a long PMOS pull-up drew 0.86 uA at
+ff for one 0.42/20 device. The leg now injects through a PMOS whose gate a MIM capacitor holds at vss at
+power-up, and a mirror of the core pulls that gate to vdd once the core runs, so the leg draws only leakage.
+
+**Bias current low.** With 200 kOhm in the core the outputs gave 0.93 uA at tt. The resistor is now about
+188 kOhm (1.003 uA).
+
+**Non-overlap gap short at ff.** The first gap RC (150 kOhm, 133 fF) gave 9.05 ns at ff. It is now 165 kOhm
+and 167 fF (12.3 ns). The kit's delay cells were dropped for these RC delays, because about 35 of them
+would be needed per path at the fast corner.
