@@ -6,7 +6,7 @@ BENCHES := ota_ac ota_loop startup powerup supply passband range250
 PYTHON ?= python3
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test signoff pending full-scale clean
+.PHONY: all check test signoff pending full-scale plots clean
 
 # typical-corner benches and their table
 all:
@@ -31,3 +31,7 @@ full-scale:
 
 clean:
 	rm -rf build
+
+# response plot of the README from the last signoff run
+plots:
+	$(PYTHON) model/plot_response.py build/signoff/kolvi/spec/values.csv --run "$(RUN)"

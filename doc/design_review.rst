@@ -87,7 +87,10 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - serious
      - Reset ties the summing nodes to vcm and shorts each OTA's two outputs to each other. CA and CB are
        still emptied differentially, vcm drives only gates, and the CMFB keeps setting the output level.
-     - row ``powerup_cm``
+       The case held in simulation. ``signoff sim`` of ``powerup`` at ss 1.62 V 0 C, on a copy with CA
+       and CB shorted as in the planted fault below, read 783 mV, with both outputs near 27 mV at the end
+       of the 1 ms ramp (schematic). The same run on the design reads 0.4 mV.
+     - row ``powerup_cm`` and the planted fault ``tests/faults/reset_shorts_ca_cb.patch``
    * - S2
      - ``cm_error_mv`` as output common mode less vcm, with only a maximum, passes a collapsed output
        (about -810 mV), and passes again when vcm collapses with the outputs.
