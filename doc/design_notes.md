@@ -57,3 +57,33 @@ power-up, and a mirror of the core pulls that gate to vdd once the core runs, so
 **Non-overlap gap short at ff.** The first gap RC (150 kOhm, 133 fF) gave 9.05 ns at ff. It is now 165 kOhm
 and 167 fF (12.3 ns). The kit's delay cells were dropped for these RC delays, because about 35 of them
 would be needed per path at the fast corner.
+
+## Whole filter
+
+**Filter stuck at start.** A bring-up bench of the biquad started with both OTA outputs at 0 V and the
+filter passed nothing, because the operating point leaves each OTA's `ctrl` wherever gmin and switch
+leakage put it. The whole-filter benches hold `rst_n` low for the first 200 us, the way the chip is reset
+at power-up, and the refresh capacitors settle `ctrl` inside that time. No bench sets `ctrl` by hand.
+
+**Whole-filter transient too slow.** The first `passband` run took 356 s of CPU for 6.5 ms at tt, 55 s for
+each millisecond, above the plan's 40 s. The clock edges, not the signal, set the time step, with about
+9,000 time points per millisecond and a quarter of them rejected. Three settings were tried on `passband`
+against a run at reltol=1e-4 (fc_error_db 0.0184 dB at tt, 0.0331 dB at ss, schematic):
+
+| Setting | CPU, relative | fc_error_db moved at tt | at ss |
+|---|---|---|---|
+| KLU | 0.76 | 0.0003 dB | 0.0002 dB |
+| abstol=1e-11, chgtol=1e-13 | 0.76 | 0.001 dB | 0.002 dB |
+| both, on separate .options lines | 0.57 | 0.001 dB | 0.002 dB |
+| both, on one .options line | | 0.001 dB | 0.049 dB |
+| trtol=10 | | 0.006 dB | 0.037 dB |
+| trtol=20 with KLU | 0.51 | 0.025 dB | |
+
+The fixture takes KLU and the two tolerances on separate lines, about 200 s for the 6.5 ms run at tt
+(31 s/ms). The row on one line shows an ngspice hazard: with `klu` and the tolerances on one `.options`
+line the result moved at ss, so the fixture keeps them apart. trtol was not taken.
+
+**Common-mode loop gain is read at an inner node.** The CMFB loop closes inside `kolvi_ota`, so no break at
+the pins opens it. `ota_loop` breaks it at `ctrl` through a 1 F capacitor and takes the loop gain as
+-v(output CM)/v(ctrl). This leaves out the sense gate's share of the capacitive divider at `ctrl`, about
+10%, so the loop gain reads slightly high and the margin slightly low.
