@@ -67,4 +67,7 @@ Cw8 ph2db 0 50f
 * one whole period between rising clk edges
 .meas tran idd_avg avg i(vsup) from=17.625u to=33.25u
 .meas tran idd_clk_ua param='-1e6 * idd_avg'
+.control
+set num_threads=1
+.endc
 .end

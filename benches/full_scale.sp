@@ -9,6 +9,7 @@ Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 
 .save v(xdut.xbiquad.oap) v(xdut.xbiquad.oan) v(outp) v(outn)
 .control
+set num_threads=1
 tran 1u 10.1m
 let a_p = v(xdut.xbiquad.oap)
 let a_n = v(xdut.xbiquad.oan)

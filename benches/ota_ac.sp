@@ -60,6 +60,7 @@ xp4 opp4 onp4 vcm vdd ibp4 ac_copy dv=0.45
 xn4 opn4 onn4 vcm vdd ibn4 ac_copy dv=-0.45
 
 .control
+set num_threads=1
 save op0 on0 x0.inp x0.inn opp1 onp1 xp1.inp xp1.inn opn1 onn1 xn1.inp xn1.inn
 + opp2 onp2 xp2.inp xp2.inn opn2 onn2 xn2.inp xn2.inn opp3 onp3 xp3.inp xp3.inn
 + opn3 onn3 xn3.inp xn3.inn opp4 onp4 xp4.inp xp4.inn opn4 onn4 xn4.inp xn4.inn

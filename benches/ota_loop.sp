@@ -215,6 +215,7 @@ icm_b2_250 vdd ib_cm_b2_250 1u
 xcm_b2_250 0 vdd vdd 0 vdd 0 vcm vdd ib_cm_b2_250 injv inji loop_b dm=0
 
 .control
+set num_threads=1
 save xdm_a1_1k.op
 + xdm_a1_1k.on
 + xdm_a1_1k.yp

@@ -9,6 +9,7 @@ Vrst rst_n 0 0
 
 .save v(xdut.xbiquad.oap) v(xdut.xbiquad.oan) v(outp) v(outn) v(vdd)
 .control
+set num_threads=1
 set wr_singlescale
 set wr_vecnames
 

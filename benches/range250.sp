@@ -10,6 +10,7 @@ Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 
 .save v(outp) v(outn)
 .control
+set num_threads=1
 tran 1u $&tstop
 let vd = v(outp) - v(outn)
 set wr_singlescale

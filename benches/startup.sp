@@ -22,6 +22,7 @@ XLB2 mid_b load_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.5
 .save i(vmeas_a) i(vmeas_b) i(vsup) v(vdd)
 
 .control
+set num_threads=1
 op
 let target_a = i(vmeas_a)
 let target_b = i(vmeas_b)

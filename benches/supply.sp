@@ -9,6 +9,7 @@ Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 
 .save i(Vdd)
 .control
+set num_threads=1
 tran 1u 0.5m
 let idd = -i(Vdd)
 set wr_singlescale

@@ -139,6 +139,7 @@ for kind, ph, rng in configs:
         out.append(f"x{n} {p1} {p1b} {p2} {p2b} {r} {rb} vcm vdd ib_{n} injv inji loop_{kind} dm={1 if mode=='dm' else 0}")
 out.append("")
 out.append(".control")
+out.append("set num_threads=1")
 saves = []
 for n, mode in names:
     if mode == "dm":

@@ -79,9 +79,15 @@ against a run at reltol=1e-4 (fc_error_db 0.0184 dB at tt, 0.0331 dB at ss, sche
 | trtol=10 | | 0.006 dB | 0.037 dB |
 | trtol=20 with KLU | 0.51 | 0.025 dB | |
 
-The fixture takes KLU and the two tolerances on separate lines, about 200 s for the 6.5 ms run at tt
-(31 s/ms). The row on one line shows an ngspice hazard: with `klu` and the tolerances on one `.options`
+The fixture takes KLU and the two tolerances on separate lines. The times in this table and the
+first 356 s are wall times of runs that, unknown to us then, used two threads each (next note). The row on one line shows an ngspice hazard: with `klu` and the tolerances on one `.options`
 line the result moved at ss, so the fixture keeps them apart. trtol was not taken.
+
+**Two threads per ngspice run.** `/usr/bin/time` around a `passband` run showed 427 s of user time in
+215 s of wall time: ngspice evaluates devices on two OpenMP threads unless told otherwise, so every bench
+held two cores and the wall times above understated the CPU. Each deck now sets `num_threads=1` in its
+control block. At tt the `passband` run (6.5 ms) then took 176 s of CPU, 27 s for each millisecond, with
+fc_error_db unchanged at 0.0194 dB (`signoff sim ... passband --corner tt_1v80_27c -j 1` on 2026-12-25).
 
 **Common-mode loop gain is read at an inner node.** The CMFB loop closes inside `kolvi_ota`, so no break at
 the pins opens it. `ota_loop` breaks it at `ctrl` through a 1 F capacitor and takes the loop gain as
