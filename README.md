@@ -29,7 +29,60 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: no block is drawn yet, so the rows whose description says
+"extracted" ran on the schematic OTA. The rows are the specification's, run by `signoff run
+signoff/kolvi.toml -j 8` on 2026-12-25 at commit a53b9fc (verdict SIGNOFF OPEN, 16 minutes). Corners are
+tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C; mismatch rows ran 8 samples (start-up) or 4 (passband)
+at tt.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| ota_gain | at least 60 dB | 89.34 dB | ss | met on the schematic |
+| ota_pm | at least 55 deg | 77.6 deg | ff | met on the schematic |
+| cm_pm | at least 55 deg | 84.1 deg | ff | met on the schematic |
+| startup | at most 50 us | 0.575 us | ss | met on the schematic |
+| startup_mismatch | at most 50 us | 0 us | 8 samples | met on the schematic |
+| passband | -0.5 to 0.5 dB | 0.035 dB | ss | met on the schematic |
+| passband_tt | -0.5 to 0.5 dB | 0.019 dB | tt | met on the schematic |
+| passband_mismatch | -0.5 to 0.5 dB | 0.029 dB | 4 samples | met on the schematic |
+| range250_tt | -0.5 to 0.5 dB | 0.021 dB | tt | met on the schematic |
+| supply_current | at most 50 uA | 25.2 uA | tt | met on the schematic |
+| powerup_cm | at most 50 mV | 3.3 mV | tt | met on the schematic |
+| output_offset (stretch) | no limit | 3.8 mV sigma | 4 samples | measured |
+| ready_margin, thd, thd_stretch, dynamic_range, agreement | | | | not measured: control logic and model not built |
+| logic_bench, logic_reset, logic_setup/hold slow and fast, logic_route | | | | not measured: control logic not built |
+
+The planted faults of `tests/faults/` (a cut start-up leg, and a reset that shorts CA and CB) were both
+caught by the same run. `signoff/pending` lists every open row and part with its reason.
+
+![Response at tt](doc/response.png)
+
+`doc/response.png` is made by `model/plot_response.py` (`make plots`) from the model's response and the
+two cutoff rows at tt of the run above.
+
+Block figures, from `signoff sim` runs on 2026-12-25 at commit a53b9fc, schematic, at tt / ss / ff:
+
+| Block | Figure | tt | ss | ff | Bench |
+|---|---|---|---|---|---|
+| kolvi_bias | ibias, each output | 1.003 uA | 0.813 uA | 1.303 uA | startup |
+| kolvi_bias | supply current of the bias | 2.51 uA | 2.03 uA | 3.26 uA | startup |
+| kolvi_clkgen | non-overlap gap | 16.3 ns | 22.5 ns | 12.3 ns | clkgen |
+| kolvi_clkgen | lag of the delayed phases | 7.5 ns | 10.7 ns | 5.6 ns | clkgen |
+| kolvi_clkgen | supply current at 64 kHz | 0.12 uA | 0.12 uA | 0.14 uA | clkgen |
+
+Full-scale tone (`make full-scale`, 2026-12-25 at commit a53b9fc, schematic, ss 1.62 V 0 C): 1.2 Vpp
+differential at 490 Hz, peak excursion per side over the last two periods: integrator A 306.9 mV, output
+(integrator B) 304.3 mV. At this frequency A runs 0.9% above the output, as the model predicts (1.9%);
+over all frequencies the model puts A's peak gain at 0.992 of the output's peak gain, which
+`tests/test_capacitors.py` checks in both ranges.
+
+Capacitors (from `model/biquad.py`, 1 kHz range): C1 = C2 = 0.5 pF, C3 = 0.753 pF, C4 = 0.731 pF,
+CA = 7.898 pF, CB = 5.243 pF; the 250 Hz range adds 22.26 pF to CA and 15.79 pF to CB.
+
+CPU time at tt, one ngspice thread, measured with `/usr/bin/time` around `signoff sim signoff/kolvi.toml
+BENCH --corner tt_1v80_27c --samples 0 -j 1` on 2026-12-25 at the commit after a53b9fc: `passband` 176 s
+for 6.5 ms of circuit time (27 s/ms), `range250` 709 s for 26 ms (27 s/ms), inside the plan's budget of
+40 s of CPU for each millisecond. The whole `signoff run -j 8` took 16 minutes.
 
 ## Commands
 
