@@ -80,7 +80,7 @@ Capacitors (from `model/biquad.py`, 1 kHz range): C1 = C2 = 0.5 pF, C3 = 0.753 p
 CA = 7.898 pF, CB = 5.243 pF; the 250 Hz range adds 22.26 pF to CA and 15.79 pF to CB.
 
 CPU time at tt, one ngspice thread, measured with `/usr/bin/time` around `signoff sim signoff/kolvi.toml
-BENCH --corner tt_1v80_27c --samples 0 -j 1` on 2026-12-25 at the commit after a53b9fc: `passband` 176 s
+BENCH --corner tt_1v80_27c --samples 0 -j 1` on 2026-12-25 at commit 0083bf4: `passband` 176 s
 for 6.5 ms of circuit time (27 s/ms), `range250` 709 s for 26 ms (27 s/ms), inside the plan's budget of
 40 s of CPU for each millisecond. The whole `signoff run -j 8` took 16 minutes.
 
