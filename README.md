@@ -31,9 +31,10 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 
 Every figure below is from the schematic: no block is drawn yet, so the rows whose description says
 "extracted" ran on the schematic OTA. The rows are the specification's, run by `signoff run
-signoff/kolvi.toml -j 8` on 2026-12-25 at commit a53b9fc (verdict SIGNOFF OPEN, 16 minutes). Corners are
-tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C; mismatch rows ran 8 samples (start-up) or 4 (passband)
-at tt.
+signoff/kolvi.toml -j 8` on 2026-12-25 at commit a53b9fc (verdict SIGNOFF OPEN, 16 minutes), and again by
+`.ci/run` on a clean clone at commit 46a8e0a, with ngspice on one thread a run, which gave the same
+figures (SIGNOFF OPEN, 15 minutes for the rows and faults). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C and
+ff 1.98 V 70 C; mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
