@@ -23,9 +23,20 @@ XTAILT3 tail ibias tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0
 XTAILB4 tail_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XTAILT4 tail ibias tail_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input pair
-XINP d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ weak inversion, large gate for flicker noise and offset
-XINN d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* input pair, four units a side for common centroid (ABBA over BAAB), a dummy at
+* each end of both rows with every terminal on vss
+XINP1 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 20/2 a side: weak inversion, large gate for flicker noise and offset
+XINN1 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINN2 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINP2 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINN3 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINP3 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINP4 d1p inp tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINN4 d1n inn tail vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINDUM1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ dummies: equal etch at the row ends
+XINDUM2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINDUM3 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XINDUM4 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * first-stage loads, fixed half
 XLFP d1p pfix vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ long for output resistance
@@ -74,10 +85,16 @@ XSINKNB7 sinkn_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 XSINKNT7 outn ibias sinkn_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation
-XRZP d1p zp vss sky130_fd_pr__res_high_po w=0.35 l=32 $ nulling resistor, zero near the second pole
-XRZN d1n zn vss sky130_fd_pr__res_high_po w=0.35 l=32
-XCCP zp outp sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7 $ 4 pF, GBW near 1 MHz at 1 uA per side
-XCCN zn outn sky130_fd_pr__cap_mim_m3_1 w=44.7 l=44.7
+XRZP d1p zp vss sky130_fd_pr__res_high_po_0p35 l=32 $ nulling resistor, about 37 kOhm, zero near the second pole
+XRZN d1n zn vss sky130_fd_pr__res_high_po_0p35 l=32
+XCCP1 zp outp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36 $ 4 x 1 pF a side, GBW near 1 MHz at 1 uA per side; the kit draws MIM up to 30 um
+XCCP2 zp outp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCCP3 zp outp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCCP4 zp outp sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCCN1 zn outn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCCN2 zn outn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCCN3 zn outn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
+XCCN4 zn outn sky130_fd_pr__cap_mim_m3_1 w=22.36 l=22.36
 
 * CM sense, continuous
 XCSP outp ctrl sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF, ten times the sense gate
