@@ -16,6 +16,7 @@ VECTORS_PER_BENCH = {
     "powerup": ["cm_a", "cm_b", "supply"],
     "swing": ["a_p", "a_n", "b_p", "b_n"],
     "startup": ["ia", "ib", "ta", "tb", "vsup", "isup"],
+    "sampling": ["vd", "ph1", "ph2"],
 }
 
 
@@ -180,6 +181,56 @@ def swing(time, sides, frequency, periods=2):
     return 1e3 * worst
 
 
+def phase_edges(time, gate):
+    """Rising and falling edges of a clock phase, at half its swing."""
+    middle = 0.5 * (np.min(gate) + np.max(gate))
+    if np.max(gate) - np.min(gate) < 0.1:
+        raise BadWaveform("the phase never switches")
+    high = gate > middle
+    rising = time[1:][~high[:-1] & high[1:]]
+    falling = time[1:][high[:-1] & ~high[1:]]
+    return rising, falling
+
+
+def phase_settling(time, vd, gate, band):
+    """Worst step and settling time of vd over every whole phase of one clock phase.
+
+    The final value of a phase is vd at its falling edge. The step is the largest distance from it,
+    and the settling time runs from the rising edge to the last point outside band.
+    """
+    rising, falling = phase_edges(time, gate)
+    step = settling = -1.0
+    for start in rising:
+        later = falling[falling > start]
+        if not len(later):
+            break
+        stop = later[0]
+        t, v = _window(time, vd, start, stop)
+        final = v[-1]
+        distance = np.abs(v - final)
+        step = max(step, np.max(distance))
+        outside = t[distance > band]
+        settling = max(settling, outside[-1] - start if len(outside) else 0.0)
+    if step < 0:
+        raise BadWaveform("no whole phase in the run")
+    return step, settling
+
+
+def sampling(time, vd, ph1, ph2, band):
+    """Output step and settling after the start of each phase, and the part of a phase left to sample in."""
+    step1, settle1 = phase_settling(time, vd, ph1, band)
+    step2, settle2 = phase_settling(time, vd, ph2, band)
+    rising, falling = phase_edges(time, ph1)
+    width = np.min([falling[falling > start][0] - start for start in rising if np.any(falling > start)])
+    return {
+        "step_ph1_mv": 1e3 * step1,
+        "settle_ph1_us": 1e6 * settle1,
+        "step_ph2_mv": 1e3 * step2,
+        "settle_ph2_us": 1e6 * settle2,
+        "window_us": 1e6 * (width - max(settle1, settle2)),
+    }
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(VECTORS_PER_BENCH))
@@ -188,6 +239,7 @@ def main(argv=None):
     parser.add_argument("--settle", type=float, help="settling time of each segment in s (passband)")
     parser.add_argument("--start", type=float, help="window start in s (supply)")
     parser.add_argument("--hold", type=float, default=4 / CLOCK_HZ, help="averaging window in s (powerup)")
+    parser.add_argument("--band", type=float, default=1e-4, help="settling band in V (sampling)")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -204,6 +256,9 @@ def main(argv=None):
                 parser.error("supply needs --start")
             time, columns = read_wrdata(paths[0], names)
             result = supply(time, columns["idd"], args.start, time[-1])
+        elif args.bench == "sampling":
+            time, columns = read_wrdata(paths[0], names)
+            result = sampling(time, columns["vd"], columns["ph1"], columns["ph2"], args.band)
         elif args.bench == "swing":
             if args.tone is None:
                 parser.error("swing needs --tone")

@@ -106,3 +106,49 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - The control logic must pulse ``int_rst`` at every range change and start the new range's count
        when it is released, so every count covers settling from empty integrators.
      - row ``ready_margin`` (pending until the control logic exists)
+   * - R10
+     - The Miller capacitors were 44.7 um squares (4 pF). The kit's MIM generator draws at most 30 um a
+       side and clamps a larger value without a warning, so a drawn 4 pF would come out as 1.8 pF and
+       the schematic would no longer describe the layout.
+     - serious
+     - Each Miller capacitor is four 1 pF units of 22.36 um, listed as four instances in the schematic
+       and drawn as four generator cells. The value stays at 4 pF a side (93.6 deg of phase margin at
+       ss on the schematic with the units, ``ota_loop``).
+     - ``lvs`` of ``signoff/kolvi_ota.toml`` compares the drawn units with the schematic's
+   * - R11
+     - The input pair was two single 20/2 devices, which can't be placed in common centroid, so a
+       gradient across the pair turns straight into offset.
+     - serious
+     - Each side is four 5/2 units, placed ABBA over BAAB with a dummy at each end of both rows, in the
+       schematic and the layout alike.
+     - ``lvs`` of ``signoff/kolvi_ota.toml``; ``make mismatch`` records the output offset
+   * - R12
+     - The nulling resistors were ``sky130_fd_pr__res_high_po`` with w = 0.35. The generator exists only
+       as ``sky130_fd_pr__res_high_po_0p35`` and extraction names the device so, so LVS would compare
+       unlike devices. The 0p35 model also reads about 37 kOhm for l = 32 um against 32 kOhm.
+     - serious
+     - The schematic uses ``sky130_fd_pr__res_high_po_0p35`` with l = 32 um. ``ota_ac`` and ``ota_loop``
+       were rerun at ss: 90.0 dB, 0.94 MHz, 93.6 deg differential and 89.1 deg common mode.
+     - rows ``ota_gain``, ``ota_pm`` and ``cm_pm``; ``lvs`` of ``signoff/kolvi_ota.toml``
+   * - R13
+     - The output steps by about 9 mV differential at the start of ph1 at ss, when C2 and C4 connect
+       to it, and settles within a few microseconds. An ADC that samples early in the phase reads the
+       step.
+     - minor
+     - The ADC samples late in the phase. The step and its settling at ss are in the design notes; the
+       datasheet will give the valid sampling window.
+     - ``sampling`` bench (a record, not a row)
+   * - R14
+     - At ss 1.62 V 0 C the input pair has only 0.22 V across it (first-stage output 0.52 V, tail
+       0.30 V), so mismatch or a crossing of the corners could push it out of saturation.
+     - moderate
+     - The headroom is recorded over mismatch and at the crossings of the supply, temperature and
+       passive corners, on the extracted OTA too.
+     - ``make crossings`` (``doc/crossings.md``) and ``make mismatch`` (``doc/mismatch.md``)
+   * - R15
+     - ``ota_ac`` and ``ota_loop`` tie ``ctrl`` and read ``tail`` and ``d1p``. Under a layout fault
+       signoff reaches only the nets labelled in the top cell, so such a probe would become an ngspice
+       error and void the run, and a void run is no catch.
+     - moderate
+     - ``ctrl``, ``tail``, ``d1p`` and ``d1n`` are labelled on metal in the OTA's top cell.
+     - the layout fault of ``signoff/kolvi_ota.toml`` fails on its own item

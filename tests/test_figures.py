@@ -221,3 +221,64 @@ def test_wrong_level_reads_the_whole_run():
 def test_dead_target_fails():
     with pytest.raises(figures.BadWaveform):
         figures.startup([ramp_run(10e-6, 110e-6, 0.0, 5e-6)])
+
+
+# settling inside a clock period
+
+def two_phases(steps=(0.1, 0.014), taus=(0.4e-6, 0.3e-6), periods=4, final=-0.59):
+    """ph1 in the first half of each period and ph2 in the second, with a decaying step after each start."""
+    period = 1 / CLOCK
+    time = np.linspace(0, periods * period, 40001)
+    into = np.mod(time, period)
+    first = into < period / 2
+    ph1 = np.where(first & (into > 20e-9), 1.8, 0.0)
+    ph2 = np.where(~first & (into - period / 2 > 20e-9), 1.8, 0.0)
+    since = np.where(first, into, into - period / 2)
+    step = np.where(first, steps[0], steps[1])
+    tau = np.where(first, taus[0], taus[1])
+    delay = 20e-9
+    vd = np.where(since > delay, final + step * np.exp(-(since - delay) / tau), final)
+    return time, vd, ph1, ph2
+
+
+def test_sampling_reads_step_and_settling_of_each_phase():
+    time, vd, ph1, ph2 = two_phases()
+    result = figures.sampling(time, vd, ph1, ph2, band=1e-4)
+    assert result["step_ph1_mv"] == pytest.approx(100, rel=0.02)
+    assert result["step_ph2_mv"] == pytest.approx(14, rel=0.02)
+    assert result["settle_ph1_us"] == pytest.approx(0.4 * math.log(1000), abs=0.03)
+    assert result["settle_ph2_us"] == pytest.approx(0.3 * math.log(140), abs=0.03)
+    assert result["window_us"] == pytest.approx(1e6 / CLOCK / 2 - 0.02 - result["settle_ph1_us"], abs=0.03)
+
+
+def test_sampling_swapped_phases_swap_the_figures():
+    time, vd, ph1, ph2 = two_phases()
+    result = figures.sampling(time, vd, ph2, ph1, band=1e-4)
+    assert result["step_ph1_mv"] == pytest.approx(14, rel=0.02)
+    assert result["settle_ph2_us"] > result["settle_ph1_us"]
+
+
+def test_sampling_takes_the_worse_period_in_either_order():
+    time, vd, ph1, ph2 = two_phases()
+    period = 1 / CLOCK
+    for late in (False, True):
+        bumped = vd.copy()
+        window = (time > period) & (time < 1.5 * period) if late else (time < 0.5 * period)
+        since = np.mod(time[window], period) - 20e-9
+        bumped[window] = np.where(since > 0, -0.59 + 0.2 * np.exp(-since / 0.4e-6), -0.59)
+        result = figures.sampling(time, bumped, ph1, ph2, band=1e-4)
+        assert result["step_ph1_mv"] == pytest.approx(200, rel=0.02)
+        assert result["settle_ph1_us"] == pytest.approx(0.4 * math.log(2000), abs=0.03)
+
+
+def test_sampling_output_that_never_settles_reads_the_whole_phase():
+    time, vd, ph1, ph2 = two_phases(taus=(1e-3, 0.3e-6))
+    result = figures.sampling(time, vd, ph1, ph2, band=1e-4)
+    assert result["settle_ph1_us"] > 7
+    assert result["window_us"] < 0.5
+
+
+def test_sampling_without_a_clock_fails():
+    time, vd, ph1, ph2 = two_phases()
+    with pytest.raises(figures.BadWaveform):
+        figures.sampling(time, vd, np.zeros_like(ph1), ph2, band=1e-4)
