@@ -93,3 +93,13 @@ fc_error_db unchanged at 0.0194 dB (`signoff sim ... passband --corner tt_1v80_2
 the pins opens it. `ota_loop` breaks it at `ctrl` through a 1 F capacitor and takes the loop gain as
 -v(output CM)/v(ctrl). This leaves out the sense gate's share of the capacitive divider at `ctrl`, about
 10%, so the loop gain reads slightly high and the margin slightly low.
+
+**Output step at the start of each phase.** When ph1 starts, C2 and C4 connect to the output of
+integrator B and share their charge with it, and the output jumps before the OTA pulls it back. The
+`sampling` bench holds a 0.6 V differential DC input in the 1 kHz range and reads the output over the
+last nine clock periods of a 2.95 ms run. At ss 1.62 V 0 C (`signoff sim signoff/kolvi.toml sampling
+--corner ss_1v62_0c -j 1` on 2026-12-25 at commit 1fc3027, schematic) the output stepped by 107.4 mV at
+the start of ph1 and was back within 0.1 mV of its end-of-phase value 1.60 us later. At the start of ph2
+it stepped by 14.1 mV and settled in 1.01 us. That leaves 6.17 us of each 7.8 us phase in which the ADC
+can sample. This run is at full scale.
+The ADC must sample late in the phase, and the datasheet gives the window.
