@@ -35,3 +35,33 @@ clean:
 # response plot of the README from the last signoff run
 plots:
 	$(PYTHON) model/plot_response.py build/signoff/kolvi/spec/values.csv --run "$(RUN)"
+
+# records kept outside CI: corner crossings and the mismatch spread
+CROSSINGS := ss_1v62_0c_rclow ff_1v62_70c ff_1v98_70c_rchigh ss_1v62_70c ff_1v98_0c
+CROSSING_BENCHES := startup clkgen ota_ac ota_loop powerup
+PASSBAND_CROSSINGS := ss_1v62_0c_rclow ff_1v62_70c
+MISMATCH_BENCHES := ota_ac startup passband
+SAMPLES ?= 30
+RECORD_JOBS ?= 3
+
+.PHONY: crossings mismatch
+
+# Each run logs its command, output and exit status, and a failed run does not stop
+# the others, so that the summary can record every failure.
+crossings:
+	rm -rf build/crossings
+	$(PYTHON) records/summarise.py stamp build/crossings/logs/stamp --command "make crossings"
+	for corner in $(CROSSINGS); do \
+	  benches="$(CROSSING_BENCHES)"; \
+	  case " $(PASSBAND_CROSSINGS) " in *" $$corner "*) benches="$$benches passband" ;; esac; \
+	  command="signoff sim records/crossings.toml $$benches --corner $$corner --samples 0 -j $(RECORD_JOBS) --out build/crossings/$$corner"; \
+	  { echo "$$ $$command"; $$command 2>&1; echo "exit $$?"; } | tee build/crossings/logs/$$corner.log; \
+	done
+	$(PYTHON) records/summarise.py crossings records/crossings.toml build/crossings --out doc/crossings.md
+
+mismatch:
+	rm -rf build/mismatch
+	$(PYTHON) records/summarise.py stamp build/mismatch/logs/stamp --command "make mismatch SAMPLES=$(SAMPLES)"
+	command="signoff sim records/mismatch.toml $(MISMATCH_BENCHES) --corner $(TYPICAL) --samples $(SAMPLES) -j $(RECORD_JOBS) --out build/mismatch/runs"; \
+	{ echo "$$ $$command"; $$command 2>&1; echo "exit $$?"; } | tee build/mismatch/logs/sim.log
+	$(PYTHON) records/summarise.py mismatch records/mismatch.toml build/mismatch --out doc/mismatch.md
