@@ -4,20 +4,26 @@ CONFIG := signoff/kolvi.toml
 TYPICAL := tt_1v80_27c
 BENCHES := ota_ac ota_loop startup powerup supply passband range250
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test signoff pending full-scale plots clean
+.PHONY: all check test signoff pending layout full-scale plots clean
 
 # typical-corner benches and their table
 all:
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $(JOBS) --out build/typical
 	cat build/typical/spec/table.md
 
-check: pending signoff test
+check: pending layout signoff test
 
 pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+# OTA layout from the kit's device generators, written to build/layout
+layout:
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kolvi_ota.tcl < /dev/null
 
 signoff:
 	signoff run $(CONFIG) -j $(JOBS)
@@ -32,9 +38,10 @@ full-scale:
 clean:
 	rm -rf build
 
-# response plot of the README from the last signoff run
+# response plot of the README from the last signoff run, and the OTA layout plot
 plots:
 	$(PYTHON) model/plot_response.py build/signoff/kolvi/spec/values.csv --run "$(RUN)"
+	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/kolvi_ota.gds doc/kolvi_ota_layout.png
 
 # records kept outside CI: corner crossings and the mismatch spread
 CROSSINGS := ss_1v62_0c_rclow ff_1v62_70c ff_1v98_70c_rchigh ss_1v62_70c ff_1v98_0c

@@ -52,6 +52,10 @@ XLSD pcm pcm vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=
 XSENSEB1 sense_mid ctrl vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA when ctrl equals the ibias level
 XSENSET1 pcm ctrl sense_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* a dummy at each end of the load row, every terminal on vdd
+XLDUM1 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLDUM2 vdd vdd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
 * second stage
 XOUTP outp d1p vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ moderate inversion, low saturation voltage for the swing
 XOUTN outn d1n vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -83,6 +87,12 @@ XSINKNB6 sinkn_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29
 XSINKNT6 outn ibias sinkn_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSINKNB7 sinkn_mid ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XSINKNT7 outn ibias sinkn_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* a dummy at each end of the two sink rows, every terminal on vss
+XSINKDUMB1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ equal etch at the row ends
+XSINKDUMB2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSINKDUMT1 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSINKDUMT2 vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Miller compensation
 XRZP d1p zp vss sky130_fd_pr__res_high_po_0p35 l=32 $ nulling resistor, about 37 kOhm, zero near the second pole
