@@ -269,6 +269,8 @@ def judge_crossing(name, log, rows):
                 crossing.cells[key] += " (missed)"
         elif verdict.outcome != "met":
             crossing.failures.append(f"row {row['name']} {verdict.status}: {verdict.text}")
+            if key in crossing.cells and crossing.cells[key] != "none":
+                crossing.cells[key] += " (not judged)"
     if log.exit and not (crossing.misses or crossing.failures):
         crossing.failures.append(f"signoff sim exited with {log.exit} and printed no reason")
     return crossing
@@ -342,7 +344,8 @@ def crossings_markdown(config, corners, rows, stamp, crossings):
                     f"{corner.get('res', 'typical')} | {benches} |")
 
     text += ["", "## Figures", "",
-             "Each value is as signoff printed it. A figure that a row judges is marked where the row was missed.", "",
+             "Each value is as signoff printed it. A figure that a row judges is marked where signoff found the row "
+             "missed, or could not judge it.", "",
              "| Figure | Row and limit | " + " | ".join(crossing.name for crossing in crossings) + " |",
              "|---|---|" + "---|" * len(crossings)]
     for bench, figure in figure_keys(crossings):

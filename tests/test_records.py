@@ -236,6 +236,14 @@ row ota_gain, not measured: 1 of 1 runs gave no value: at ff_hot, ngspice: Error
     assert crossings[1].cells[("ota_ac", None)] == "void"
 
 
+def test_crossings_row_that_signoff_could_not_judge_fails(project):
+    unjudged = GOOD["ff_hot"].replace("row startup, met on the schematic: 0 us (at most 50) at ff_hot",
+                                      "row startup, not measured: settle_us seems not to be printed in us")
+    corners, rows, stamp, crossings = run_crossings(project, {"ss_cold": (GOOD["ss_cold"], 0), "ff_hot": (unjudged, 1)})
+    assert crossings[1].failures == ["row startup not measured: settle_us seems not to be printed in us"]
+    assert crossings[1].cells[("startup", "settle_us")] == "0 (not judged)"
+
+
 def test_crossings_missing_bench_line_or_value_fails(project):
     short = GOOD["ff_hot"].replace("startup ff_hot: settle_us=0, ibias_ua=1.3\n", "")
     blank = GOOD["ss_cold"].replace("tail_v=0.29678", "tail_v=none")
