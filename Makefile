@@ -1,6 +1,7 @@
 # Kolvi benches, tests and sign-off
 
 CONFIG := signoff/kolvi.toml
+OTA_CONFIG := signoff/kolvi_ota.toml
 TYPICAL := tt_1v80_27c
 BENCHES := ota_ac ota_loop startup powerup supply passband range250
 PYTHON ?= python3
@@ -25,7 +26,9 @@ pending:
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kolvi_ota.tcl < /dev/null
 
+# the drawn OTA alone, then the whole filter on its extracted netlist
 signoff:
+	signoff run $(OTA_CONFIG) -j $(JOBS)
 	signoff run $(CONFIG) -j $(JOBS)
 
 test:
