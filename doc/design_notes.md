@@ -103,3 +103,36 @@ the start of ph1 and was back within 0.1 mV of its end-of-phase value 1.60 us la
 it stepped by 14.1 mV and settled in 1.01 us. That leaves 6.17 us of each 7.8 us phase in which the ADC
 can sample. This run is at full scale.
 The ADC must sample late in the phase, and the datasheet gives the window.
+
+## OTA layout
+
+`layout/kolvi_ota.tcl` draws the OTA from the kit's generators. These DRC failures were met on the way
+(`signoff run signoff/kolvi_ota.toml`), each fixed in the script:
+
+| Rule | Cause | Fix |
+|---|---|---|
+| capm.11 (Magic), capm.2b_a (KLayout) | The m3 strap to each Miller column's bottom plate ran 1.08 um from the capm edge, and the CMFB capacitors sat 1.25 um above the vdd track of the PMOS switch row. The rules want 1.34 um to unrelated m3 and 1.2 um from a bottom plate to m3. | The strap was moved down to y = -1.0 um and the four CMFB capacitors up by 0.6 um. |
+| met1.6, m1.6 | The unused second gate pad of each minimum switch (0.29 by 0.23 um) is below the minimum m1 area of 0.083 um2. | The NMOS switches are drawn with `topc 0` and the PMOS switches with `botc 0`. |
+| met1.2, m1.2 | With one gate contact the generator moves the diffusion off the cell centre, so via pads drawn at the old offsets came within 0.14 um of the moved pads. | The pin offsets are taken from the re-centred cell. |
+| via2.4a (Magic), via2.5 (KLayout) | On each nulling resistor's top terminal the m2 strap ended 0.01 um past the via2. | The strap was extended by 0.2 um. |
+| licon, ct.1_b, li.6 and some 1,500 more | A second run of the script loaded the `kolvi_ota.mag` left by the first and drew every device again on top of it. | The script empties `build/layout` before it draws. |
+
+LVS matched at the first extraction. The extracted OTA has 180 fF from each output to its zero node,
+where the Miller column's top-plate m4 runs over its own bottom plate outside the capm. That adds about
+4.5% to the 4 pF Miller capacitance, and the unity-gain frequency at tt fell from 954 kHz on the schematic
+to 913 kHz extracted.
+
+**A layout fault that only LVS sees.** The first planted layout fault moved every sink cascode's gate
+strap to the ibias track, so the sense cascode's gate sat on ibias instead of ctrl. LVS caught it, but
+the whole filter did not notice. In steady state ctrl sits within a few mV of ibias, and the rail unit
+below still follows ctrl, so `ota_ac` read 92.19 dB and `ota_loop` 84.7 deg and 86.5 deg at tt, the same
+as the correct layout. The fault stays in `signoff/kolvi_ota.toml`, where LVS catches it. The whole-filter
+configuration plants a slip that changes the circuit: the lower row of the input pair takes its sources
+from the row's vss track, which LVS refuses and which drops `ota_gain` to -89.7 dB at tt.
+
+## Records
+
+**A small common-mode error read as a lost prefix.** At ss 1.62 V 0 C with low resistors and capacitors,
+`make crossings` printed `powerup.cm_error_mv = 1.0476`, and signoff refused to judge it because a value
+that far below a 50 mV limit looks like a figure printed without its prefix. The figure is in mV, so the
+`powerup` bench lists it in `as_printed`.
