@@ -25,10 +25,20 @@ proc via1 {x y} {
     square via1 $x $y 0.13
 }
 
-# substrate or well tie on a guard ring, m1 reaching in from the device side
-proc tie {x y inner} {
-    rect metal1 $inner [expr {$y - 0.2}] [expr {$x + ($x > $inner ? 0.165 : -0.165)}] [expr {$y + 0.2}]
+# substrate or well tie on a guard ring, m1 reaching in from the device side along x or y
+proc tie {x y inner {axis x}} {
+    if {$axis eq "y"} {
+        rect metal1 [expr {$x - 0.2}] $inner [expr {$x + 0.2}] [expr {$y + ($y > $inner ? 0.165 : -0.165)}]
+    } else {
+        rect metal1 $inner [expr {$y - 0.2}] [expr {$x + ($x > $inner ? 0.165 : -0.165)}] [expr {$y + 0.2}]
+    }
     square mcon $x $y 0.085
+}
+
+# guard ring up to m2
+proc stitch {x y} {
+    square mcon $x $y 0.085
+    via1 $x $y
 }
 
 # place a generated device with its centre at (x, y)
@@ -67,6 +77,12 @@ proc drop {name x y} {
     rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $end
     square via2 $x $ty 0.14
     reach $name $x
+}
+
+# guard ring straight to a track
+proc strap {name x y} {
+    stitch $x $y
+    drop $name $x $y
 }
 
 # m4 trunk joining tracks of one net
@@ -123,13 +139,15 @@ for {set i 0} {$i < 24} {incr i} {
     set x [expr {($i - 11.5) * 3.1}]
     place rail$i nfet_01v8 $x $ysb {w 1 l 4 nf 1} r90
     place casc$i nfet_01v8_lvt $x $yst {w 2 l 1 nf 1}
-    # join the guard rings
+    # join the guard rings, every other cascode join strapped down to vss
     if {$i < 23} {
         rect locali [expr {$x + 1.37}] [expr {$ysb - 0.3}] [expr {$x + 1.73}] [expr {$ysb + 0.3}]
         rect locali [expr {$x + 1.3}] [expr {$yst - 0.3}] [expr {$x + 1.8}] [expr {$yst + 0.3}]
+        if {$i % 2 == 0} { strap base.vss [expr {$x + 1.55}] $yst }
     }
     via1 $x [expr {$ysb - 2.2}]
     drop base.vss $x [expr {$ysb - 2.2}]
+    tie $x [expr {$ysb - 2.715}] [expr {$ysb - 2.2}] y
     via1 $x [expr {$ysb + 2.2}]
     via1 $x [expr {$yst - 1.275}]
 
@@ -162,6 +180,12 @@ foreach {y dir chan units} {
     40.97 1 hi {dummy inp inn inn inp dummy}
 } {
     set tail [expr {$chan eq "lo" ? "top.tail" : "hi.tail"}]
+
+    # guard ring to vss at both ends and between every two units
+    for {set k -3} {$k <= 3} {incr k} {
+        strap $chan.vss [expr {$k * 3.43}] [expr {$y + $dir * 3.285}]
+    }
+
     for {set i 0} {$i < 6} {incr i} {
         set unit [lindex $units $i]
         set x [expr {($i - 2.5) * 3.43}]
@@ -196,6 +220,7 @@ for {set i 0} {$i < 8} {incr i} {
     place load$i pfet_01v8 $x $yld {w 1 l 4 nf 1} r90
     via1 $x [expr {$yld + 2.2}]
     drop rail.vdd $x [expr {$yld + 2.2}]
+    tie $x [expr {$yld + 2.715}] [expr {$yld + 2.2}] y
 
     if {$unit eq "dummy"} {
         set side [expr {$i == 0 ? -1 : 1}]
@@ -227,6 +252,7 @@ foreach {name x side out gate} {outp -16 -1 outp d1p outn 16 1 outn d1n} {
     via1 [expr {$x + $side * 1.94}] [expr {$yout - 2.82}]
     drop load.$gate [expr {$x + $side * 1.94}] [expr {$yout - 2.82}]
     tie [expr {$x + $side * 3.15}] $yout [expr {$x + $side * 2.465}]
+    foreach dx {-1.29 1.29} { strap rail.vdd [expr {$x + $dx}] [expr {$yout + 3.33}] }
 }
 
 # CMFB switches: nfet row, pfet row above, each transmission gate in one column.
@@ -255,6 +281,7 @@ for {set i 0} {$i < 8} {incr i} {
     via1 $x [expr {$ysp + 0.42}]
     drop swp.ph${phase}b $x [expr {$ysp + 0.42}]
 }
+# switch guard rings to their rails at both ends and in the middle
 foreach side {-1 1} {
     foreach {y name} [list $ysn swn.vss $ysp swp.vdd] {
         tie [expr {$side * 6.32}] $y [expr {$side * 6.15}]
@@ -263,6 +290,8 @@ foreach side {-1 1} {
         drop $name [expr {$side * 6.75}] $y
     }
 }
+strap swn.vss 0 [expr {$ysn - 0.84}]
+strap swp.vdd 0 [expr {$ysp + 0.865}]
 
 # CMFB capacitors, the left ones flipped so the halves mirror
 place csp cap_mim_m3_1 -18 93.0 {w 10 l 10} flip
@@ -287,6 +316,12 @@ foreach {side y first out} {-1 69.1 load.d1p milp.outp 1 70.1 load.d1n miln.outn
     set x [expr {$side * 41.8}]
     via1 $x [expr {$y - 16.6}]
     drop $first $x [expr {$y - 16.6}]
+
+    # inner side of the guard ring on an m2 strap down to two vss tracks
+    set inner [expr {$x - $side * 0.74}]
+    for {set k -4} {$k <= 4} {incr k} { stitch $inner [expr {$y + $k * 4.66}] }
+    drop hi.vss $inner [expr {$y + 18.64}]
+    drop swn.vss $inner $track(swn.vss)
 
     # top terminal up to m4 and across to the top plate
     via1 $x [expr {$y + 16.3}]
