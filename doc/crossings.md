@@ -2,7 +2,7 @@
 
 The sign-off corners pair slow process with the low supply and cold, and fast process with the high supply and hot. This record runs each block's shortest bench at the other crossings that the specification's ranges allow (1.62 to 1.98 V, 0 to 70 C), through the same cells and views as `signoff/kolvi.toml`, which `records/crossings.toml` includes. It is kept outside CI and is not a sign-off. Limits are the rows of the locked `signoff/kolvi.limits.toml`, and every verdict is signoff's.
 
-Run: `make crossings` on 2026-12-25 at commit 58510a9 (work tree clean), as these commands:
+Run: `make crossings` on 2026-12-25 at commit 27786b4 (work tree clean), as these commands:
 
 ```
 signoff sim records/crossings.toml startup clkgen ota_ac ota_loop powerup passband --corner ss_1v62_0c_rclow --samples 0 -j 3 --out build/crossings/ss_1v62_0c_rclow
@@ -12,7 +12,7 @@ signoff sim records/crossings.toml startup clkgen ota_ac ota_loop powerup --corn
 signoff sim records/crossings.toml startup clkgen ota_ac ota_loop powerup --corner ff_1v98_0c --samples 0 -j 3 --out build/crossings/ff_1v98_0c
 ```
 
-Views simulated, from signoff's last line: Schematic of kolvi_bias, sky130_fd_sc_hd__buf_1, kolvi_clkgen, kolvi_ota, kolvi_switch_wide and 5 more.
+Views simulated, from signoff's last line: Schematic of kolvi_bias, sky130_fd_sc_hd__buf_1, kolvi_clkgen, kolvi_switch_wide, kolvi_switch and 4 more.
 
 ## Crossings
 
@@ -56,42 +56,42 @@ Each value is as signoff printed it. A figure that a row judges is marked where 
 | clkgen.skew_ns |  | 0.58606 | 0.31243 | 0.25608 | 0.4429 | 0.27643 |
 | clkgen.idd_avg |  | -1.0176e-07 | -1.1419e-07 | -1.6628e-07 | -1.1052e-07 | -1.4399e-07 |
 | clkgen.idd_clk_ua |  | 0.10176 | 0.11419 | 0.16628 | 0.11052 | 0.14399 |
-| ota_ac.idd_ua |  | 9.994 | 10.003 | 10.015 | 9.9975 | 10.01 |
-| ota_ac.out_cm |  | 0.80898 | 0.80809 | 0.98572 | 0.80859 | 0.98613 |
-| ota_ac.tail_v |  | 0.29678 | 0.37791 | 0.53473 | 0.34217 | 0.48909 |
-| ota_ac.first_v |  | 0.51978 | 0.66393 | 1.0243 | 0.63824 | 0.90544 |
-| ota_ac.swing_p |  | 0.89997 | 0.89997 | 0.89997 | 0.89997 | 0.89998 |
-| ota_ac.swing_n |  | -0.89997 | -0.89997 | -0.89997 | -0.89997 | -0.89998 |
-| ota_ac.gain_db | ota_gain: at least 60 dB | 90.04 | 89.28 | 91.328 | 89.499 | 92.233 |
-| ota_ac.gbw_hz |  | 1.1055e+06 | 8.5674e+05 | 7.9582e+05 | 8.4012e+05 | 1.0487e+06 |
-| ota_ac.phase_at_gbw |  | -99.109 | -95.917 | -90.391 | -98.494 | -90.226 |
-| ota_ac.flatness |  | 2.9224e-06 | 3.4166e-06 | 1.535e-06 | 3.3707e-06 | 1.3037e-06 |
-| ota_ac.gain_swing_db |  | 87.815 | 86.793 | 90.128 | 86.947 | 91.109 |
-| ota_loop.pm_dm_a1_1k |  | 95.34 | 98.872 | 105.51 | 96.281 | 105.15 |
-| ota_loop.pm_dm_a1_250 |  | 94.987 | 98.672 | 105.44 | 95.994 | 105.07 |
-| ota_loop.pm_dm_a2_1k |  | 95.148 | 97.069 | 102.74 | 95.331 | 102.54 |
-| ota_loop.pm_dm_a2_250 |  | 92.822 | 96.285 | 102.72 | 93.639 | 102.47 |
-| ota_loop.pm_dm_b1_1k |  | 82.453 | 84.546 | 89.99 | 82.687 | 89.987 |
-| ota_loop.pm_dm_b1_250 |  | 81.84 | 84.097 | 89.71 | 82.176 | 89.664 |
-| ota_loop.pm_dm_b2_1k |  | 87.444 | 86.371 | 90.626 | 86.241 | 90.679 |
-| ota_loop.pm_dm_b2_250 |  | 82.212 | 83.3 | 88.567 | 81.899 | 88.574 |
-| ota_loop.pm_deg | ota_pm: at least 55 deg | 81.84 | 83.3 | 88.567 | 81.899 | 88.574 |
-| ota_loop.ugf_mhz |  | 0.84242 | 0.64827 | 0.59715 | 0.63811 | 0.78137 |
-| ota_loop.pm_cm_a1_1k |  | 89.498 | 91.174 | 93.215 | 90.176 | 92.825 |
-| ota_loop.pm_cm_a1_250 |  | 89.432 | 91.095 | 93.144 | 90.104 | 92.749 |
-| ota_loop.pm_cm_a2_1k |  | 89.124 | 90.781 | 92.806 | 89.797 | 92.444 |
-| ota_loop.pm_cm_a2_250 |  | 88.888 | 90.517 | 92.555 | 89.546 | 92.196 |
-| ota_loop.pm_cm_b1_1k |  | 85.478 | 86.747 | 88.772 | 85.943 | 88.583 |
-| ota_loop.pm_cm_b1_250 |  | 85.412 | 86.668 | 88.701 | 85.871 | 88.507 |
-| ota_loop.pm_cm_b2_1k |  | 85.508 | 86.781 | 88.79 | 85.983 | 88.606 |
-| ota_loop.pm_cm_b2_250 |  | 85.027 | 86.232 | 88.254 | 85.463 | 88.085 |
-| ota_loop.cm_pm_deg | cm_pm: at least 55 deg | 85.027 | 86.232 | 88.254 | 85.463 | 88.085 |
-| powerup.cm_error_mv | powerup_cm: at most 50 mV | 1.0476 (not judged) | 2.6035 | 3.4489 | 1.9256 | 3.5377 |
-| passband.dc_gain |  | -0.99179 | -0.9886 | not run | not run | not run |
-| passband.tone_gain |  | 0.70238 | 0.70091 | not run | not run | not run |
-| passband.fc_error_db | passband, passband_tt: -0.5 to 0.5 dB | 0.0030835 | 0.012886 | not run | not run | not run |
-| passband.offset_mv |  | -1.683e-09 | 4.9506e-09 | not run | not run | not run |
+| ota_ac.idd_ua |  | 9.9942 | 10.003 | 10.015 | 9.9976 | 10.01 |
+| ota_ac.out_cm |  | 0.80899 | 0.80811 | 0.98574 | 0.80861 | 0.98615 |
+| ota_ac.tail_v |  | 0.29691 | 0.37805 | 0.53485 | 0.34229 | 0.48921 |
+| ota_ac.first_v |  | 0.53288 | 0.67864 | 1.0389 | 0.65173 | 0.91957 |
+| ota_ac.swing_p |  | 0.89997 | 0.89997 | 0.89998 | 0.89997 | 0.89998 |
+| ota_ac.swing_n |  | -0.89997 | -0.89997 | -0.89998 | -0.89997 | -0.89998 |
+| ota_ac.gain_db | ota_gain: at least 60 dB | 91.133 | 90.42 | 92.393 | 90.537 | 93.247 |
+| ota_ac.gbw_hz |  | 1.0535e+06 | 8.2132e+05 | 7.6769e+05 | 8.0412e+05 | 1.0034e+06 |
+| ota_ac.phase_at_gbw |  | -99.224 | -95.949 | -90.455 | -98.594 | -90.367 |
+| ota_ac.flatness |  | 3.4827e-06 | 4.5096e-06 | 2.912e-06 | 4.0644e-06 | 2.5825e-06 |
+| ota_ac.gain_swing_db |  | 88.145 | 86.845 | 90.011 | 87.148 | 90.937 |
+| ota_loop.pm_dm_a1_1k |  | 94.511 | 98.224 | 104.82 | 95.562 | 104.36 |
+| ota_loop.pm_dm_a1_250 |  | 94.138 | 98.021 | 104.77 | 95.274 | 104.29 |
+| ota_loop.pm_dm_a2_1k |  | 94.403 | 96.494 | 102.15 | 94.671 | 101.84 |
+| ota_loop.pm_dm_a2_250 |  | 92.082 | 95.684 | 102.1 | 92.971 | 101.73 |
+| ota_loop.pm_dm_b1_1k |  | 82.138 | 84.459 | 89.857 | 82.48 | 89.77 |
+| ota_loop.pm_dm_b1_250 |  | 81.483 | 83.99 | 89.566 | 81.937 | 89.439 |
+| ota_loop.pm_dm_b2_1k |  | 87.058 | 86.263 | 90.501 | 85.979 | 90.48 |
+| ota_loop.pm_dm_b2_250 |  | 81.873 | 83.199 | 88.439 | 81.659 | 88.364 |
+| ota_loop.pm_deg | ota_pm: at least 55 deg | 81.483 | 83.199 | 88.439 | 81.659 | 88.364 |
+| ota_loop.ugf_mhz |  | 0.79876 | 0.61921 | 0.57307 | 0.60923 | 0.74577 |
+| ota_loop.pm_cm_a1_1k |  | 88.899 | 90.646 | 92.736 | 89.635 | 92.286 |
+| ota_loop.pm_cm_a1_250 |  | 88.835 | 90.568 | 92.666 | 89.564 | 92.211 |
+| ota_loop.pm_cm_a2_1k |  | 88.529 | 90.259 | 92.333 | 89.263 | 91.911 |
+| ota_loop.pm_cm_a2_250 |  | 88.295 | 90 | 92.086 | 89.015 | 91.666 |
+| ota_loop.pm_cm_b1_1k |  | 85.015 | 86.358 | 88.414 | 85.535 | 88.164 |
+| ota_loop.pm_cm_b1_250 |  | 84.949 | 86.281 | 88.345 | 85.464 | 88.089 |
+| ota_loop.pm_cm_b2_1k |  | 85.043 | 86.391 | 88.431 | 85.577 | 88.186 |
+| ota_loop.pm_cm_b2_250 |  | 84.566 | 85.852 | 87.903 | 85.063 | 87.672 |
+| ota_loop.cm_pm_deg | cm_pm: at least 55 deg | 84.566 | 85.852 | 87.903 | 85.063 | 87.672 |
+| powerup.cm_error_mv | powerup_cm: at most 50 mV | 1.9324 | 2.2237 | 4.0899 | 1.1592 | 3.9762 |
+| passband.dc_gain |  | -0.99187 | -0.98861 | not run | not run | not run |
+| passband.tone_gain |  | 0.70244 | 0.70102 | not run | not run | not run |
+| passband.fc_error_db | passband, passband_tt: -0.5 to 0.5 dB | 0.0031506 | 0.014052 | not run | not run | not run |
+| passband.offset_mv |  | 0.00010806 | 0.00021846 | not run | not run | not run |
 
 ## Misses and failures
 
-- ss_1v62_0c_rclow, row powerup_cm not measured: cm_error_mv is 1.0476 against at most 50 mV, so it seems not to be printed in mV; if it is right, give the [[bench]] as_printed = ["cm_error_mv"]
+None. Every bench ran at every crossing and every row was met.
