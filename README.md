@@ -29,32 +29,63 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 
 ## Results
 
-Every figure below is from the schematic: no block is drawn yet, so the rows whose description says
-"extracted" ran on the schematic OTA. The rows are the specification's, run by `signoff run
-signoff/kolvi.toml -j 8` on 2026-12-25 at commit a53b9fc (verdict SIGNOFF OPEN, 16 minutes), and again by
-`.ci/run` on a clean clone at commit 46a8e0a, with ngspice on one thread a run, which gave the same
-figures (SIGNOFF OPEN, 15 minutes for the rows and faults). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C and
-ff 1.98 V 70 C; mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
+The OTA is drawn (`layout/kolvi_ota.tcl`) and every row simulates its extracted netlist. The other
+blocks are still simulated from their schematics, so signoff marks every row but `ota_gain` "met on the
+schematic". The rows are the specification's, run by `make signoff` on 2026-12-25 at commit 27786b4
+(`signoff run signoff/kolvi_ota.toml -j 8`, SIGNOFF PASS, then `signoff run signoff/kolvi.toml -j 8`,
+SIGNOFF OPEN, 28 minutes while the records below ran beside it). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C
+and ff 1.98 V 70 C. Mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| ota_gain | at least 60 dB | 89.34 dB | ss | met on the schematic |
-| ota_pm | at least 55 deg | 77.6 deg | ff | met on the schematic |
-| cm_pm | at least 55 deg | 84.1 deg | ff | met on the schematic |
-| startup | at most 50 us | 0.575 us | ss | met on the schematic |
-| startup_mismatch | at most 50 us | 0 us | 8 samples | met on the schematic |
-| passband | -0.5 to 0.5 dB | 0.035 dB | ss | met on the schematic |
-| passband_tt | -0.5 to 0.5 dB | 0.019 dB | tt | met on the schematic |
-| passband_mismatch | -0.5 to 0.5 dB | 0.029 dB | 4 samples | met on the schematic |
-| range250_tt | -0.5 to 0.5 dB | 0.021 dB | tt | met on the schematic |
-| supply_current | at most 50 uA | 25.2 uA | tt | met on the schematic |
-| powerup_cm | at most 50 mV | 3.3 mV | tt | met on the schematic |
-| output_offset (stretch) | no limit | 3.8 mV sigma | 4 samples | measured |
-| ready_margin, thd, thd_stretch, dynamic_range, agreement | | | | not measured: control logic and model not built |
-| logic_bench, logic_reset, logic_setup/hold slow and fast, logic_route | | | | not measured: control logic not built |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| ota_gain | at least 60 dB | 91.13 dB | ss | extracted OTA | met |
+| ota_pm | at least 55 deg | 77.6 deg | ff | extracted OTA, schematic switches | met |
+| cm_pm | at least 55 deg | 83.7 deg | ff | extracted OTA, schematic switches | met |
+| startup | at most 50 us | 0.575 us | ss | schematic bias | met |
+| startup_mismatch | at most 50 us | 0 us | 8 samples | schematic bias | met |
+| passband | -0.5 to 0.5 dB | 0.035 dB | ss | extracted OTA, other blocks schematic | met |
+| passband_tt | -0.5 to 0.5 dB | 0.019 dB | tt | extracted OTA, other blocks schematic | met |
+| passband_mismatch | -0.5 to 0.5 dB | 0.019 dB | 4 samples | extracted OTA, other blocks schematic | met |
+| range250_tt | -0.5 to 0.5 dB | 0.019 dB | tt | extracted OTA, other blocks schematic | met |
+| supply_current | at most 50 uA | 25.2 uA | tt | extracted OTA, other blocks schematic | met |
+| powerup_cm | at most 50 mV | 3.7 mV | ff | extracted OTA, other blocks schematic | met |
+| output_offset (stretch) | no limit | 2.72 mV sigma | 4 samples | extracted OTA, other blocks schematic | measured |
+| ready_margin, thd, thd_stretch, dynamic_range, agreement | | | | | not measured: control logic and model not built |
+| logic_bench, logic_reset, logic_setup/hold slow and fast, logic_route | | | | | not measured: control logic not built |
 
-The planted faults of `tests/faults/` (a cut start-up leg, and a reset that shorts CA and CB) were both
-caught by the same run. `signoff/pending` lists every open row and part with its reason.
+The same run caught every planted fault of `tests/faults/`: a cut start-up leg and a reset that
+shorts CA and CB (rows `startup` and `powerup_cm`), the lower row of the input pair wired to vss in the
+layout (row `ota_gain` in the whole filter, and LVS of the OTA alone), and every sink cascode's gate on
+the ibias track, which only LVS sees. `signoff/pending` lists every open row and part with its reason.
+
+### The drawn OTA
+
+`signoff/kolvi_ota.toml` holds the OTA alone to DRC (the kit's KLayout deck and Magic's full rules), LVS,
+extraction and its gain row. In the run above:
+
+| Figure | Value |
+|---|---|
+| ota_gain, extracted, tt / ss / ff | 92.19 / 91.13 / 92.39 dB |
+| Area | 13,482 um2 (135.5 by 99.5 um) |
+| Wiring capacitance | 926 fF |
+
+![kolvi_ota layout](doc/kolvi_ota_layout.png)
+
+The input pair is four 5/2 units a side in common centroid (ABBA over BAAB), the self-cascode sinks are
+interdigitated with their cascodes in the row above, the PMOS loads are interdigitated, and the CMFB
+and the Miller columns mirror about the pair's axis. Dummies close every row. `layout/plot_layout.py`
+draws the picture from the built GDS (`make plots`).
+
+### Records outside CI
+
+`doc/crossings.md` holds the block benches at the five crossings of supply, temperature and passive
+corners that the sign-off corners leave out (`make crossings`, at commit 27786b4, extracted OTA). No
+row was missed. The least headroom across the input pair was 0.236 V (first-stage output less tail) at
+ss 1.62 V 0 C with low resistors and capacitors. `doc/mismatch.md` holds 30 fixed-seed mismatch samples
+at tt of `ota_ac`, `startup` and `passband` (`make mismatch`, same commit): OTA gain 92.19 dB mean,
+0.038 dB sigma; cutoff error 0.018 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.1 mV sigma,
+8.2 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma. The start-up figure read 0 us in every sample,
+because the bias is already within 5% of its final current when the supply settles.
 
 ![Response at tt](doc/response.png)
 
@@ -90,8 +121,12 @@ for 6.5 ms of circuit time (27 s/ms), `range250` 709 s for 26 ms (27 s/ms), insi
 | Command | What it does |
 |---|---|
 | `make` | the benches at the typical corner and their table, in `build/typical` |
-| `make check` | prints `signoff/pending`, runs `signoff run signoff/kolvi.toml` and the tests; this is the test command |
+| `make check` | prints `signoff/pending`, draws the OTA, runs `signoff run` on `signoff/kolvi_ota.toml` and `signoff/kolvi.toml`, and the tests; this is the test command |
+| `make layout` | draws the OTA into `build/layout` with Magic |
 | `make full-scale` | the full-scale 490 Hz tone at ss 1.62 V 0 C, with both integrators' peak swing |
+| `make crossings` | block benches at the corner crossings, written to `doc/crossings.md` |
+| `make mismatch` | 30 mismatch samples at tt, written to `doc/mismatch.md` |
+| `make plots` | the response and layout plots (`RUN=` names the run) |
 
 The project needs `signoff`, the machine's sign-off command, besides ngspice and the SKY130 PDK in
 `$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
@@ -103,8 +138,10 @@ everything that failed is on the pending list, `signoff/pending`, which `make ch
 | Folder | Contents |
 |---|---|
 | `spice/` | one subcircuit a file: the leaves `kolvi_ota`, `kolvi_switch`, `kolvi_switch_wide`, `kolvi_bias`, `kolvi_vcm`, `kolvi_clkgen`, `kolvi_prefilter`, and the parents `kolvi_biquad` and `kolvi` |
-| `benches/` | ngspice decks, and `figures.py`, which reads the waveforms of the whole-filter decks |
+| `benches/` | ngspice decks, and `figures.py`, which reads the waveforms of the whole-filter decks; `sampling.sp` records the output's settling inside a phase |
 | `model/` | `biquad.py`, the discrete-time transfer function that sizes the capacitors, and `write_biquad.py`, which types out the biquad netlist from it |
-| `signoff/` | `kolvi.toml`, the locked `kolvi.limits.toml` and the pending list |
+| `layout/` | `kolvi_ota.tcl`, the Magic script that draws the OTA from the kit's device generators, and `plot_layout.py` |
+| `signoff/` | `kolvi.toml` (the whole filter) and `kolvi_ota.toml` (the drawn OTA alone), their locked limits, and the pending list |
+| `records/` | configurations and the summary script of the crossing and mismatch records |
 | `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (review cases and their cover) and `design_notes.md` (failures met and their fixes) |
+| `doc/` | `design_review.rst` (review cases and their cover), `design_notes.md` (failures met and their fixes), `crossings.md` and `mismatch.md` (records), plots |
