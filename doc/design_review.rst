@@ -145,7 +145,7 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - The headroom is recorded over mismatch and at the crossings of the supply, temperature and
        passive corners, on the extracted OTA. The least was 0.236 V at ss 1.62 V 0 C with low
        resistors and capacitors, and over 30 samples at tt it spread by 1.6 mV (sigma), so mismatch
-       takes a few mV of a margin of about 0.1 V over the weak-inversion saturation voltage.
+       takes a few mV of an estimated 0.1 V margin over the weak-inversion saturation voltage (about four thermal voltages).
      - ``make crossings`` (``doc/crossings.md``) and ``make mismatch`` (``doc/mismatch.md``)
    * - R15
      - ``ota_ac`` and ``ota_loop`` tie ``ctrl`` and read ``tail`` and ``d1p``. Under a layout fault
