@@ -34,7 +34,9 @@ blocks are still simulated from their schematics, so signoff marks every row but
 schematic". The rows are the specification's, run by `make signoff` on 2026-12-25 at commit 27786b4
 (`signoff run signoff/kolvi_ota.toml -j 8`, SIGNOFF PASS, then `signoff run signoff/kolvi.toml -j 8`,
 SIGNOFF OPEN, 28 minutes while the records below ran beside it). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C
-and ff 1.98 V 70 C. Mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
+and ff 1.98 V 70 C. Mismatch rows ran 8 samples (start-up) or 4 (passband) at tt. `.ci/run` on a clean
+clone with an empty HOME at commit 5eeaa72 gave the same figures and verdicts in 21 minutes, with 128
+tests passed.
 
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
