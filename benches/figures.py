@@ -17,6 +17,7 @@ VECTORS_PER_BENCH = {
     "swing": ["a_p", "a_n", "b_p", "b_n"],
     "startup": ["ia", "ib", "ta", "tb", "vsup", "isup"],
     "sampling": ["vd", "ph1", "ph2"],
+    "sequence": ["vd", "vin", "ready", "int_rst", "ph1", "rst_n", "range_sel", "supply"],
 }
 
 
@@ -231,6 +232,94 @@ def sampling(time, vd, ph1, ph2, band):
     }
 
 
+def edges(time, value, threshold):
+    """Rising and falling crossings of a threshold, at the first point past it."""
+    high = value > threshold
+    rising = time[1:][~high[:-1] & high[1:]]
+    falling = time[1:][high[:-1] & ~high[1:]]
+    return rising, falling
+
+
+def readings(time, vd, ph1, lead):
+    """Times and values of vd read once a clock period, lead seconds before ph1 falls, as the ADC reads it."""
+    _, falling = phase_edges(time, ph1)
+    instants = falling - lead
+    instants = instants[instants > time[0]]
+    if len(instants) < 8:
+        raise BadWaveform("fewer than eight clock periods to read")
+    return instants, np.interp(instants, time, vd)
+
+
+def settled_from(instants, values, band, count=4):
+    """Final value, as the mean of the last count readings, and the first reading after which every
+    reading lies within band (a share of the final value) of it."""
+    if len(values) < 2 * count:
+        raise BadWaveform(f"a segment holds {len(values)} readings, fewer than {2 * count}")
+    final = float(np.mean(values[-count:]))
+    if final == 0:
+        raise BadWaveform("a segment settles at exactly 0 V, so it has no band")
+    outside = np.nonzero(np.abs(values - final) > band * abs(final))[0]
+    first = outside[-1] + 1 if len(outside) else 0
+    return final, instants[first]
+
+
+def sequence(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=1000.0, step=1e-3):
+    """Margin from settling to ready rising, for every release of rst_n and every change of range_sel.
+
+    Each event's segment runs from its int_rst release to the next change of rst_n or range_sel, or
+    of the input by more than step. Its output settles when it enters and stays within band of its
+    final value, the mean of its last count readings. ready is read with the output. The margin is the first reading with
+    ready high, from the assertion of int_rst on, less the settling time, so a ready that is high while
+    int_rst empties the integrators or before settling reads negative. A range change that pulses no
+    int_rst is judged from the change itself. A ready that never rises reads the time from settling to
+    the segment's end, and at least window_us plus a clock period, so that it fails.
+    """
+    supply = columns["supply"]
+    vdd = float(np.max(supply))
+    if vdd < 0.5:
+        raise BadWaveform("the supply never rises")
+    half = vdd / 2
+    instants, output = readings(time, columns["vd"], columns["ph1"], lead)
+    ready = np.interp(instants, time, columns["ready"]) > half
+    powered = instants >= settled_at(time, supply)
+    period = float(np.median(np.diff(instants)))
+
+    releases_rst, _ = edges(time, columns["rst_n"], half)
+    if not len(releases_rst):
+        raise BadWaveform("rst_n is never released")
+    range_rise, range_fall = edges(time, columns["range_sel"], half)
+    changes = np.sort(np.concatenate((range_rise, range_fall)))
+    vin = columns["vin"]
+    asserted, released = edges(time, columns["int_rst"], half)
+
+    events = [(releases_rst[0], None)] + [(change, change) for change in changes if change > releases_rst[0]]
+    stimuli = np.sort(np.concatenate((releases_rst, changes)))
+    margins = []
+    for start, change in events:
+        later = stimuli[stimuli > start]
+        end = later[0] if len(later) else time[-1]
+        if change is None:
+            watch = instants[powered][0] if np.any(powered) else start
+        else:
+            pulse = asserted[(asserted >= change) & (asserted < end)]
+            watch = pulse[0] if len(pulse) else change
+        free = released[(released >= max(watch, start)) & (released < end)]
+        begin = free[0] if len(free) else watch
+        level = np.interp(begin, time, vin)
+        moved = time[(time > begin) & (time < end) & (np.abs(vin - level) > step)]
+        if len(moved):
+            end = moved[0]
+        inside = (instants >= begin) & (instants < end)
+        _, settled = settled_from(instants[inside], output[inside], band, count)
+        high = instants[(instants >= watch) & (instants < end) & ready]
+        if len(high):
+            margins.append(1e6 * (high[0] - settled))
+        else:
+            last = instants[inside][-1]
+            margins.append(max(1e6 * (last - settled), window_us + 1e6 * period))
+    return margins
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(VECTORS_PER_BENCH))
@@ -240,6 +329,8 @@ def main(argv=None):
     parser.add_argument("--start", type=float, help="window start in s (supply)")
     parser.add_argument("--hold", type=float, default=4 / CLOCK_HZ, help="averaging window in s (powerup)")
     parser.add_argument("--band", type=float, default=1e-4, help="settling band in V (sampling)")
+    parser.add_argument("--lead", type=float, default=0.5e-6,
+                        help="reading time before ph1 falls in s (sequence)")
     args = parser.parse_args(argv)
 
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -259,6 +350,11 @@ def main(argv=None):
         elif args.bench == "sampling":
             time, columns = read_wrdata(paths[0], names)
             result = sampling(time, columns["vd"], columns["ph1"], columns["ph2"], args.band)
+        elif args.bench == "sequence":
+            time, columns = read_wrdata(paths[0], names)
+            for margin in sequence(time, columns, args.lead):
+                print(f"ready_margin_us = {margin:.6g}")
+            return 0
         elif args.bench == "swing":
             if args.tone is None:
                 parser.error("swing needs --tone")

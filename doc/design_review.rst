@@ -154,3 +154,32 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - moderate
      - ``ctrl``, ``tail``, ``d1p`` and ``d1n`` are labelled on metal in the OTA's top cell.
      - the layout fault of ``signoff/kolvi_ota.toml`` fails on its own item
+   * - R16
+     - One ``ready_margin`` figure for three events lets a wrong count pass. A 432-clock count in both
+       ranges leaves a worst margin of 230 us, and a 112-clock count passes if only the largest margin
+       is printed. A ``ready`` left high while ``int_rst`` empties the integrators is never looked at,
+       and neither a release with ``range_sel`` high nor an ``rst_n`` pulse while running is ever run.
+     - serious
+     - ``sequence`` prints ``ready_margin_us`` once per event and signoff judges each against both
+       bounds. ``ready`` is read with the output, from the assertion of ``int_rst`` on. A ``ready``
+       high before settling reads negative, and one that never rises in its segment reads more than
+       1000 us. The logic bench adds a release with ``range_sel`` high and an ``rst_n`` pulse while
+       running.
+     - row ``ready_margin``, row ``logic_bench``; ``tests/test_figures.py``
+   * - R17
+     - At 250 Hz the output comes within 0.01% of its final value only 8.6 ms after the release. A
+       segment that ends at 7 ms leaves it 0.045% off, which moves the 0.1% band and the margin by
+       0.34 ms.
+     - moderate
+     - Each segment lasts at least 2.2 ms (1 kHz) or 8.6 ms (250 Hz) past the release and past a
+       ``ready`` that rises inside the window, and its final value is the mean of its last four
+       readings.
+     - row ``ready_margin``
+   * - R18
+     - The logic's gate-level netlist runs in every whole-filter bench and could take the CPU per ms
+       of circuit from 27 s to 70 or 95 s, so ``range250`` (26 ms) would need 30 to 41 minutes.
+     - moderate
+     - A 0.5 ms ``supply`` run with the netlist is timed and the budget restated in the README. If
+       ``range250`` no longer fits, it is split into runs that each start at an ``int_rst`` release,
+       run side by side.
+     - CPU times in the README

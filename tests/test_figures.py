@@ -282,3 +282,158 @@ def test_sampling_without_a_clock_fails():
     time, vd, ph1, ph2 = two_phases()
     with pytest.raises(figures.BadWaveform):
         figures.sampling(time, vd, np.zeros_like(ph1), ph2, band=1e-4)
+
+
+# sequence
+
+SEQUENCE_PERIOD = 1 / CLOCK
+
+
+class Sequence:
+    """Pins, int_rst, ready and an output that settles exponentially after each int_rst release."""
+
+    def __init__(self, stop=6e-3, step=0.25e-6):
+        self.time = np.arange(0, stop, step)
+        self.columns = {name: np.zeros_like(self.time) for name in figures.VECTORS_PER_BENCH["sequence"]}
+        phase = np.mod(self.time, SEQUENCE_PERIOD)
+        self.columns["ph1"] = np.where((phase >= 1e-6) & (phase < 8.8e-6), 1.8, 0.0)
+        self.columns["supply"] = np.minimum(self.time / 10e-6, 1.0) * 1.8
+
+    def high(self, name, start, stop=None):
+        after = self.time >= start
+        if stop is not None:
+            after &= self.time < stop
+        self.columns[name][after] = 1.8
+
+    def low(self, name, start, stop=None):
+        after = self.time >= start
+        if stop is not None:
+            after &= self.time < stop
+        self.columns[name][after] = 0.0
+
+    def settle(self, start, final, tau):
+        """Output held a clock period at a time, as the filter holds it, from 0 V toward final."""
+        held = np.floor(self.time / SEQUENCE_PERIOD) * SEQUENCE_PERIOD
+        after = self.time >= start
+        self.columns["vd"][after] = final * (1 - np.exp(-np.maximum(held[after] - start, 0) / tau))
+
+    def reading_after(self, instant):
+        """First reading instant at or after instant: 0.5 us before ph1 falls."""
+        k = math.ceil((instant - 8.3e-6) / SEQUENCE_PERIOD)
+        return k * SEQUENCE_PERIOD + 8.3e-6
+
+    def margins(self):
+        return figures.sequence(self.time, self.columns)
+
+
+def two_events(ready_at=(1.5e-3, 4.2e-3), tau=0.1e-3, final=(-0.1, -0.1)):
+    """rst_n released at 0.3 ms, range_sel high at 3 ms, int_rst released at 0.35 and 3.1 ms."""
+    run = Sequence()
+    run.high("rst_n", 0.3e-3)
+    run.high("range_sel", 3e-3)
+    run.columns["vin"][:] = 0.1
+    run.high("int_rst", 0, 0.35e-3)
+    run.high("int_rst", 3.05e-3, 3.1e-3)
+    run.settle(0.35e-3, final[0], tau)
+    run.columns["vd"][run.time >= 3.05e-3] = 0.0
+    run.settle(3.1e-3, final[1], tau)
+    for rise in ready_at:
+        if rise is not None:
+            run.high("ready", rise, 3.05e-3 if rise < 3e-3 else None)
+    return run
+
+
+def expected_settling(start, tau, band=1e-3):
+    """Reading at which a held exponential from start stays within band of its end."""
+    k = math.floor(start / SEQUENCE_PERIOD)
+    while True:
+        instant = k * SEQUENCE_PERIOD + 8.3e-6
+        held = math.floor(instant / SEQUENCE_PERIOD) * SEQUENCE_PERIOD
+        if instant >= start and math.exp(-max(held - start, 0) / tau) <= band:
+            return instant
+        k += 1
+
+
+def test_sequence_reads_one_margin_per_event():
+    run = two_events()
+    margins = run.margins()
+    assert len(margins) == 2
+    for release, rise, margin in zip((0.35e-3, 3.1e-3), (1.5e-3, 4.2e-3), margins):
+        expected = run.reading_after(rise) - expected_settling(release, 0.1e-3)
+        assert margin == pytest.approx(1e6 * expected, abs=0.3)
+
+
+def test_sequence_keeps_the_order_of_unequal_events():
+    early, late = two_events(ready_at=(1.2e-3, 4.6e-3)).margins()
+    assert early < late
+    early, late = two_events(ready_at=(1.6e-3, 4.0e-3)).margins()
+    assert early > late
+
+
+def test_sequence_margin_follows_a_slower_output():
+    fast = two_events(tau=0.1e-3).margins()
+    slow = two_events(tau=0.2e-3).margins()
+    for quick, sluggish in zip(fast, slow):
+        assert quick - sluggish == pytest.approx(1e6 * 0.1e-3 * math.log(1e3), abs=1e6 * SEQUENCE_PERIOD)
+
+
+def test_sequence_sign_of_the_output_does_not_matter():
+    negative = two_events(final=(-0.1, -0.1)).margins()
+    positive = two_events(final=(0.1, 0.1)).margins()
+    assert negative == pytest.approx(positive)
+
+
+def test_sequence_ready_before_settling_reads_negative():
+    margins = two_events(ready_at=(0.8e-3, 3.3e-3)).margins()
+    assert margins[0] < 0 and margins[1] < 0
+
+
+def test_sequence_ready_left_high_through_int_rst_fails():
+    run = two_events()
+    run.high("ready", 1.5e-3)
+    margins = run.margins()
+    assert margins[0] > 0
+    assert margins[1] < -500
+
+
+def test_sequence_ready_that_never_rises_fails():
+    margins = two_events(ready_at=(1.5e-3, None)).margins()
+    assert margins[1] > 1000 + 1e6 * SEQUENCE_PERIOD
+
+
+def test_sequence_change_without_int_rst_is_judged_from_the_change():
+    run = two_events()
+    run.low("int_rst", 3.0e-3)
+    run.high("ready", 1.5e-3)
+    margins = run.margins()
+    assert margins[1] < 0
+
+
+def test_sequence_segment_ends_at_an_input_step():
+    run = two_events()
+    run.columns["vin"][run.time >= 5.5e-3] = 0.2
+    run.columns["vd"][run.time >= 5.5e-3] = -0.2
+    assert run.margins() == pytest.approx(two_events().margins())
+
+
+def test_sequence_without_a_release_fails():
+    run = two_events()
+    run.columns["rst_n"][:] = 0.0
+    with pytest.raises(figures.BadWaveform):
+        run.margins()
+
+
+def test_sequence_missing_vector_fails(tmp_path):
+    run = two_events()
+    columns = dict(run.columns)
+    del columns["ready"]
+    path = write(tmp_path / "sequence.dat", run.time[::8], {k: v[::8] for k, v in columns.items()})
+    assert figures.main(["sequence", str(path)]) == 1
+
+
+def test_sequence_main_prints_each_margin(tmp_path, capsys):
+    run = two_events()
+    path = write(tmp_path / "sequence.dat", run.time, run.columns)
+    assert figures.main(["sequence", str(path)]) == 0
+    lines = capsys.readouterr().out.split("\n")
+    assert sum(line.startswith("ready_margin_us = ") for line in lines) == 2
