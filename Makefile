@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test signoff pending layout full-scale plots clean
+.PHONY: all check test signoff pending layout full-scale response plots clean
 
 # typical-corner benches and their table
 all:
@@ -40,6 +40,10 @@ full-scale:
 
 clean:
 	rm -rf build
+
+# transistor points of the datasheet's response plot, both ranges at tt; too long for CI
+response:
+	signoff sim $(CONFIG) response_1k response_250 --corner $(TYPICAL) --samples 0 -j 2 --out build/response
 
 # response plot of the README from the last signoff run, and the OTA layout plot
 plots:

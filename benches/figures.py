@@ -17,6 +17,7 @@ VECTORS_PER_BENCH = {
     "swing": ["a_p", "a_n", "b_p", "b_n"],
     "startup": ["ia", "ib", "ta", "tb", "vsup", "isup"],
     "sampling": ["vd", "ph1", "ph2"],
+    "response": ["vd", "vin"],
     "sequence": ["vd", "vin", "ready", "int_rst", "ph1", "rst_n", "range_sel", "supply"],
 }
 
@@ -232,6 +233,25 @@ def sampling(time, vd, ph1, ph2, band):
     }
 
 
+RESPONSE_MULTIPLES = (1, 2, 4, 6, 8, 12, 16)
+
+
+def response(time, vd, vin, base, settle, multiples=RESPONSE_MULTIPLES):
+    """Gain in dB at each tone of a sum of tones on multiples of base, over one period of base."""
+    gains = {}
+    for multiple in multiples:
+        frequency = multiple * base
+        drive = tone(time, vin, frequency, settle, multiple)
+        if drive < 1e-6:
+            raise BadWaveform(f"the input holds no tone at {frequency:g} Hz")
+        gains[frequency] = 20 * math.log10(tone(time, vd, frequency, settle, multiple) / drive)
+    return gains
+
+
+def frequency_name(frequency):
+    return f"{frequency:g}".replace(".", "p")
+
+
 def edges(time, value, threshold):
     """Rising and falling crossings of a threshold, at the first point past it."""
     high = value > threshold
@@ -327,6 +347,7 @@ def main(argv=None):
     parser.add_argument("--tone", type=float, help="tone frequency in Hz (passband, swing)")
     parser.add_argument("--settle", type=float, help="settling time of each segment in s (passband)")
     parser.add_argument("--start", type=float, help="window start in s (supply)")
+    parser.add_argument("--base", type=float, help="lowest tone in Hz (response)")
     parser.add_argument("--hold", type=float, default=4 / CLOCK_HZ, help="averaging window in s (powerup)")
     parser.add_argument("--band", type=float, default=1e-4, help="settling band in V (sampling)")
     parser.add_argument("--lead", type=float, default=0.5e-6,
@@ -350,6 +371,12 @@ def main(argv=None):
         elif args.bench == "sampling":
             time, columns = read_wrdata(paths[0], names)
             result = sampling(time, columns["vd"], columns["ph1"], columns["ph2"], args.band)
+        elif args.bench == "response":
+            if args.base is None or args.settle is None:
+                parser.error("response needs --base and --settle")
+            time, columns = read_wrdata(paths[0], names)
+            gains = response(time, columns["vd"], columns["vin"], args.base, args.settle)
+            result = {f"gain_{frequency_name(f)}hz_db": gain for f, gain in gains.items()}
         elif args.bench == "sequence":
             time, columns = read_wrdata(paths[0], names)
             for margin in sequence(time, columns, args.lead):

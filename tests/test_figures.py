@@ -437,3 +437,27 @@ def test_sequence_main_prints_each_margin(tmp_path, capsys):
     assert figures.main(["sequence", str(path)]) == 0
     lines = capsys.readouterr().out.split("\n")
     assert sum(line.startswith("ready_margin_us = ") for line in lines) == 2
+
+
+# response records
+
+def test_response_reads_each_tone_and_its_sign():
+    base = 125.0
+    time = np.linspace(0, 10e-3, 200001)
+    vin = sum(0.02 * np.sin(2 * math.pi * m * base * time) for m in figures.RESPONSE_MULTIPLES)
+    gains = {m: 0.5 ** (m / 4) for m in figures.RESPONSE_MULTIPLES}
+    vd = sum(-gains[m] * 0.02 * np.sin(2 * math.pi * m * base * time + 0.3) for m in figures.RESPONSE_MULTIPLES)
+    result = figures.response(time, vd, vin, base, 1.5e-3)
+    for m in figures.RESPONSE_MULTIPLES:
+        assert result[m * base] == pytest.approx(20 * math.log10(gains[m]), abs=0.01)
+
+
+def test_response_without_a_tone_fails():
+    time = np.linspace(0, 10e-3, 20001)
+    with pytest.raises(figures.BadWaveform):
+        figures.response(time, time, np.zeros_like(time), 125.0, 1.5e-3)
+
+
+def test_frequency_names_are_plain_words():
+    assert figures.frequency_name(62.5) == "62p5"
+    assert figures.frequency_name(1000.0) == "1000"

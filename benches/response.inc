@@ -1,0 +1,54 @@
+* Sum-of-tones body of the response records; the deck sets fbase, tsettle and range_level
+.param amplitude=0.02
+.param f1={fbase} f2={2*fbase} f3={4*fbase} f4={6*fbase} f5={8*fbase} f6={12*fbase} f7={16*fbase}
+.csparam tstop={tsettle+1/fbase}
+
+.include spice/kolvi_biquad.spice
+.include spice/kolvi.spice
+
+.options klu
+.options abstol=1e-11 chgtol=1e-13
+
+Vdd vdd 0 {vdd}
+Vclock vclock 0 {vdd}
+Vclk clk_source 0 pulse(0 {vdd} 1u 2n 2n 7.8105u 15.625u)
+Xclk clk_source 0 0 vclock vclock clk sky130_fd_sc_hd__buf_1
+
+Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
+Vrange range_sel 0 {range_level}
+
+* tones, half on each side
+Vcm_in cm_in 0 {vdd/2}
+Vt1_p t1_p cm_in sin(0 {amplitude/2} {f1})
+Vt2_p t2_p t1_p sin(0 {amplitude/2} {f2})
+Vt3_p t3_p t2_p sin(0 {amplitude/2} {f3})
+Vt4_p t4_p t3_p sin(0 {amplitude/2} {f4})
+Vt5_p t5_p t4_p sin(0 {amplitude/2} {f5})
+Vt6_p t6_p t5_p sin(0 {amplitude/2} {f6})
+Vt7_p drive_p t6_p sin(0 {amplitude/2} {f7})
+Vt1_n t1_n cm_in sin(0 {-amplitude/2} {f1})
+Vt2_n t2_n t1_n sin(0 {-amplitude/2} {f2})
+Vt3_n t3_n t2_n sin(0 {-amplitude/2} {f3})
+Vt4_n t4_n t3_n sin(0 {-amplitude/2} {f4})
+Vt5_n t5_n t4_n sin(0 {-amplitude/2} {f5})
+Vt6_n t6_n t5_n sin(0 {-amplitude/2} {f6})
+Vt7_n drive_n t6_n sin(0 {-amplitude/2} {f7})
+Rsource_p drive_p inp 1k
+Rsource_n drive_n inn 1k
+
+Xdut inp inn outp outn clk rst_n range_sel ready vdd 0 kolvi
+
+* ADC sampling capacitors
+Cadc_p outp 0 2p
+Cadc_n outn 0 2p
+
+.save v(outp) v(outn) v(drive_p) v(drive_n)
+.control
+set num_threads=1
+tran 1u $&tstop
+let vd = v(outp) - v(outn)
+let vin = v(drive_p) - v(drive_n)
+set wr_singlescale
+set wr_vecnames
+wrdata response.dat vd vin
+.endc
