@@ -9,14 +9,14 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test signoff pending layout full-scale plots clean
+.PHONY: all check test signoff pending layout flow full-scale plots clean
 
 # typical-corner benches and their table
 all:
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $(JOBS) --out build/typical
 	cat build/typical/spec/table.md
 
-check: pending layout signoff test
+check: pending layout flow signoff test
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -25,6 +25,11 @@ pending:
 # OTA layout from the kit's device generators, written to build/layout
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kolvi_ota.tcl < /dev/null
+
+# kolvi_ctrl through the stock OpenROAD flow into build/flow, read by the flow bench and by the
+# test of spice/kolvi_ctrl.spice
+flow:
+	bash flow/run_flow.sh
 
 # the drawn OTA alone, then the whole filter on its extracted netlist
 signoff:

@@ -1,6 +1,7 @@
 * Whole-filter fixture shared by the benches of the top cell
 
 .include spice/kolvi_biquad.spice
+.include spice/kolvi_ctrl.spice
 .include spice/kolvi.spice
 
 * KLU and looser charge and current tolerances take 40% off the CPU time of a whole-filter run, and

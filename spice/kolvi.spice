@@ -1,14 +1,8 @@
 * kolvi: anti-alias filter top
 .subckt kolvi inp inn outp outn clk rst_n range_sel ready vdd vss
 
-* pin buffers until the control logic exists
-Xrange range_sel vss vss vdd vdd range sky130_fd_sc_hd__buf_1
-Xrange_b range_sel vss vss vdd vdd range_b sky130_fd_sc_hd__inv_1
-Xrst rst_n vss vss vdd vdd int_rst sky130_fd_sc_hd__inv_1
-Xrst_b rst_n vss vss vdd vdd int_rst_b sky130_fd_sc_hd__buf_1
-
-* ready claims nothing yet, so it is held low
-Xready vss vss vdd vdd ready_hi ready sky130_fd_sc_hd__conb_1
+* control logic
+Xctrl clk rst_n range_sel range range_b int_rst int_rst_b ready vdd vss kolvi_ctrl
 
 * references
 Xbias ibias_a ibias_b vdd vss kolvi_bias

@@ -1,0 +1,150 @@
+import math
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "rtl"))
+import flow  # noqa: E402
+import logic  # noqa: E402
+import ready_counts  # noqa: E402
+
+
+# Ready counts
+
+def test_settling_of_a_first_order_step():
+    # 1 - 0.9^n enters 0.1% of its final value at n = ceil(ln(1e-3) / ln(0.9)) = 66
+    output = [1 - 0.9 ** n for n in range(1, 400)]
+    assert ready_counts.settling_periods(output) == 66
+
+
+def test_settling_takes_the_last_excursion():
+    output = [1.0] * 50 + [1.01] + [1.0] * 50
+    assert ready_counts.settling_periods(output) == 52
+
+
+def test_settling_of_a_falling_step():
+    output = [-1 + 0.9 ** n for n in range(1, 400)]
+    assert ready_counts.settling_periods(output) == 66
+
+
+def test_unsettled_or_empty_response_fails():
+    with pytest.raises(ValueError):
+        ready_counts.settling_periods([1 - 0.999 ** n for n in range(1, 400)])
+    with pytest.raises(ValueError):
+        ready_counts.settling_periods([0.0] * 10)
+    with pytest.raises(ValueError):
+        ready_counts.settling_periods([])
+
+
+def test_counts_follow_the_biquad():
+    counts = ready_counts.counts()
+    settle_1k, count_1k = counts["1 kHz"]
+    settle_250, count_250 = counts["250 Hz"]
+    period = 1 / ready_counts.biquad.FS
+    assert 1.5e-3 < settle_1k * period < 1.8e-3
+    assert 3.6 < settle_250 / settle_1k < 4.4
+    for settle, count in counts.values():
+        assert 300e-6 <= (count - settle) * period <= 500e-6
+
+
+def test_counts_take_the_slowest_corner(monkeypatch):
+    caps = ready_counts.ranges()["1 kHz"]
+    slow = (2.0, 2.0)
+    fast = (0.5, 0.5)
+    expected = ready_counts.settling_periods(ready_counts.step_response(caps, *slow))
+    assert expected > ready_counts.settling_periods(ready_counts.step_response(caps, *fast))
+    for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
+        monkeypatch.setattr(ready_counts, "CORNERS", corners)
+        assert ready_counts.counts()["1 kHz"][0] == expected
+
+
+def test_rtl_holds_the_counts():
+    text = (ROOT / "rtl" / "kolvi_ctrl.sv").read_text()
+    counts = ready_counts.counts()
+    assert re.search(r"COUNT_1KHZ = %d;" % counts["1 kHz"][1], text)
+    assert re.search(r"COUNT_250HZ = %d;" % counts["250 Hz"][1], text)
+
+
+# Logic bench
+
+def test_logic_figure_is_read():
+    assert logic.read_figure("x\nfailures = 3\n", "failures") == 3
+    assert logic.read_figure("failures = 0\n", "failures") == 0
+
+
+@pytest.mark.parametrize("log", ["", "failures = \n", "failures = x\n", "failures = -1\n",
+                                 "failures = 0\nfailures = 0\n", "unknown_outputs = 0\n"])
+def test_missing_or_garbled_logic_figure_fails(log):
+    with pytest.raises(logic.BenchError):
+        logic.read_figure(log, "failures")
+
+
+def test_logic_bench_fails_without_its_rtl(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.bench(tmp_path, rtl=[tmp_path / "missing.sv"])
+
+
+# Flow bench
+
+STA_LOG = """\
+Startpoint: a
+slack (MET)
+setup_slack 15618.780273
+hold_slack -0.012500
+"""
+
+
+def test_slacks_are_read_with_their_sign():
+    assert flow.read_slacks(STA_LOG) == (15618.780273, -0.0125)
+
+
+@pytest.mark.parametrize("log", [STA_LOG.replace("hold_slack -0.012500\n", ""),
+                                 STA_LOG.replace("-0.012500", "INF?"),
+                                 STA_LOG + "Error: read_spef failed\n",
+                                 STA_LOG + "setup_slack 1.0\n"])
+def test_missing_or_garbled_slack_fails(log):
+    with pytest.raises(flow.BenchError):
+        flow.read_slacks(log)
+
+
+def test_antennas_are_read():
+    log = "[INFO ANT-0002] Found 3 net violations.\n[INFO ANT-0001] Found 5 pin violations.\n"
+    assert flow.read_antennas(log) == 3
+    with pytest.raises(flow.BenchError):
+        flow.read_antennas("[INFO ANT-0001] Found 5 pin violations.\n")
+
+
+def test_route_drc_markers_are_counted(tmp_path):
+    report = tmp_path / "drc.rpt"
+    report.write_text("")
+    assert flow.read_route_drc(report) == 0
+    marker = "violation type: Short\n  srcs: net1 net2\n  bbox = ( 1, 2 ) - ( 3, 4 ) on Layer met1\n"
+    report.write_text(marker * 2)
+    assert flow.read_route_drc(report) == 2
+    report.write_text("garbage\n")
+    with pytest.raises(flow.BenchError):
+        flow.read_route_drc(report)
+    with pytest.raises(OSError):
+        flow.read_route_drc(tmp_path / "missing.rpt")
+
+
+def test_flow_results_of_other_sources_are_refused(tmp_path):
+    with pytest.raises(flow.BenchError):
+        flow.check_sources(tmp_path)
+    for name in flow.SOURCES:
+        copy = tmp_path / "source" / name
+        copy.parent.mkdir(parents=True, exist_ok=True)
+        copy.write_bytes((ROOT / name).read_bytes())
+    flow.check_sources(tmp_path)
+    (tmp_path / "source" / flow.SOURCES[0]).write_text("module kolvi_ctrl; endmodule\n")
+    with pytest.raises(flow.BenchError):
+        flow.check_sources(tmp_path)
+
+
+def test_flow_bench_fails_without_results(tmp_path):
+    with pytest.raises(flow.BenchError):
+        flow.bench(tmp_path / "nothing", tmp_path, "/nonexistent")
