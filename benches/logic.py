@@ -50,14 +50,15 @@ def run(command, folder, log):
     return result.stdout
 
 
-def bench(folder, rtl=RTL, runs=RUNS):
+def bench(folder, rtl=RTL, runs=RUNS, defines=()):
     figures = {}
     for top, sources, figure in runs:
         image = Path(folder) / (top + ".vvp")
         log = Path(folder) / (top + ".log")
         log.write_text("")
         sources = [str(path) for path in list(rtl) + sources]
-        run(["iverilog", "-g2012", "-s", top, "-o", str(image)] + sources, folder, log)
+        options = ["-D" + define for define in defines]
+        run(["iverilog", "-g2012"] + options + ["-s", top, "-o", str(image)] + sources, folder, log)
         figures[figure] = read_figure(run(["vvp", "-n", str(image)], folder, log), figure)
     return figures
 

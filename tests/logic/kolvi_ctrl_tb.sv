@@ -7,6 +7,9 @@ module kolvi_ctrl_tb;
     localparam int SEED = 20261225;
     localparam int RANDOM_EVENTS = 400;
 
+    // time allowed for the reset to reach the outputs in a netlist with cell delays
+    localparam real SETTLE = 100.0;
+
     logic clk = 0;
     logic rst_n = 0;
     logic range_sel = 0;
@@ -81,14 +84,13 @@ module kolvi_ctrl_tb;
     // ready rises exactly one count after int_rst releases
     int since_release = -1;
 
-    always @(posedge clk) begin
-        #1;
+    always @(negedge clk) begin
         if (int_rst !== 1'b0) since_release = -1;
         else since_release++;
     end
 
     always @(posedge ready) begin
-        #2;
+        @(negedge clk) #1;
         ready_rises[range]++;
         if (since_release != (range ? model.COUNT_250HZ : model.COUNT_1KHZ)) begin
             failures++;
@@ -105,7 +107,7 @@ module kolvi_ctrl_tb;
 
     task automatic pulse_reset(int periods);
         rst_n = 0;
-        #1 compare("reset");
+        #(SETTLE) compare("reset");
         wait_periods(periods);
         rst_n = 1;
     endtask
@@ -186,7 +188,7 @@ module kolvi_ctrl_tb;
                 pulse_reset(1 + $urandom(seed) % 4);
             end else begin
                 rst_n = 0;
-                #1 compare("reset");
+                #(SETTLE) compare("reset");
                 set_range($urandom(seed) % 2);
                 if (range_sel) releases_high++;
                 wait_periods($urandom(seed) % 3);
