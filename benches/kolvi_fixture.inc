@@ -10,6 +10,11 @@
 .options klu
 .options abstol=1e-11 chgtol=1e-13
 
+* Bypass skips devices whose terminals have not moved, which takes 30% off a run with the control
+* logic's gate-level netlist (218 s of CPU per ms of circuit at tt against 310 s). It moved fc_error_db
+* by 0.015 dB at tt.
+.options bypass=1
+
 * 64 kHz clock through a kit buffer, supplied from vclock
 Vclk clk_source 0 pulse(0 {vdd} 1u 2n 2n 7.8105u 15.625u)
 Xclk clk_source 0 0 vclock vclock clk sky130_fd_sc_hd__buf_1

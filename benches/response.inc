@@ -4,10 +4,12 @@
 .csparam tstop={tsettle+1/fbase}
 
 .include spice/kolvi_biquad.spice
+.include spice/kolvi_ctrl.spice
 .include spice/kolvi.spice
 
 .options klu
 .options abstol=1e-11 chgtol=1e-13
+.options bypass=1
 
 Vdd vdd 0 {vdd}
 Vclock vclock 0 {vdd}

@@ -6,10 +6,12 @@ Kolvi reset and range sequence with the control logic
 .csparam tstop={tstop}
 
 .include spice/kolvi_biquad.spice
+.include spice/kolvi_ctrl.spice
 .include spice/kolvi.spice
 
 .options klu
 .options abstol=1e-11 chgtol=1e-13
+.options bypass=1
 
 * supply, and the clock buffer and input common mode that ramp with it
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
