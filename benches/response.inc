@@ -3,18 +3,10 @@
 .param f1={fbase} f2={2*fbase} f3={4*fbase} f4={6*fbase} f5={8*fbase} f6={12*fbase} f7={16*fbase}
 .csparam tstop={tsettle+1/fbase}
 
-.include spice/kolvi_biquad.spice
-.include spice/kolvi_ctrl.spice
-.include spice/kolvi.spice
-
-.options klu
-.options abstol=1e-11 chgtol=1e-13
-.options bypass=1
+.include benches/kolvi_top.inc
 
 Vdd vdd 0 {vdd}
 Vclock vclock 0 {vdd}
-Vclk clk_source 0 pulse(0 {vdd} 1u 2n 2n 7.8105u 15.625u)
-Xclk clk_source 0 0 vclock vclock clk sky130_fd_sc_hd__buf_1
 
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 Vrange range_sel 0 {range_level}
@@ -37,12 +29,6 @@ Vt6_n t6_n t5_n sin(0 {-amplitude/2} {f6})
 Vt7_n drive_n t6_n sin(0 {-amplitude/2} {f7})
 Rsource_p drive_p inp 1k
 Rsource_n drive_n inn 1k
-
-Xdut inp inn outp outn clk rst_n range_sel ready vdd 0 kolvi
-
-* ADC sampling capacitors
-Cadc_p outp 0 2p
-Cadc_n outn 0 2p
 
 .save v(outp) v(outn) v(drive_p) v(drive_n)
 .control

@@ -5,19 +5,11 @@ Kolvi reset and range sequence with the control logic
 .param period=15.625u
 .csparam tstop={tstop}
 
-.include spice/kolvi_biquad.spice
-.include spice/kolvi_ctrl.spice
-.include spice/kolvi.spice
-
-.options klu
-.options abstol=1e-11 chgtol=1e-13
-.options bypass=1
+.include benches/kolvi_top.inc
 
 * supply, and the clock buffer and input common mode that ramp with it
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
 Vclock vclock vdd 0
-Vclk clk_source 0 pulse(0 {vdd} 1u 2n 2n 7.8105u 15.625u)
-Xclk clk_source 0 0 vclock vclock clk sky130_fd_sc_hd__buf_1
 
 * pins
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+10n} {vdd})
@@ -29,12 +21,6 @@ Vin_p drive_p cm_in pwl(0 {step/2} {tback-period} {step/2} {tback-period+1u} {st
 Vin_n drive_n cm_in pwl(0 {-step/2} {tback-period} {-step/2} {tback-period+1u} {-step})
 Rsource_p drive_p inp 1k
 Rsource_n drive_n inn 1k
-
-Xdut inp inn outp outn clk rst_n range_sel ready vdd 0 kolvi
-
-* ADC sampling capacitors
-Cadc_p outp 0 2p
-Cadc_n outn 0 2p
 
 .save v(outp) v(outn) v(drive_p) v(drive_n) v(ready) v(rst_n) v(range_sel) v(vdd) v(xdut.int_rst) v(xdut.ph1)
 .control
