@@ -1,0 +1,334 @@
+"""Gain error, distortion, aliasing, clock feedthrough and noise of the Kolvi filter, 1 kHz range."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from biquad import FS
+
+BOLTZMANN = 1.380649e-23
+FULL_SCALE_PEAK = 0.6
+FULL_SCALE_RMS = FULL_SCALE_PEAK / math.sqrt(2)
+BAND = (0.5, 1e3)
+# time that each phase leaves for settling, a half period less the gap and the lag
+PHASE_TIME = 0.5 / FS - 0.1e-6
+HARMONICS = range(2, 10)
+
+
+class ModelError(Exception):
+    pass
+
+
+@dataclass
+class Ota:
+    """Open-loop differential gain at DC output levels, unity-gain frequency, input noise."""
+    levels: np.ndarray
+    gains: np.ndarray
+    gbw: float
+    noise_frequency: np.ndarray
+    noise_density: np.ndarray
+    coefficients: np.ndarray = field(init=False)
+
+    def __post_init__(self):
+        if len(self.levels) < 5 or np.any(self.gains <= 1):
+            raise ModelError("the OTA needs at least five output levels, each with a gain above 1")
+        # 1/A(v) as a quartic in the differential output, integrated into the input error
+        inverse = np.polyfit(self.levels, 1 / self.gains, 4)[::-1]
+        self.coefficients = inverse / np.arange(1, len(inverse) + 1)
+
+    @property
+    def dc_gain(self):
+        return 1 / self.coefficients[0]
+
+    def error(self, output):
+        """Differential input that holds the output at this level, less the offset."""
+        return sum(c * output ** (k + 1) for k, c in enumerate(self.coefficients))
+
+    def error_slope(self, output):
+        return sum((k + 1) * c * output ** k for k, c in enumerate(self.coefficients))
+
+    def white_density(self):
+        """The flat floor of the input noise, between 1 kHz and 1 MHz."""
+        inside = (self.noise_frequency >= 1e3) & (self.noise_frequency <= 1e6)
+        if not np.any(inside):
+            raise ModelError("the OTA noise spectrum does not reach from 1 kHz to 1 MHz")
+        return float(np.min(self.noise_density[inside]))
+
+
+@dataclass
+class SamplingBranch:
+    """Prefilter with the C1 branch loading it, as C1 holds it at the end of ph1.
+
+    stair_in and stair_out are the DC input and the held voltage at each step of the staircase,
+    tones maps an input frequency to the held amplitude over the input amplitude.
+    """
+    stair_in: np.ndarray
+    stair_out: np.ndarray
+    tones: dict
+    noise_frequency: np.ndarray
+    noise_density: np.ndarray
+    coefficients: np.ndarray = field(init=False)
+
+    def __post_init__(self):
+        if len(self.stair_in) < 4:
+            raise ModelError("the staircase needs at least four levels")
+        # offset, gain and the second and third order terms about zero
+        self.coefficients = np.polyfit(self.stair_in, self.stair_out, 3)[::-1]
+        if self.coefficients[1] <= 0:
+            raise ModelError("the sampling branch does not pass the input with a positive gain")
+
+    @property
+    def dc_gain(self):
+        return float(self.coefficients[1])
+
+    def held(self, x):
+        """Held differential voltage for a slow input x, without the offset."""
+        _, g1, g2, g3 = self.coefficients
+        return g1 * x + g2 * x ** 2 + g3 * x ** 3
+
+    def gain(self, frequency):
+        try:
+            return self.tones[frequency]
+        except KeyError:
+            raise ModelError(f"no tone at {frequency:g} Hz in the sampling-branch run") from None
+
+    def folded_density(self, frequency, images=40):
+        """Noise of the prefilter output as the held samples see it, every image folded in."""
+        f = np.asarray(frequency, dtype=float)
+        total = np.zeros_like(f)
+        log_f = np.log(self.noise_frequency)
+        log_s = np.log(self.noise_density ** 2)
+        top = self.noise_frequency[-1]
+        for k in range(-images, images + 1):
+            image = np.abs(f + k * FS)
+            inside = image <= top
+            image = np.clip(image, self.noise_frequency[0], top)
+            total += np.where(inside, np.exp(np.interp(np.log(image), log_f, log_s)), 0.0)
+        return total
+
+
+@dataclass
+class Switch:
+    """On-resistance over the input level and the charge that an opening switch leaves on C1."""
+    levels: np.ndarray
+    resistance: np.ndarray
+    charge_levels: np.ndarray
+    charge: np.ndarray
+    vcm: float
+
+    def __post_init__(self):
+        if np.any(self.resistance <= 0):
+            raise ModelError("a switch on-resistance is not positive")
+
+    def on_resistance(self, level):
+        return np.interp(level, self.levels, self.resistance)
+
+    def settling_error(self, signal, capacitor):
+        """Share of a sampled step still missing at the end of a phase, through two switches.
+
+        signal is the per-side excursion from vcm; the far plate switch sits at vcm.
+        """
+        tau = capacitor * (self.on_resistance(self.vcm + signal) + self.on_resistance(self.vcm))
+        return np.exp(-PHASE_TIME / tau)
+
+    def injected(self):
+        return float(np.interp(self.vcm, self.charge_levels, self.charge))
+
+
+@dataclass
+class Parts:
+    """Per-side capacitors at the corner, in F, as the differential half circuit sees them."""
+    c1: float
+    c2: float
+    c3: float
+    c4: float
+    ca: float
+    cb: float
+    summing_a: float
+    summing_b: float
+
+
+class Filter:
+    """Difference equations of the biquad in charge, with the fitted parts.
+
+    At the end of ph2 of period n the charge at A's summing node x gives, with x = -e(VA),
+
+        CA VA(n) + (CA + C1 + C2 + Cpa) e(VA(n)) = CA VA(n-1) + (CA + Cpa) e(VA(n-1))
+                                                  - C1 u(n) - C2 VB(n-1)
+        CB VB(n) + (CB + C3 + C4 + Cpb) e(VB(n)) = CB VB(n-1) + (CB + Cpb) e(VB(n-1))
+                                                  + C3 VA(n-1) - C4 VB(n-1)
+
+    where u is the held prefilter output. For e = 0 these are the equations of biquad.py.
+    """
+
+    def __init__(self, parts, ota, branch, switch, temperature):
+        self.parts = parts
+        self.ota = ota
+        self.branch = branch
+        self.switch = switch
+        self.kelvin = temperature + 273.15
+        p = parts
+        self.swing_a = p.ca + p.c1 + p.c2 + p.summing_a
+        self.swing_b = p.cb + p.c3 + p.c4 + p.summing_b
+        # incomplete transfer at the end of ph2, from the loop bandwidth of each integrator
+        self.transfer_a = 1 - math.exp(-2 * math.pi * self.bandwidth("a") * PHASE_TIME)
+        self.transfer_b = 1 - math.exp(-2 * math.pi * self.bandwidth("b") * PHASE_TIME)
+
+    def feedback(self, integrator):
+        p = self.parts
+        if integrator == "a":
+            return p.ca / self.swing_a
+        return p.cb / self.swing_b
+
+    def bandwidth(self, integrator):
+        return self.feedback(integrator) * self.ota.gbw
+
+    # Linear response
+
+    def _determinant(self, zi):
+        p, a = self.parts, self.ota.dc_gain
+        a1 = p.ca + self.swing_a / a
+        a0 = p.ca + (p.ca + p.summing_a) / a
+        b1 = p.cb + self.swing_b / a
+        b0 = p.cb + (p.cb + p.summing_b) / a
+        c2 = p.c2 * self.transfer_a
+        c3 = p.c3 * self.transfer_b
+        c4 = p.c4 * self.transfer_b
+        left = a1 - a0 * zi
+        return left, left * (b1 - (b0 - c4) * zi) + c2 * c3 * zi ** 2, c3
+
+    def response(self, frequency):
+        """VB over the held input u at the sample instants."""
+        zi = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / FS)
+        _, determinant, c3 = self._determinant(zi)
+        return -self.parts.c1 * self.transfer_a * c3 * zi / determinant
+
+    def charge_response(self, frequency, integrator):
+        """VB over a charge put on the summing node of integrator a or b."""
+        zi = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / FS)
+        left, determinant, c3 = self._determinant(zi)
+        return (c3 * zi if integrator == "a" else left) / determinant
+
+    def gain_db(self, frequency):
+        held = self.branch.dc_gain if frequency == 0 else self.branch.gain(frequency)
+        return 20 * math.log10(held * abs(complex(self.response(frequency))))
+
+    def alias_db(self, frequency):
+        """Level of the in-band alias of a tone near the clock, relative to the tone."""
+        alias = abs(frequency - round(frequency / FS) * FS)
+        return 20 * math.log10(self.branch.gain(frequency) * abs(complex(self.response(alias))))
+
+    # Distortion
+
+    def record(self, amplitude, frequency, periods=20, settle=4000, iterations=4):
+        """Output samples of a long run of the difference equations with every fitted nonlinearity."""
+        per_period = FS / frequency
+        if abs(per_period - round(per_period)) > 1e-9:
+            raise ModelError(f"{frequency:g} Hz is not a whole number of clock periods")
+        count = settle + periods * int(round(per_period))
+        n = np.arange(count)
+        held = self.branch.held(amplitude * np.sin(2 * np.pi * frequency * n / FS))
+        p, e, slope = self.parts, self.ota.error, self.ota.error_slope
+        c1 = p.c1 * self.transfer_a
+        c2 = p.c2 * self.transfer_a
+        c3 = p.c3 * self.transfer_b
+        c4 = p.c4 * self.transfer_b
+
+        def sampled(level, capacitor):
+            return level * (1 - self.switch.settling_error(level / 2, capacitor))
+
+        def solve(rhs, capacitor, swing, guess):
+            v = guess
+            for _ in range(iterations):
+                v -= (capacitor * v + swing * e(v) - rhs) / (capacitor + swing * slope(v))
+            return v
+
+        va = vb = 0.0
+        out = np.empty(count)
+        for k in range(count):
+            u_c2 = sampled(vb, p.c2)
+            u_c3 = sampled(va, p.c3)
+            u_c4 = sampled(vb, p.c4)
+            rhs_a = p.ca * va + (p.ca + p.summing_a) * e(va) - c1 * held[k] - c2 * u_c2
+            rhs_b = p.cb * vb + (p.cb + p.summing_b) * e(vb) + c3 * u_c3 - c4 * u_c4
+            va = solve(rhs_a, p.ca, self.swing_a, va)
+            vb = solve(rhs_b, p.cb, self.swing_b, vb)
+            out[k] = vb
+        return out[settle:]
+
+    def thd_dbc(self, amplitude=FULL_SCALE_PEAK, frequency=200.0, periods=20):
+        return thd_dbc(self.record(amplitude, frequency, periods), periods)
+
+    # Noise
+
+    def output_noise(self, points=4000):
+        """Output noise in V rms from 0.5 Hz to 1 kHz, and the share of each source in V2."""
+        f = np.geomspace(*BAND, points)
+        p, kt = self.parts, BOLTZMANN * self.kelvin
+        to_a = np.abs(self.charge_response(f, "a")) ** 2
+        to_b = np.abs(self.charge_response(f, "b")) ** 2
+        to_input = np.abs(self.response(f)) ** 2
+        zi = np.exp(-2j * np.pi * f / FS)
+
+        # two sides and two phases of kT/C a period, as a one-sided density of charge
+        def ktc(capacitor):
+            return 8 * kt * capacitor / FS
+
+        # the OTA's white noise folds down from its loop bandwidth, once in each phase
+        white = self.ota.white_density() ** 2
+        density = np.interp(f, self.ota.noise_frequency, self.ota.noise_density ** 2)
+        slow = np.maximum(density - white, 0.0)
+
+        def ota(integrator, swing, summing, capacitor):
+            folded = white * math.pi * (self.bandwidth(integrator) + self.ota.gbw) / FS
+            weight = np.abs((capacitor + summing) * (1 - zi) + (swing - capacitor - summing)) ** 2
+            return (slow + folded) * weight
+
+        shares = {
+            "ktc_c1": ktc(p.c1) * to_a,
+            "ktc_c2": ktc(p.c2) * to_a,
+            "ktc_c3": ktc(p.c3) * to_b,
+            "ktc_c4": ktc(p.c4) * to_b,
+            "ota_a": ota("a", self.swing_a, p.summing_a, p.ca) * to_a,
+            "ota_b": ota("b", self.swing_b, p.summing_b, p.cb) * to_b,
+            "prefilter": self.branch.folded_density(f) * to_input,
+        }
+        powers = {name: float(np.trapezoid(value, f)) for name, value in shares.items()}
+        return math.sqrt(sum(powers.values())), powers
+
+    def dynamic_range_db(self):
+        rms, _ = self.output_noise()
+        return 20 * math.log10(FULL_SCALE_RMS / rms)
+
+    # Clock feedthrough
+
+    def feedthrough_mv(self):
+        """Per-side output shift from the charge of A's four summing-side switches each period.
+
+        The two sides inject alike, so the differential output keeps only their mismatch.
+        """
+        return 1e3 * 4 * abs(self.switch.injected()) / self.parts.c2
+
+
+def tone_amplitude(samples, cycles):
+    """Amplitude of the component that makes exactly cycles periods in the record."""
+    n = np.arange(len(samples))
+    phase = 2 * np.pi * cycles * n / len(samples)
+    return 2 * abs(np.sum(samples * np.exp(-1j * phase))) / len(samples)
+
+
+def thd_dbc(samples, periods, harmonics=HARMONICS):
+    """THD of a record that holds a whole number of periods of the fundamental."""
+    fundamental = tone_amplitude(samples, periods)
+    if fundamental <= 0:
+        raise ModelError("the record holds no fundamental")
+    if max(harmonics) * periods >= len(samples) / 2:
+        raise ModelError("the record is too short for the harmonics")
+    power = sum(tone_amplitude(samples, h * periods) ** 2 for h in harmonics)
+    return 10 * math.log10(max(power, 1e-300) / fundamental ** 2)
+
+
+def ktc_rms(capacitor, temperature):
+    """Sampled kT/C noise of one capacitor, V rms."""
+    return math.sqrt(BOLTZMANN * (temperature + 273.15) / capacitor)

@@ -1,0 +1,191 @@
+#!/usr/bin/env python3
+"""Kolvi model at one corner: block simulations, fit, and the model's figures."""
+
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import netlist  # noqa: E402
+import spice  # noqa: E402
+from kolvi_model import (Filter, ModelError, Ota, Parts, SamplingBranch, Switch,  # noqa: E402
+                         FS)
+
+DECKS = spice.ROOT / "model" / "decks"
+BIQUAD = spice.ROOT / "spice" / "kolvi_biquad.spice"
+OTA_LEVELS = 9
+SWITCH_LEVELS = 7
+STAIR_STEPS = 7
+STAIR_DWELL = 13 / FS
+TONE_AMPLITUDE = 0.1
+TONES = (1e3, 63e3, 65e3)
+TONE_WINDOW = (0.3e-3, 1.3e-3)
+# C1 is read 50 ns before ph1d falls, before the top-plate switch opens on ph1
+HOLD_EARLY = 50e-9
+
+
+def biquad_lines():
+    if not BIQUAD.is_file():
+        raise ModelError(f"{BIQUAD} is missing")
+    return netlist.subcircuit(BIQUAD.read_text(), "kolvi_biquad")
+
+
+# Capacitors
+
+def capacitors(run, lines):
+    text, keys = netlist.capacitor_deck(lines)
+    include = run.write("capacitors.inc", text)
+    run.simulate(DECKS / "capacitors.sp", ["capacitors.raw"], {"CAPACITORS": str(include)})
+    table = spice.read_raw(run.folder / "capacitors.raw")
+    frequency = table.get("frequency")
+    if frequency is None:
+        raise ModelError("capacitors.raw has no frequency")
+    values = {}
+    for group, side in keys:
+        current = [vector for name, vector in table.items() if f"vsense_{group}_{side}" in name]
+        if len(current) != 1:
+            raise ModelError(f"capacitors.raw has no current of {group.upper()} side {side}")
+        values[(group, side)] = abs(current[0][0].imag) / (2 * math.pi * frequency[0].real)
+    return values
+
+
+def parts(values, loads):
+    """Per-side values, the mean of the two sides, with the summing-node wire loads."""
+    def mean(group):
+        return 0.5 * (values[(group, "p")] + values[(group, "n")])
+
+    def load(*names):
+        try:
+            return 0.5 * sum(loads[name] for name in names)
+        except KeyError as missing:
+            raise ModelError(f"the biquad has no {missing.args[0]}") from None
+
+    return Parts(c1=mean("c1"), c2=mean("c2"), c3=mean("c3"), c4=mean("c4"),
+                 ca=mean("ca"), cb=mean("cb"),
+                 summing_a=load("CW_SAP", "CW_SAN"), summing_b=load("CW_SBP", "CW_SBN"))
+
+
+# OTA
+
+def ota(run):
+    printed = run.simulate(DECKS / "ota.sp", ["ota_noise.dat"])
+    levels = spice.need(printed, [f"level{k}" for k in range(OTA_LEVELS)], "ota.sp")
+    gains = spice.need(printed, [f"gain{k}" for k in range(OTA_LEVELS)], "ota.sp")
+    (gbw,) = spice.need(printed, ["gbw_hz"], "ota.sp")
+    frequency, columns = spice.read_columns(run.folder / "ota_noise.dat", ["density"])
+    return Ota(np.array(levels), np.array(gains), gbw, frequency, columns["density"])
+
+
+# Switch
+
+def switch(run, unit):
+    """Switch figures; unit is one C1 instance at this corner, the switch deck's load."""
+    printed = run.simulate(DECKS / "switch.sp", ["injection.dat"])
+    levels = spice.need(printed, [f"level{k}" for k in range(SWITCH_LEVELS)], "switch.sp")
+    resistance = spice.need(printed, [f"ron{k}" for k in range(SWITCH_LEVELS)], "switch.sp")
+    time, columns = spice.read_columns(run.folder / "injection.dat", ["ph1", "low", "middle", "high"])
+    edges = spice.falling_edges(time, columns["ph1"])
+    edges = edges[edges > 20e-6]
+    if not len(edges):
+        raise ModelError("injection.dat has no ph1 edge after 20 us")
+    edge = edges[0]
+    charge = [unit * (spice.held(time, columns[name], np.array([edge]), -1e-6)[0]
+                      - spice.held(time, columns[name], np.array([edge]), 0.3e-6)[0])
+              for name in ("low", "middle", "high")]
+    middle = run.vdd / 2
+    return Switch(np.array(levels), np.abs(np.array(resistance)),
+                  np.array([middle - 0.3, middle, middle + 0.3]), np.array(charge), middle)
+
+
+# Prefilter and C1 branch
+
+def sampling_branch(run, lines):
+    include = run.write("branch.inc", netlist.sampling_branch(lines, "c1"))
+    run.simulate(DECKS / "prefilter.sp", ["prefilter.dat", "prefilter_noise.dat"],
+                 {"BRANCH": str(include)})
+    names = ["ph1d", "stair_in", "stair", "tone_1k", "tone_63k", "tone_65k"]
+    time, columns = spice.read_columns(run.folder / "prefilter.dat", names)
+    edges = spice.falling_edges(time, columns["ph1d"])
+    held = {name: spice.held(time, columns[name], edges, HOLD_EARLY) for name in names[1:]}
+
+    stair_in, stair_out = [], []
+    for step in range(1, STAIR_STEPS + 1):
+        start, stop = step * STAIR_DWELL + 0.14e-3, (step + 1) * STAIR_DWELL - 5e-6
+        inside = (edges > start) & (edges < stop)
+        if np.count_nonzero(inside) < 3:
+            raise ModelError(f"staircase step {step} holds fewer than three samples")
+        stair_in.append(np.mean(held["stair_in"][inside]))
+        stair_out.append(np.mean(held["stair"][inside]))
+
+    inside = (edges >= TONE_WINDOW[0]) & (edges < TONE_WINDOW[1])
+    expected = round((TONE_WINDOW[1] - TONE_WINDOW[0]) * FS)
+    if abs(np.count_nonzero(inside) - expected) > 1:
+        raise ModelError(f"the tone window holds {np.count_nonzero(inside)} samples, not {expected}")
+    tones = {}
+    for frequency, name in zip(TONES, ("tone_1k", "tone_63k", "tone_65k")):
+        alias = abs(frequency - round(frequency / FS) * FS)
+        tones[frequency] = sine_amplitude(edges[inside], held[name][inside], alias) / TONE_AMPLITUDE
+
+    frequency, columns = spice.read_columns(run.folder / "prefilter_noise.dat", ["density"])
+    return SamplingBranch(np.array(stair_in), np.array(stair_out), tones, frequency,
+                          columns["density"])
+
+
+def sine_amplitude(time, value, frequency):
+    """Least-squares amplitude of one frequency with an offset, at arbitrary sample times."""
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.cos(phase), np.sin(phase), np.ones_like(time)])
+    solution, *_ = np.linalg.lstsq(basis, value, rcond=None)
+    return math.hypot(solution[0], solution[1])
+
+
+# Whole model
+
+def build(run):
+    lines = biquad_lines()
+    values = capacitors(run, lines)
+    units = sum(1 for group, side, *_ in netlist.mim_instances(lines) if (group, side) == ("c1", "p"))
+    return Filter(parts(values, netlist.fixed_loads(lines)), ota(run), sampling_branch(run, lines),
+                  switch(run, values[("c1", "p")] / units), run.temperature)
+
+
+def figures(model):
+    rms, powers = model.output_noise()
+    result = {
+        "thd_dbc": model.thd_dbc(),
+        "dr_db": model.dynamic_range_db(),
+        "noise_uv": 1e6 * rms,
+        "gain_dc_db": model.gain_db(0),
+        "gain_1k_db": model.gain_db(1e3),
+        "fc_error_db": model.gain_db(1e3) - model.gain_db(0) + 3,
+        "alias_63k_db": model.alias_db(63e3),
+        "alias_65k_db": model.alias_db(65e3),
+        "feedthrough_mv": model.feedthrough_mv(),
+        "ota_gain_db": 20 * math.log10(model.ota.dc_gain),
+        "ota_gbw_hz": model.ota.gbw,
+        "prefilter_gain_db": 20 * math.log10(model.branch.dc_gain),
+    }
+    for name, power in powers.items():
+        result[f"noise_{name}_uv"] = 1e6 * math.sqrt(power)
+    return result
+
+
+def main():
+    try:
+        run = spice.Run()
+        result = figures(build(run))
+    except (ModelError, netlist.NetlistError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, number in result.items():
+        if not math.isfinite(number):
+            print(f"error: {name} is not finite", file=sys.stderr)
+            return 1
+        print(f"{name} = {number:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
