@@ -54,7 +54,7 @@ MISMATCH_BENCHES := ota_ac startup passband
 SAMPLES ?= 30
 RECORD_JOBS ?= 3
 
-.PHONY: crossings mismatch
+.PHONY: crossings mismatch thd-transistors
 
 # Each run logs its command, output and exit status, and a failed run does not stop
 # the others, so that the summary can record every failure.
@@ -75,3 +75,13 @@ mismatch:
 	command="signoff sim records/mismatch.toml $(MISMATCH_BENCHES) --corner $(TYPICAL) --samples $(SAMPLES) -j $(RECORD_JOBS) --out build/mismatch/runs"; \
 	{ echo "$$ $$command"; $$command 2>&1; echo "exit $$?"; } | tee build/mismatch/logs/sim.log
 	$(PYTHON) records/summarise.py mismatch records/mismatch.toml build/mismatch --out doc/mismatch.md
+
+# whole-filter THD at 1.2 Vpp and 200 Hz on transistors beside the model's, written to
+# doc/thd_transistors.md; about 10 minutes of CPU a corner at tt, two corners side by side
+THD_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
+THD_JOBS ?= 2
+
+thd-transistors:
+	rm -rf build/thd
+	-signoff sim records/thd.toml thd_transistors --corner $(shell echo $(THD_CORNERS) | tr ' ' ',') -j $(THD_JOBS) --out build/thd
+	$(PYTHON) model/thd_transistors.py --record build/thd --corners $(THD_CORNERS) --command "make thd-transistors"

@@ -302,3 +302,13 @@ def test_kit_cells_taken_only_when_missing():
     assert "conb_1" in cells and "inv_1" not in cells
     with pytest.raises(netlist.NetlistError):
         netlist.kit_cells(["Xc a b sky130_fd_sc_hd__nand2_1\n"], defined, library)
+
+
+@pytest.mark.parametrize("deck", sorted((ROOT / "model" / "decks").glob("*.sp")), ids=lambda p: p.name)
+def test_model_deck_runs_one_thread_and_takes_signoff_circuit(deck):
+    from test_decks import one_thread
+    text = deck.read_text()
+    assert one_thread(text)
+    assert ".include $SIGNOFF_HEADER" in text and ".include $SIGNOFF_NETLIST" in text
+    if "noise" in text:
+        assert "klu" not in text.lower()

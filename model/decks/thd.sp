@@ -1,0 +1,26 @@
+Kolvi whole filter, 1.2 Vpp differential 200 Hz tone in the 1 kHz range, from the release of reset
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $KIT_CELLS
+
+* The fixture's input steps to +0.6 V a side at tsettle and back to 0 V when the tone starts at
+* 2 tsettle, so with tsettle = 0.1 ms both happen while rst_n is still low.
+.param tsettle=0.1m ftone=200 step=1.2 range_level=0
+.param cm_start={vdd/2} tcm=1u
+.include $ROOT/benches/kolvi_fixture.inc
+
+Vdd vdd 0 {vdd}
+Vclock vclock 0 {vdd}
+Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
+
+.save v(outp) v(outn) v(xdut.ph1)
+.control
+set num_threads=1
+tran 1u 21.75m
+let vd = v(outp) - v(outn)
+let ph1 = v(xdut.ph1)
+set wr_singlescale
+set wr_vecnames
+wrdata thd.dat vd ph1
+.endc
+.end

@@ -1,0 +1,78 @@
+# Kolvi model
+
+The model predicts the filter's gain error, distortion, aliasing, clock feedthrough and noise in the
+1 kHz range from block simulations at the corner being judged. It is built on the discrete-time
+transfer function of `model/biquad.py`, written in charge so that the OTA's finite and
+level-dependent gain enters where it acts. `model/run_model.py` runs the block decks, fits the parts
+and prints the figures. signoff runs it as the command bench `model` at every corner, and again at
+70 C for the dynamic range row.
+
+## Difference equations
+
+At the end of ph2 of period n the charge at each summing node is conserved. With the summing node
+at x = -e(V), where e is the OTA's differential input error at output V, integrator A gives
+
+    CA VA(n) + (CA + C1 + C2 + Cpa) e(VA(n)) = CA VA(n-1) + (CA + Cpa) e(VA(n-1)) - C1 u(n) - C2 VB(n-1)
+
+and integrator B likewise with CB, C3 VA(n-1) and -C4 VB(n-1). Here u(n) is the differential
+voltage that C1 holds at the end of ph1, and Cpa is the wire load on A's summing nodes. For e = 0
+these are the equations of `model/biquad.py`. The output is VB as the ADC reads it, once a clock
+period, so no hold response is applied.
+
+## Fitted parts
+
+Every deck in `model/decks/` includes the corner's header and netlist from signoff, so the OTA is
+the extracted one.
+
+| Part | Deck | What is fitted |
+|---|---|---|
+| Capacitors | `capacitors.sp` | each group and side of the biquad netlist's MIM instances, by AC current at the corner |
+| OTA | `ota.sp` | gain at nine differential output levels up to 0.9 V, GBW with 3.5 pF a side, input-referred noise (`.noise`) |
+| Switch | `switch.sp` | on-resistance from vcm - 0.3 V to vcm + 0.3 V, charge left on a C1 unit when a ph1 switch opens |
+| Prefilter and C1 | `prefilter.sp` | held value of C1 over a DC staircase of +-0.6 V, held gain at 1, 63 and 65 kHz, output noise with C1 connected |
+
+The OTA's 1/A(V) is fitted by a quartic and integrated to give e(V). The prefilter deck takes the C1
+branch (capacitors, four switches a side and bottom plates) from `spice/kolvi_biquad.spice` line by
+line, so a slip in that branch reaches the model. Its staircase is fitted by a cubic, which carries
+the gain loss from C1's loading (R C1 fs) and any level dependence of the prefilter and the switches
+into the long record.
+
+## Figures
+
+| Figure | How it is found |
+|---|---|
+| `thd_dbc` | 20 periods of 1.2 Vpp differential at 200 Hz through the difference equations with e(V), the staircase cubic and the switch settling, second to ninth harmonics |
+| `dr_db` | 0.424 V rms over the output noise from 0.5 Hz to 1 kHz |
+| `gain_dc_db`, `gain_1k_db`, `fc_error_db` | held gain of the prefilter times the linearised biquad |
+| `alias_63k_db`, `alias_65k_db` | held gain at the tone times the biquad's gain at the 1 kHz alias |
+| `feedthrough_mv` | per-side output shift from the charge that A's four summing-side switches inject each period, q/C2 each |
+
+The noise is an estimate, because ngspice has no periodic noise analysis. Each switched capacitor
+contributes kT C of charge variance per side in each phase. The OTA's input noise from `.noise` acts
+at its summing node through (CA + Cp)(1 - z^-1) + C1 + C2, and its white floor folds down from the
+loop bandwidth in each phase. The prefilter's output noise is folded about every multiple of the
+clock. Each source is shaped by its own discrete-time transfer to VB. The noise of vcm and of the
+bias currents reaches both sides alike, so it is left out of the differential output. Clock
+feedthrough is common mode for the same reason, and the differential output keeps only the
+mismatch of the two sides.
+
+## Results
+
+From `signoff sim signoff/kolvi.toml model --corner CORNER -j 1` on 2026-12-25 at commit 860c6d8
+(extracted OTA, other blocks schematic). The dynamic range row is judged at 70 C.
+
+| Figure | tt | ss | ff (70 C) | tt at 70 C | ss at 70 C |
+|---|---|---|---|---|---|
+| thd_dbc | -86.9 | -91.1 | -105.7 | -87.0 | -104.0 |
+| dr_db | 76.3 | 77.1 | 75.2 | 75.7 | 76.1 |
+| noise_uv | 65.1 | 59.1 | 73.7 | 69.8 | 66.4 |
+| gain_1k_db | -3.082 | -3.081 | -3.079 | -3.086 | -3.094 |
+| fc_error_db | 0.001 | 0.022 | -0.018 | -0.001 | 0.011 |
+| alias_63k_db | -19.5 | -21.1 | -17.6 | -19.7 | -21.4 |
+| feedthrough_mv | 0.23 | 0.77 | 0.71 | 0.06 | 0.41 |
+
+At tt the output noise splits into 30 uV from each of C1 and C2, 20 uV from each of C3 and C4,
+34 uV from OTA A, 22 uV from OTA B and 3 uV from the prefilter. The THD lies far below the
+specification's limit at every corner. Its spread from corner to corner comes from the staircase
+fit, which resolves the held value to about 1e-5 of full scale, so figures below about -85 dBc say
+only that the distortion is that small.
