@@ -59,7 +59,8 @@ mismatch of the two sides.
 ## Results
 
 From `signoff sim signoff/kolvi.toml model --corner CORNER -j 1` on 2026-12-25 at commit 860c6d8
-(extracted OTA, other blocks schematic). The dynamic range row is judged at 70 C.
+(tt just before it, with the same decks and model), extracted OTA, other blocks schematic. The
+dynamic range row is judged at 70 C. Each corner took 40 to 60 s of CPU.
 
 | Figure | tt | ss | ff (70 C) | tt at 70 C | ss at 70 C |
 |---|---|---|---|---|---|
@@ -76,3 +77,30 @@ At tt the output noise splits into 30 uV from each of C1 and C2, 20 uV from each
 specification's limit at every corner. Its spread from corner to corner comes from the staircase
 fit, which resolves the held value to about 1e-5 of full scale, so figures below about -85 dBc say
 only that the distortion is that small.
+
+## Agreement with the transistors
+
+The bench `agreement` (`model/agreement.py`) runs the model and then its own whole-filter deck,
+`model/decks/agreement.sp`, which takes the whole-filter fixture with a 0.1 V peak 1 kHz tone from
+the release of reset. After 1.5 ms of settling the output is read once a clock period, 1 us before
+ph1 ends, and a sine fit over two periods gives its gain. The model's gain is the same quantity,
+the held output over the input. signoff's netlist for a command bench carries the kit cells of the
+listed blocks only, so the script adds the kit cells that the parents use (the tie cell of `ready`,
+later the control logic) from the kit's library.
+
+| Corner | Model, dB | Transistors, dB | gain_1k_error_db |
+|---|---|---|---|
+| tt | -3.0823 | -3.0745 | -0.0077 |
+| ss | -3.0810 | -3.0774 | -0.0036 |
+| ff | -3.0792 | -3.0768 | -0.0024 |
+
+These come from `signoff sim signoff/kolvi.toml agreement --corner CORNER -j 1` on 2026-12-25, tt
+just before commit 860c6d8 and ss and ff at it, about 3 minutes of CPU each.
+
+## Planted fault
+
+`tests/faults/c4_length_decimal_slip.patch` lists C4 on both sides with l = 2.297 um in place of
+22.97 um. The model reads the smaller C4 from the netlist, the poles move towards the unit circle
+and the output noise rises to 320 to 400 uV. On a copy of commit 860c6d8 with the patch applied,
+`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c --at temp=70`
+missed row dynamic_range at every corner, with 61.4, 62.4 and 60.4 dB.
