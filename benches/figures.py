@@ -110,6 +110,24 @@ def passband(time, vd, frequency, settle, step=0.1, periods=2):
     }
 
 
+def passband_runs(zero, step_run, tone_run, frequency, settle, step=0.1, periods=2):
+    """Cutoff error and offset from three runs, each (time, {"vd": ...}), at 0 V, at +step DC and with
+    a tone of peak step, each read after settle from its own start."""
+    period = 1 / CLOCK_HZ
+    low = mean(zero[0], zero[1]["vd"], settle - 5 * period, settle - period)
+    high = mean(step_run[0], step_run[1]["vd"], settle - 5 * period, settle - period)
+    dc_gain = (high - low) / step
+    tone_gain = tone(tone_run[0], tone_run[1]["vd"], frequency, settle, periods) / step
+    if abs(dc_gain) < 1e-3:
+        raise BadWaveform(f"the DC gain is {dc_gain:.3g}, so the filter passes nothing")
+    return {
+        "dc_gain": dc_gain,
+        "tone_gain": tone_gain,
+        "fc_error_db": 20 * math.log10(tone_gain / abs(dc_gain)) + 3,
+        "offset_mv": 1e3 * low,
+    }
+
+
 def supply(time, idd, start, stop):
     """Average supply current in uA over whole clock periods; idd is the current into the vdd pin."""
     periods = math.floor((stop - start) * CLOCK_HZ + 1e-6)

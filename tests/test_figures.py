@@ -461,3 +461,38 @@ def test_response_without_a_tone_fails():
 def test_frequency_names_are_plain_words():
     assert figures.frequency_name(62.5) == "62p5"
     assert figures.frequency_name(1000.0) == "1000"
+
+
+# the 250 Hz range from three runs
+
+def three_runs(dc_gain, tone_gain, offset, settle=6e-3, frequency=250.0):
+    time = np.linspace(0, settle + 2 / frequency, 140001)
+    zero = (time, {"vd": np.full_like(time, offset)})
+    step = (time, {"vd": np.full_like(time, offset + 0.1 * dc_gain)})
+    wave = offset + 0.1 * tone_gain * np.sin(2 * math.pi * frequency * time + 0.7)
+    return zero, step, (time, {"vd": wave})
+
+
+@pytest.mark.parametrize("tone_gain", [0.5, 1 / math.sqrt(2), 1.0])
+def test_passband_runs_cutoff_error(tone_gain):
+    result = figures.passband_runs(*three_runs(-1.0, tone_gain, 0.003), 250.0, 6e-3)
+    assert result["fc_error_db"] == pytest.approx(20 * math.log10(tone_gain) + 3, abs=0.002)
+    assert result["offset_mv"] == pytest.approx(3.0, rel=1e-6)
+    assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-6)
+
+
+def test_passband_runs_keep_the_order_of_zero_and_step():
+    zero, step, tone = three_runs(-1.0, 0.7, 0.0)
+    result = figures.passband_runs(step, zero, tone, 250.0, 6e-3)
+    assert result["dc_gain"] == pytest.approx(1.0, rel=1e-6)
+
+
+def test_passband_runs_with_no_gain_fail():
+    with pytest.raises(figures.BadWaveform):
+        figures.passband_runs(*three_runs(0.0, 0.7, 0.0), 250.0, 6e-3)
+
+
+def test_passband_runs_too_short_fail():
+    zero, step, tone = three_runs(-1.0, 0.7, 0.0, settle=5e-3)
+    with pytest.raises(figures.BadWaveform):
+        figures.passband_runs(zero, step, tone, 250.0, 6e-3)

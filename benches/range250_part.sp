@@ -1,0 +1,30 @@
+Kolvi 250 Hz range from the release of reset, one run of the cutoff figure
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $KIT_CELLS
+
+* level is a differential DC input and amplitude the peak of a 250 Hz tone, both from time 0
+.param level=$LEVEL amplitude=$AMPLITUDE
+.include $ROOT/benches/kolvi_top.inc
+
+Vdd vdd 0 {vdd}
+Vclock vclock 0 {vdd}
+Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
+Vrange range_sel 0 {vdd}
+
+Vcm_in cm_in 0 {vdd/2}
+Vin_p drive_p cm_in sin({level/2} {amplitude/2} 250)
+Vin_n drive_n cm_in sin({-level/2} {-amplitude/2} 250)
+Rsource_p drive_p inp 1k
+Rsource_n drive_n inn 1k
+
+.save v(outp) v(outn)
+.control
+set num_threads=1
+tran 1u $STOP
+let vd = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata $OUTPUT vd
+.endc
+.end
