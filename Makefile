@@ -77,7 +77,7 @@ mismatch:
 	$(PYTHON) records/summarise.py mismatch records/mismatch.toml build/mismatch --out doc/mismatch.md
 
 # whole-filter THD at 1.2 Vpp and 200 Hz on transistors beside the model's, written to
-# doc/thd_transistors.md; about 10 minutes of CPU a corner at tt, two corners side by side
+# doc/thd_transistors.md; about 12 minutes of CPU a corner, two corners side by side
 THD_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
 THD_JOBS ?= 2
 

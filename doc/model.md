@@ -104,3 +104,12 @@ just before commit 860c6d8 and ss and ff at it, about 3 minutes of CPU each.
 and the output noise rises to 320 to 400 uV. On a copy of commit 860c6d8 with the patch applied,
 `signoff sim signoff/kolvi.toml model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c --at temp=70`
 missed row dynamic_range at every corner, with 61.4, 62.4 and 60.4 dB.
+
+## THD on transistors
+
+`make thd-transistors` runs the whole filter at full scale and 200 Hz at the three corners and
+writes the record "THD on transistors" beside the model's figures. In its run at commit ecaf3f5 the
+transistors gave -93.6, -85.2 and -91.3 dBc at tt, ss and ff, and the model -86.9, -91.1 and
+-105.7 dBc. Both lie far below the specification's -66 dBc, and at that level neither the model's
+staircase fit nor the transient's tolerance resolves the distortion to better than several dB, so
+the two are not expected to agree more closely.
