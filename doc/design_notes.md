@@ -136,3 +136,51 @@ from the row's vss track, which LVS refuses and which drops `ota_gain` to -89.7 
 `make crossings` printed `powerup.cm_error_mv = 1.0476`, and signoff refused to judge it because a value
 that far below a 50 mV limit looks like a figure printed without its prefix. The figure is in mV, so the
 `powerup` bench lists it in `as_printed`.
+
+## Control logic
+
+**Testbench sampling too early for the gate netlist.** Run on the flow's final netlist with the kit's cell
+models, the self-checking bench first read 131-period counts and reset mismatches. It sampled 1 ns after
+each clock edge, before the gate outputs had moved. It now samples in the middle of each period and allows
+100 ns after `rst_n` falls, and the RTL and the netlist both read 0 failures.
+
+**The slowest corner for settling is not the slowest prefilter.** A test that assumed a slower prefilter
+settles later failed: with three times the RC the 1 kHz range settled in 90 periods, not 106, because the
+lag moves the ringing against the 0.1% band. `rtl/ready_counts.py` takes the latest settling over the
+corners instead.
+
+**The gate netlist costs ten times the analog circuit in every whole-filter run.** The 111 cells hold
+1,356 transistors against 372 in the analog blocks, and ngspice evaluates each at every Newton iteration.
+A 0.3 ms `supply` run at tt took 93 s of transient analysis against 8 s without the logic, with about the
+same number of time points (`rusage` in the deck). Leaving out the clock-tree and hold buffers saved only
+11% of the transistors. Device bypass (`.options bypass=1` in the whole-filter decks) brought the run to
+65 s and moved fc_error_db by 0.015 dB at tt. `range250` is now three runs side by side, each from the
+release of reset, so its longest run is 14 ms of circuit instead of 26 ms.
+
+## Model
+
+**Distortion from an unsettled staircase.** The first DC staircase of the prefilter deck alternated
+±0.2, 0.4 and 0.6 V and was read 0.1 ms after each step. The prefilter (about 19 us at ss) had not settled,
+so the fit showed HD2 near -68 dBc and THD -67.8 dBc at ss. The staircase now rises in equal 0.2 V steps
+after a lead-in step, each held 13 clock periods, so the remaining lag is the same at every step and falls
+into the offset term. THD went to -91 dBc at ss.
+
+**Slow prefilter deck.** A full-scale 200 Hz tone made the deck 5.4 ms long (93 s of CPU). The DC
+staircase to 1.63 ms takes about 12 s.
+
+**ngspice control blocks.** Assigning to vector elements (`let x[0] = ...`) failed with `wr_singlescale`,
+so the decks print scalars. `.noise` plots are numbered after earlier analyses, so noise runs first and is
+read from `noise1`. "vector ... is not available" is only a warning in ngspice, so the model's log check
+treats it as a failure.
+
+**Kit cells missing from a command bench's netlist.** signoff's netlist for a command bench holds the kit
+cells of the listed blocks only, so `conb_1` of the top was missing. The scripts copy the missing cells
+from the kit's library and fail if one is absent.
+
+**A fault that moved only the gain.** The PMOS gate of C1's input switch on `ph2db` cost 6.6 dB of gain
+but moved neither THD nor the output-referred dynamic range, so it failed no model row. The planted model
+fault is the C4 length slip instead (`tests/faults/c4_length_decimal_slip.patch`).
+
+**Transistor THD at twice full scale.** The fixture's `step` is the differential peak, so `step=1.2` drove
+2.4 Vpp and the first transistor record read -73 to -79 dBc with strong odd harmonics. The deck now uses
+`step=0.6`, and the record script fails a tone more than 10% off 0.6 V peak.
