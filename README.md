@@ -23,7 +23,7 @@ inn ──R──┴──────────────┘       │ CA (
                             └──────────── C2 (//) ◄───────────────┘
                                          C4 damping around B
 clk ──► kolvi_clkgen ──► ph1 ph1d ph2 ph2d and complements ──► switches, CMFB
-rst_n, range_sel ──► kit buffers ──► range, int_rst (kolvi_ctrl later)
+rst_n, range_sel ──► kolvi_ctrl ──► range, int_rst, ready
 kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 ```
 
@@ -123,27 +123,33 @@ for 6.5 ms of circuit time (27 s/ms), `range250` 709 s for 26 ms (27 s/ms), insi
 | Command | What it does |
 |---|---|
 | `make` | the benches at the typical corner and their table, in `build/typical` |
-| `make check` | prints `signoff/pending`, draws the OTA, runs `signoff run` on `signoff/kolvi_ota.toml` and `signoff/kolvi.toml`, and the tests; this is the test command |
+| `make check` | prints `signoff/pending`, draws the OTA, runs the control logic through the OpenROAD flow, runs `signoff run` on `signoff/kolvi_ota.toml` and `signoff/kolvi.toml`, and the tests; this is the test command |
 | `make layout` | draws the OTA into `build/layout` with Magic |
+| `make flow` | `kolvi_ctrl` through the stock OpenROAD flow (sky130hd) into `build/flow` |
 | `make full-scale` | the full-scale 490 Hz tone at ss 1.62 V 0 C, with both integrators' peak swing |
+| `make response` | the whole filter's response to a sum of tones in both ranges at tt, the transistor points of the response plot |
+| `make thd-transistors` | the whole filter's THD at 200 Hz and 1.2 Vpp at tt, ss and ff beside the model's, written to `doc/thd_transistors.md` |
 | `make crossings` | block benches at the corner crossings, written to `doc/crossings.md` |
 | `make mismatch` | 30 mismatch samples at tt, written to `doc/mismatch.md` |
-| `make plots` | the response and layout plots (`RUN=` names the run) |
+| `make plots`, `make datasheet-plots` | the response, layout and model plots (`RUN=` names the run) |
 
-The project needs `signoff`, the machine's sign-off command, besides ngspice and the SKY130 PDK in
-`$PDK_ROOT`. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, `signoff/pending`, which `make check` prints first.
-`.ci/run` installs the Python packages of `requirements.txt` in `build/venv` and runs `make check`.
+The project needs `signoff`, the machine's sign-off command, besides ngspice, Magic, Netgen, KLayout,
+Icarus Verilog, the OpenROAD flow in `$FLOW_HOME` and the SKY130 PDK in `$PDK_ROOT`. Its last line is
+the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on
+the pending list, `signoff/pending`, which `make check` prints first. `.ci/run` installs the Python
+packages of `requirements.txt` in `build/venv` and runs `make check`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| `spice/` | one subcircuit a file: the leaves `kolvi_ota`, `kolvi_switch`, `kolvi_switch_wide`, `kolvi_bias`, `kolvi_vcm`, `kolvi_clkgen`, `kolvi_prefilter`, and the parents `kolvi_biquad` and `kolvi` |
-| `benches/` | ngspice decks, and `figures.py`, which reads the waveforms of the whole-filter decks; `sampling.sp` records the output's settling inside a phase |
-| `model/` | `biquad.py`, the discrete-time transfer function that sizes the capacitors, and `write_biquad.py`, which types out the biquad netlist from it |
+| `spice/` | one subcircuit a file: the leaves `kolvi_ota`, `kolvi_switch`, `kolvi_switch_wide`, `kolvi_bias`, `kolvi_vcm`, `kolvi_clkgen`, `kolvi_prefilter`, the parents `kolvi_biquad` and `kolvi`, and `kolvi_ctrl`, the control logic's gate-level netlist typed out by `flow/write_spice.py` |
+| `rtl/` | `kolvi_ctrl.sv`, the control logic, and `ready_counts.py`, which sizes its ready counts from the model's settling |
+| `flow/` | configuration, constraints and script of the OpenROAD flow, and the SPICE writer of its netlist |
+| `benches/` | ngspice decks and the scripts that read them: `figures.py` for the whole-filter decks, `logic.py` and `flow.py` for the control logic, `range250.py` for the 250 Hz range's three runs |
+| `model/` | the Python model (`kolvi_model.py`, `run_model.py`, block decks in `model/decks/`), the agreement bench, `biquad.py`, which sizes the capacitors, and `write_biquad.py`, which types out the biquad netlist |
 | `layout/` | `kolvi_ota.tcl`, the Magic script that draws the OTA from the kit's device generators, and `plot_layout.py` |
 | `signoff/` | `kolvi.toml` (the whole filter) and `kolvi_ota.toml` (the drawn OTA alone), their locked limits, and the pending list |
-| `records/` | configurations and the summary script of the crossing and mismatch records |
-| `tests/` | pytest tests, and the planted faults in `tests/faults/` |
-| `doc/` | `design_review.rst` (review cases and their cover), `design_notes.md` (failures met and their fixes), `crossings.md` and `mismatch.md` (records), plots |
+| `records/` | configurations and the summary script of the records kept outside CI |
+| `tests/` | pytest tests, the control logic's testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
+| `doc/` | `datasheet.md`, `model.md`, `design_review.rst` (review cases and their cover), `design_notes.md` (failures met and their fixes), the records and the plots |
