@@ -71,7 +71,7 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        the first top cell lacked the ``ready`` port.
      - moderate
      - A ``sequence`` bench at every corner. The top cell has its final port list from the start.
-     - row ``ready_margin`` (pending until the control logic exists)
+     - row ``ready_margin``
    * - R9
      - An OTA with 70 dB at vcm and 60 dB at 0.4 V away gives HD3 near -70 dBc at full scale, short of the
        THD budget.
@@ -105,7 +105,7 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - moderate
      - The control logic must pulse ``int_rst`` at every range change and start the new range's count
        when it is released, so every count covers settling from empty integrators.
-     - row ``ready_margin`` (pending until the control logic exists)
+     - row ``ready_margin``
    * - R10
      - The Miller capacitors were 44.7 um squares (4 pF). The kit's MIM generator draws at most 30 um a
        side and clamps a larger value without a warning, so a drawn 4 pF would come out as 1.8 pF and
@@ -179,7 +179,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - The logic's gate-level netlist runs in every whole-filter bench and could take the CPU per ms
        of circuit from 27 s to 70 or 95 s, so ``range250`` (26 ms) would need 30 to 41 minutes.
      - moderate
-     - A 0.5 ms ``supply`` run with the netlist is timed and the budget restated in the README. If
-       ``range250`` no longer fits, it is split into runs that each start at an ``int_rst`` release,
-       run side by side.
+     - A 0.5 ms ``supply`` run with the netlist was timed: 87 s of CPU at tt with device bypass, about
+       165 s per ms of circuit, six times the 27 s without the logic and more than the case feared.
+       ``range250`` is three runs side by side, each from the release of reset (0 V, +100 mV, tone),
+       so its longest run is 14 ms, and each bench's time limit follows the measured cost.
      - CPU times in the README
