@@ -9,7 +9,7 @@ KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 
-.PHONY: all check test signoff pending layout flow full-scale response plots clean
+.PHONY: all check test signoff pending layout flow full-scale response plots datasheet-plots clean
 
 # typical-corner benches and their table
 all:
@@ -50,10 +50,18 @@ clean:
 response:
 	signoff sim $(CONFIG) response_1k response_250 --corner $(TYPICAL) --samples 0 -j 2 --out build/response
 
-# response plot of the README from the last signoff run, and the OTA layout plot
-plots:
-	$(PYTHON) model/plot_response.py build/signoff/kolvi/spec/values.csv --run "$(RUN)"
+# datasheet plots from the fitted model at tt and the response records (make response), and the
+# OTA layout plot; RUN names the runs in the captions
+MODEL_FIT ?= build/signoff/kolvi/spec/model/$(TYPICAL)/model_fit.json
+RESPONSE_RECORDS ?= build/response
+
+plots: datasheet-plots
 	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/kolvi_ota.gds doc/kolvi_ota_layout.png
+
+datasheet-plots:
+	@test -n "$(RUN)" || { echo "error: RUN must name the runs for the captions" >&2; exit 1; }
+	$(PYTHON) model/plot_datasheet.py $(MODEL_FIT) --run "$(RUN)" --out doc
+	$(PYTHON) model/plot_response.py $(MODEL_FIT) --records $(RESPONSE_RECORDS) --run "$(RUN)" --out doc/response.png
 
 # records kept outside CI: corner crossings and the mismatch spread
 CROSSINGS := ss_1v62_0c_rclow ff_1v62_70c ff_1v98_70c_rchigh ss_1v62_70c ff_1v98_0c

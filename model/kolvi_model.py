@@ -1,7 +1,9 @@
 """Gain error, distortion, aliasing, clock feedthrough and noise of the Kolvi filter, 1 kHz range."""
 
+import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import asdict, dataclass, field, replace
+from pathlib import Path
 
 import numpy as np
 
@@ -93,6 +95,25 @@ class SamplingBranch:
         except KeyError:
             raise ModelError(f"no tone at {frequency:g} Hz in the sampling-branch run") from None
 
+    def pole(self):
+        """Gain and pole of the one-pole response through the staircase gain and every tone.
+
+        1/|H|^2 is a straight line in f^2 for one pole, so a least-squares line gives both.
+        """
+        frequency = np.array([0.0, *self.tones])
+        held = np.array([self.dc_gain, *self.tones.values()])
+        if len(frequency) < 3 or np.any(held <= 0):
+            raise ModelError("the sampling branch needs two tones with a positive gain for its pole")
+        slope, intercept = np.polyfit(frequency ** 2, held ** -2.0, 1)
+        if slope <= 0 or intercept <= 0:
+            raise ModelError("the sampling branch does not fall off as one pole")
+        return 1 / math.sqrt(intercept), math.sqrt(intercept / slope)
+
+    def smooth_gain(self, frequency):
+        """Held gain at any input frequency, from the one-pole fit."""
+        gain, pole = self.pole()
+        return gain / np.sqrt(1 + (np.asarray(frequency, dtype=float) / pole) ** 2)
+
     def folded_density(self, frequency, images=40):
         """Noise of the prefilter output as the held samples see it, every image folded in."""
         f = np.asarray(frequency, dtype=float)
@@ -147,6 +168,13 @@ class Parts:
     cb: float
     summing_a: float
     summing_b: float
+    ca_bank: float = 0.0
+    cb_bank: float = 0.0
+
+    def with_bank(self):
+        """The 250 Hz range, bank in parallel with CA and CB."""
+        return replace(self, ca=self.ca + self.ca_bank, cb=self.cb + self.cb_bank,
+                       ca_bank=0.0, cb_bank=0.0)
 
 
 class Filter:
@@ -167,6 +195,7 @@ class Filter:
         self.ota = ota
         self.branch = branch
         self.switch = switch
+        self.temperature = temperature
         self.kelvin = temperature + 273.15
         p = parts
         self.swing_a = p.ca + p.c1 + p.c2 + p.summing_a
@@ -174,6 +203,12 @@ class Filter:
         # incomplete transfer at the end of ph2, from the loop bandwidth of each integrator
         self.transfer_a = 1 - math.exp(-2 * math.pi * self.bandwidth("a") * PHASE_TIME)
         self.transfer_b = 1 - math.exp(-2 * math.pi * self.bandwidth("b") * PHASE_TIME)
+
+    def with_bank(self):
+        """The same fit in the 250 Hz range."""
+        if self.parts.ca_bank <= 0 or self.parts.cb_bank <= 0:
+            raise ModelError("the fitted parts hold no bank capacitors")
+        return Filter(self.parts.with_bank(), self.ota, self.branch, self.switch, self.temperature)
 
     def feedback(self, integrator):
         p = self.parts
@@ -218,6 +253,18 @@ class Filter:
         """Level of the in-band alias of a tone near the clock, relative to the tone."""
         alias = abs(frequency - round(frequency / FS) * FS)
         return 20 * math.log10(self.branch.gain(frequency) * abs(complex(self.response(alias))))
+
+    def gain_line_db(self, frequency):
+        """Held output over the input at any frequency in the band, through the prefilter's pole."""
+        f = np.asarray(frequency, dtype=float)
+        return 20 * np.log10(self.branch.smooth_gain(f) * np.abs(self.response(f)))
+
+    def alias_line_db(self, frequency):
+        """Held gain and level of the in-band alias of tones anywhere, both relative to the tone."""
+        f = np.asarray(frequency, dtype=float)
+        held = self.branch.smooth_gain(f)
+        alias = np.abs(f - np.round(f / FS) * FS)
+        return 20 * np.log10(held), 20 * np.log10(held * np.abs(self.response(alias)))
 
     # Distortion
 
@@ -265,6 +312,13 @@ class Filter:
     def output_noise(self, points=4000):
         """Output noise in V rms from 0.5 Hz to 1 kHz, and the share of each source in V2."""
         f = np.geomspace(*BAND, points)
+        shares = self.noise_densities(f)
+        powers = {name: float(np.trapezoid(value, f)) for name, value in shares.items()}
+        return math.sqrt(sum(powers.values())), powers
+
+    def noise_densities(self, frequency):
+        """One-sided output noise density of each source in V2/Hz."""
+        f = np.asarray(frequency, dtype=float)
         p, kt = self.parts, BOLTZMANN * self.kelvin
         to_a = np.abs(self.charge_response(f, "a")) ** 2
         to_b = np.abs(self.charge_response(f, "b")) ** 2
@@ -294,8 +348,7 @@ class Filter:
             "ota_b": ota("b", self.swing_b, p.summing_b, p.cb) * to_b,
             "prefilter": self.branch.folded_density(f) * to_input,
         }
-        powers = {name: float(np.trapezoid(value, f)) for name, value in shares.items()}
-        return math.sqrt(sum(powers.values())), powers
+        return shares
 
     def dynamic_range_db(self):
         rms, _ = self.output_noise()
@@ -329,6 +382,95 @@ def thd_dbc(samples, periods, harmonics=HARMONICS):
     return 10 * math.log10(max(power, 1e-300) / fundamental ** 2)
 
 
+def spectrum_dbc(samples, periods):
+    """Frequency in multiples of the fundamental and level in dBc of a record of whole periods."""
+    amplitudes = 2 * np.abs(np.fft.rfft(samples)) / len(samples)
+    fundamental = amplitudes[periods]
+    if fundamental <= 0:
+        raise ModelError("the record holds no fundamental")
+    bins = np.arange(len(amplitudes))
+    level = 20 * np.log10(np.maximum(amplitudes, 1e-300 * fundamental) / fundamental)
+    return bins / periods, level
+
+
 def ktc_rms(capacitor, temperature):
     """Sampled kT/C noise of one capacitor, V rms."""
     return math.sqrt(BOLTZMANN * (temperature + 273.15) / capacitor)
+
+
+# Fitted model on file
+
+FIT_FORMAT = "kolvi model fit 1"
+
+
+def fit_record(model, corner, vdd):
+    """Every fitted part of a Filter, the corner, temperature and supply, as plain JSON values."""
+    def listed(values):
+        return [float(value) for value in values]
+
+    ota, branch, switch = model.ota, model.branch, model.switch
+    return {
+        "format": FIT_FORMAT,
+        "corner": corner,
+        "temperature": model.temperature,
+        "vdd": vdd,
+        "parts": asdict(model.parts),
+        "ota": {"levels": listed(ota.levels), "gains": listed(ota.gains), "gbw": float(ota.gbw),
+                "noise_frequency": listed(ota.noise_frequency),
+                "noise_density": listed(ota.noise_density)},
+        "branch": {"stair_in": listed(branch.stair_in), "stair_out": listed(branch.stair_out),
+                   "tones": [[float(f), float(g)] for f, g in branch.tones.items()],
+                   "noise_frequency": listed(branch.noise_frequency),
+                   "noise_density": listed(branch.noise_density)},
+        "switch": {"levels": listed(switch.levels), "resistance": listed(switch.resistance),
+                   "charge_levels": listed(switch.charge_levels), "charge": listed(switch.charge),
+                   "vcm": float(switch.vcm)},
+    }
+
+
+def write_fit(path, model, corner, vdd):
+    Path(path).write_text(json.dumps(fit_record(model, corner, vdd), indent=1) + "\n")
+
+
+def read_fit(path):
+    """The Filter of a fit file, and the file's fields; a missing or garbled file fails."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path} is missing")
+    try:
+        record = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        raise ModelError(f"{path} is not JSON: {error}") from None
+    if not isinstance(record, dict) or record.get("format") != FIT_FORMAT:
+        raise ModelError(f"{path} is not a model fit ({FIT_FORMAT!r})")
+
+    def array(group, name):
+        value = np.array(record[group][name], dtype=float)
+        if value.ndim != 1 or not len(value) or not np.all(np.isfinite(value)):
+            raise ModelError(f"{path}: {group}.{name} is not a list of finite numbers")
+        return value
+
+    def number(value, name):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is not a finite number")
+        return float(value)
+
+    try:
+        if not isinstance(record["corner"], str) or not record["corner"]:
+            raise ModelError(f"{path}: corner is not a name")
+        temperature = number(record["temperature"], "temperature")
+        number(record["vdd"], "vdd")
+        parts = Parts(**{name: number(value, f"parts.{name}") for name, value in record["parts"].items()})
+        ota = Ota(array("ota", "levels"), array("ota", "gains"), number(record["ota"]["gbw"], "ota.gbw"),
+                  array("ota", "noise_frequency"), array("ota", "noise_density"))
+        tones = {number(f, "branch.tones"): number(g, "branch.tones") for f, g in record["branch"]["tones"]}
+        branch = SamplingBranch(array("branch", "stair_in"), array("branch", "stair_out"), tones,
+                                array("branch", "noise_frequency"), array("branch", "noise_density"))
+        switch = Switch(array("switch", "levels"), array("switch", "resistance"),
+                        array("switch", "charge_levels"), array("switch", "charge"),
+                        number(record["switch"]["vcm"], "switch.vcm"))
+    except KeyError as missing:
+        raise ModelError(f"{path} lacks {missing.args[0]}") from None
+    except (TypeError, ValueError) as error:
+        raise ModelError(f"{path} holds a malformed entry: {error}") from None
+    return Filter(parts, ota, branch, switch, temperature), record

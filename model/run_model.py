@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 import spice  # noqa: E402
 from kolvi_model import (Filter, ModelError, Ota, Parts, SamplingBranch, Switch,  # noqa: E402
-                         FS)
+                         FS, write_fit)
 
 DECKS = spice.ROOT / "model" / "decks"
 BIQUAD = spice.ROOT / "spice" / "kolvi_biquad.spice"
@@ -24,6 +24,7 @@ TONES = (1e3, 63e3, 65e3)
 TONE_WINDOW = (0.3e-3, 1.3e-3)
 # C1 is read 50 ns before ph1d falls, before the top-plate switch opens on ph1
 HOLD_EARLY = 50e-9
+FIT_FILE = "model_fit.json"
 
 
 def biquad_lines():
@@ -64,7 +65,8 @@ def parts(values, loads):
 
     return Parts(c1=mean("c1"), c2=mean("c2"), c3=mean("c3"), c4=mean("c4"),
                  ca=mean("ca"), cb=mean("cb"),
-                 summing_a=load("CW_SAP", "CW_SAN"), summing_b=load("CW_SBP", "CW_SBN"))
+                 summing_a=load("CW_SAP", "CW_SAN"), summing_b=load("CW_SBP", "CW_SBN"),
+                 ca_bank=mean("ca_bank"), cb_bank=mean("cb_bank"))
 
 
 # OTA
@@ -175,7 +177,9 @@ def figures(model):
 def main():
     try:
         run = spice.Run()
-        result = figures(build(run))
+        model = build(run)
+        result = figures(model)
+        write_fit(run.folder / FIT_FILE, model, run.corner, run.vdd)
     except (ModelError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -23,6 +23,7 @@ class Run:
         environ = os.environ if environ is None else environ
         try:
             self.folder = Path(environ["SIGNOFF_DIR"])
+            self.corner = environ["SIGNOFF_CORNER"]
             self.header = Path(environ["SIGNOFF_HEADER"])
             self.netlist = Path(environ["SIGNOFF_NETLIST"])
             self.temperature = float(environ["SIGNOFF_TEMP"])

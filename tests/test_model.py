@@ -244,7 +244,8 @@ def test_failed_simulation_fails(tmp_path, monkeypatch):
     deck.write_text("broken deck\n.include $SIGNOFF_HEADER\nr1 a 0 1k\n.control\n"
                     "set num_threads=1\nop\nprint v(nowhere)\n.endc\n.end\n")
     run = spice.Run({"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
-                     "SIGNOFF_NETLIST": str(cells), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
+                     "SIGNOFF_NETLIST": str(cells), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+                     "SIGNOFF_CORNER": "tt_1v80_27c"})
     with pytest.raises(km.ModelError):
         run.simulate(deck, [])
     good = tmp_path / "good.sp"
@@ -259,7 +260,8 @@ def test_unknown_placeholder_fails(tmp_path):
     header = tmp_path / "header.spice"
     header.write_text("* header\n")
     run = spice.Run({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_HEADER": str(header),
-                     "SIGNOFF_NETLIST": str(header), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8"})
+                     "SIGNOFF_NETLIST": str(header), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+                     "SIGNOFF_CORNER": "tt_1v80_27c"})
     deck = tmp_path / "deck.sp"
     deck.write_text("title\n.include $BRANCH\n")
     with pytest.raises(km.ModelError):
@@ -312,3 +314,137 @@ def test_model_deck_runs_one_thread_and_takes_signoff_circuit(deck):
     assert ".include $SIGNOFF_HEADER" in text and ".include $SIGNOFF_NETLIST" in text
     if "noise" in text:
         assert "klu" not in text.lower()
+
+
+# Noise density of each source
+
+def test_density_of_c1_at_low_frequency():
+    # at 1 Hz the charge gain into A is 1/C2, so kT/C of C1 gives 8kTC1/fs/C2^2
+    model = ideal_filter()
+    caps = model.parts
+    kt = km.BOLTZMANN * (27.0 + 273.15)
+    density = model.noise_densities(np.array([1.0]))
+    assert density["ktc_c1"][0] == pytest.approx(8 * kt * caps.c1 / FS / caps.c2 ** 2, rel=1e-3)
+    assert density["ktc_c3"][0] > 0 and set(density) == set(model.output_noise(points=50)[1])
+
+
+def test_densities_integrate_to_the_shares():
+    model = ideal_filter()
+    f = np.geomspace(*km.BAND, 4000)
+    density = model.noise_densities(f)
+    _, powers = model.output_noise()
+    for name, power in powers.items():
+        assert np.trapezoid(density[name], f) == pytest.approx(power, rel=1e-12)
+
+
+# Spectrum of a record
+
+def test_spectrum_of_a_known_harmonic():
+    periods, points = 10, 2000
+    phase = 2 * np.pi * periods * np.arange(points) / points
+    harmonic, level = km.spectrum_dbc(0.6 * np.sin(phase) + 0.006 * np.sin(3 * phase), periods)
+    assert harmonic[3 * periods] == pytest.approx(3.0)
+    assert level[periods] == pytest.approx(0.0, abs=1e-9)
+    assert level[3 * periods] == pytest.approx(-40.0, abs=1e-6)
+    _, half = km.spectrum_dbc(0.6 * np.sin(phase) + 0.003 * np.sin(3 * phase), periods)
+    assert half[3 * periods] == pytest.approx(-46.02, abs=0.01)
+
+
+def test_spectrum_without_fundamental_fails():
+    with pytest.raises(km.ModelError):
+        km.spectrum_dbc(np.zeros(100), 5)
+
+
+# Prefilter pole
+
+def one_pole_branch(gain, pole):
+    tones = {f: gain / math.sqrt(1 + (f / pole) ** 2) for f in (1e3, 63e3, 65e3)}
+    return ideal_branch(gain=gain, tones=tones)
+
+
+def test_pole_of_a_known_branch():
+    branch = one_pole_branch(0.99, 10e3)
+    assert branch.pole() == pytest.approx((0.99, 10e3), rel=1e-9)
+    assert branch.smooth_gain(20e3) == pytest.approx(0.99 / math.sqrt(5), rel=1e-9)
+    assert one_pole_branch(0.99, 20e3).pole()[1] == pytest.approx(20e3, rel=1e-9)
+
+
+def test_branch_that_does_not_fall_fails():
+    with pytest.raises(km.ModelError):
+        ideal_branch(tones={1e3: 1.0, 63e3: 1.0, 65e3: 1.01}).pole()
+    with pytest.raises(km.ModelError):
+        ideal_branch(tones={1e3: 1.0}).pole()
+
+
+def test_alias_line_meets_the_alias_figures():
+    model = km.Filter(design_parts(), ideal_ota(), one_pole_branch(0.99, 10e3), ideal_switch(), 27.0)
+    held, chain = model.alias_line_db(np.array([63e3, 65e3, 64e3]))
+    assert chain[0] == pytest.approx(model.alias_db(63e3), abs=1e-9)
+    assert chain[1] == pytest.approx(model.alias_db(65e3), abs=1e-9)
+    # at the clock the alias lands at DC, where the biquad passes it at unity
+    assert chain[2] == pytest.approx(held[2], abs=1e-4)
+    assert held[0] == pytest.approx(20 * math.log10(0.99 / math.sqrt(1 + 6.3 ** 2)), abs=1e-9)
+
+
+def test_gain_line_is_held_gain_times_biquad():
+    model = km.Filter(design_parts(), ideal_ota(), one_pole_branch(0.99, 10e3), ideal_switch(), 27.0)
+    caps = biquad.solve()
+    expected = 20 * math.log10(0.99 / math.sqrt(1.01) * abs(complex(biquad.output_response(caps, 1e3))))
+    assert model.gain_line_db(1e3) == pytest.approx(expected, abs=1e-6)
+
+
+def test_bank_gives_the_250_hz_range():
+    caps = biquad.solve()
+    parts = km.Parts(c1=caps.c1, c2=caps.c2, c3=caps.c3, c4=caps.c4, ca=caps.ca, cb=caps.cb,
+                     summing_a=0.0, summing_b=0.0, ca_bank=caps.ca_bank, cb_bank=caps.cb_bank)
+    model = km.Filter(parts.with_bank(), ideal_ota(), ideal_branch(), ideal_switch(), 27.0)
+    for f in (100.0, 250.0, 1e3):
+        assert complex(model.response(f)) == pytest.approx(
+            complex(biquad.output_response(caps.with_bank(), f)), rel=1e-6)
+
+
+# Fitted model on file
+
+def fitted_filter():
+    parts = km.Parts(**dict(vars(design_parts()), summing_a=30e-15, summing_b=20e-15,
+                            ca_bank=20e-12, cb_bank=15e-12))
+    switch = km.Switch(np.linspace(0.6, 1.2, 7), np.linspace(900, 1500, 7), np.array([0.6, 0.9, 1.2]),
+                       np.array([1e-15, 2e-15, 4e-15]), 0.9)
+    tones = {f: 0.99 / math.sqrt(1 + (f / 9.6e3) ** 2) for f in (1e3, 63e3, 65e3)}
+    return km.Filter(parts, ideal_ota(1e4, 5e-5), ideal_branch(0.99, 0.01, 3e-8, tones), switch, 27.0)
+
+
+def test_fit_file_rebuilds_the_same_figures(tmp_path):
+    model = fitted_filter()
+    path = tmp_path / "model_fit.json"
+    km.write_fit(path, model, "tt_1v80_27c", 1.8)
+    assert path.stat().st_size < 50e3
+    again, record = km.read_fit(path)
+    assert (record["corner"], record["temperature"], record["vdd"]) == ("tt_1v80_27c", 27.0, 1.8)
+    assert again.parts == model.parts
+    assert run_model.figures(again) == run_model.figures(model)
+
+
+def test_missing_fit_file_fails(tmp_path):
+    with pytest.raises(km.ModelError, match="missing"):
+        km.read_fit(tmp_path / "model_fit.json")
+
+
+@pytest.mark.parametrize("garble", [
+    lambda text: text[: len(text) // 2],
+    lambda text: text.replace('"kolvi model fit 1"', '"kolvi model fit 0"'),
+    lambda text: text.replace('"gbw"', '"bandwidth"'),
+    lambda text: text.replace('"corner": "tt_1v80_27c"', '"corner": ""'),
+    lambda text: text.replace('"vcm": 0.9', '"vcm": "0.9"'),
+    lambda text: text.replace('"temperature": 27.0', '"temperature": NaN'),
+    lambda text: text.replace('"c4":', '"c5":'),
+    lambda text: text.replace('"stair_in": [', '"stair_in": ["low", '),
+], ids=["cut", "format", "key", "corner", "string", "nan", "part", "array"])
+def test_garbled_fit_file_fails(tmp_path, garble):
+    path = tmp_path / "model_fit.json"
+    km.write_fit(path, fitted_filter(), "tt_1v80_27c", 1.8)
+    text = path.read_text()
+    assert garble(text) != text
+    path.write_text(garble(text))
+    with pytest.raises(km.ModelError):
+        km.read_fit(path)
