@@ -113,3 +113,35 @@ transistors gave -93.6, -85.2 and -91.3 dBc at tt, ss and ff, and the model -86.
 -105.7 dBc. Both lie far below the specification's -66 dBc, and at that level neither the model's
 staircase fit nor the transient's tolerance resolves the distortion to better than several dB, so
 the two are not expected to agree more closely.
+
+## Fit file and plots
+
+Every run of `model/run_model.py` also writes `model_fit.json` into its run folder. It holds the
+fitted parts (capacitors with the CA and CB bank, the OTA's gain levels, GBW and noise spectrum, the
+sampling branch's staircase, tones and noise spectrum, the switch figures) with the corner name,
+temperature and supply, about 13 kB, and `read_fit` in `model/kolvi_model.py` rebuilds the same
+`Filter` and figures from it. A missing or malformed file fails.
+
+`make datasheet-plots RUN="..."` draws the datasheet's figures from the fit at tt and the response
+records of `make response` (`MODEL_FIT` and `RESPONSE_RECORDS` override the paths):
+
+| Plot | Content |
+|---|---|
+| `doc/noise.png` | output noise density of each source and the total, 1 kHz range, with the rms from 0.5 Hz to 1 kHz |
+| `doc/thd.png` | spectrum of the 20-period record at 1.2 Vpp differential and 200 Hz, with its THD |
+| `doc/aliasing.png` | held gain of tones from 32 to 96 kHz and the level of their alias in the band |
+| `doc/response.png` | both ranges' gain as the held output over the input, with the transistor points |
+
+The model knows the sampling branch's held gain only at DC, 1 kHz, 63 kHz and 65 kHz. The aliasing
+and response lines take it from a one-pole fit through those four points, which lies within 0.01 dB
+of each of them at tt. The 250 Hz line is the same fit with the bank capacitors added to CA and CB,
+so it carries the bank's fitted values but no wire load of the bank's switches.
+
+The first `noise.png`, `thd.png` and `aliasing.png` come from
+`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c --samples 0 -j 1 --out build/model_tt`
+at commit 5757dc5 (65.1 uV rms, -86.9 dBc, -19.5 and -19.8 dB at 63 and 65 kHz, as in the results
+above). `doc/response.png` has not been redrawn yet, because `make response` has not been run with the
+control logic in the decks. In the 1 kHz range the model line lies within 0.015 dB of the transistor
+points of an earlier response run at tt without the control logic, from 125 Hz to 2 kHz. Most of the
+0.015 dB at 2 kHz is the hold's droop, which the records' tone fit of the continuous output includes
+and the held model leaves out.
