@@ -157,6 +157,15 @@ same number of time points (`rusage` in the deck). Leaving out the clock-tree an
 65 s and moved fc_error_db by 0.015 dB at tt. `range250` is now three runs side by side, each from the
 release of reset, so its longest run is 14 ms of circuit instead of 26 ms.
 
+**The ready count ran wrong in the whole filter.** The first `sequence` runs with the gate netlist read
+ready 68 periods after the release at tt instead of 132, and 156 at ss, and at ss a range change held
+`int_rst` for 301 periods. A trace of every net of `kolvi_ctrl` alone showed the timer going 7, 24, 25
+at tt and 7, 0, 1 at ss. Each D input was right before the edge, but ngspice took one 0.8 ns step across
+the clock edge, in which the clock tree, the flops' outputs and the next D all moved, so some flops took
+the new data. The bench clock now rises on a ramp written as points 0.1 ns apart for 4 ns, which are
+breakpoints, and the same trace counts 7, 8, 9 (with and without device bypass). Lowering `trtol` to 1
+instead stopped the count altogether. The finer edge costs about 40% more CPU in a whole-filter run.
+
 ## Model
 
 **Distortion from an unsettled staircase.** The first DC staircase of the prefilter deck alternated
