@@ -37,10 +37,12 @@ simulated from their schematics, so signoff marks those rows "met on the schemat
 
 Most figures come from `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 2de5928.
 `signoff run signoff/kolvi_ota.toml` ended SIGNOFF PASS. The run of `signoff/kolvi.toml` was stopped
-after 55 minutes, when a mismatch sample of `passband` had failed, because a full run no longer fits
-the time that was left (see CPU time below). The benches it had not finished were then run alone with
-`signoff sim signoff/kolvi.toml BENCH --corner CORNER --samples 0 -j 1` at commit RUNCOMMIT, whose
-circuits and benches are those of 2de5928. The table names the run of each figure.
+after 55 minutes, when a mismatch sample of `passband` had failed, and was not repeated, because a
+whole run now takes about 110 minutes (see CPU time below). The benches it had not finished were then
+run alone with `signoff sim signoff/kolvi.toml BENCH --corner CORNER --samples 0 -j 1` at commits
+d751667 and 0008b20, whose circuits and benches are those of 2de5928. Of these, `agreement` finished,
+and `range250` and `sequence` had not finished when this was written. The table names the run of each
+figure.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
@@ -52,14 +54,14 @@ circuits and benches are those of 2de5928. The table names the run of each figur
 | passband | -0.5 to 0.5 dB | 0.037 dB | tt | CI | met |
 | passband_tt | -0.5 to 0.5 dB | 0.037 dB | tt | CI | met |
 | passband_mismatch | -0.5 to 0.5 dB | 0.043 dB in samples 2 and 4; sample 1 passes nothing | 4 samples | CI (samples 1, 2, 4) | missed, pending |
-| range250_tt | -0.5 to 0.5 dB | R250 | tt | alone | R250STATUS |
+| range250_tt | -0.5 to 0.5 dB | not finished (0.019 dB at commit 27786b4, before the logic's netlist) | tt | alone | not judged |
 | supply_current | at most 50 uA | 25.2 uA | tt | CI | met |
 | powerup_cm | at most 50 mV | 2.9 mV | ff | CI | met |
-| ready_margin | 0 to 1000 us | READY | READYWHERE | alone | READYSTATUS |
+| ready_margin | 0 to 1000 us | not finished | every corner | alone | pending |
 | thd | at most -66 dBc | -86.9 dBc | tt | CI, model | met |
 | thd_stretch | at most -72 dBc | -86.9 dBc | tt | CI, model | met |
 | dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff | CI, model | met |
-| agreement | -0.3 to 0.3 dB | AGREE | AGREEWHERE | alone | met |
+| agreement | -0.3 to 0.3 dB | 0.017 dB | ss | alone | met |
 | logic_bench | 0 failures | 0 | | CI | met |
 | logic_reset | 0 unknown outputs | 0 | | CI | met |
 | logic_setup_slow, logic_setup_fast | at least 0 ns | 15,618.8 and 15,623.3 ns | | CI | met |
@@ -75,9 +77,7 @@ CA and CB, and the lower row of the input pair wired to vss in the layout fail r
 from the first synchroniser flop fails `logic_bench` with 686 failures (a configuration with the logic
 rows alone, `signoff run --only faults`). In the CI run at 2de5928 the two layout faults of the OTA
 alone (the input pair's lower row on vss, and the sink cascodes' gates on the ibias track) failed LVS.
-`signoff/pending` lists what is open: the failing mismatch sample and the CI time.
-
-FIGURES_MORE
+`signoff/pending` lists what is open: the failing mismatch sample, the ready margin and the CI time.
 
 ### CPU time
 
@@ -120,10 +120,10 @@ at tt of `ota_ac`, `startup` and `passband` (`make mismatch`, same commit): OTA 
 8.2 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma. The start-up figure read 0 us in every sample,
 because the bias is already within 5% of its final current when the supply settles.
 
-![Response at tt](doc/response.png)
-
-`doc/response.png` is made by `model/plot_response.py` (`make plots`) from the model's response and the
-two cutoff rows at tt of the run above.
+The datasheet, `doc/datasheet.md`, collects these figures with the timing of reset, range changes and
+`ready`, and the plots of the response, the output noise, the THD spectrum and the aliasing, drawn by
+`model/plot_datasheet.py` and `model/plot_response.py` (`make datasheet-plots`) from the model's tt fit
+of the stopped CI run and the sum-of-tones record (`make response`).
 
 Block figures, from `signoff sim` runs on 2026-12-25 at commit a53b9fc, schematic, at tt / ss / ff:
 
