@@ -41,7 +41,7 @@ after 55 minutes, when a mismatch sample of `passband` had failed, and was not r
 whole run now takes about 110 minutes (see CPU time below). The benches it had not finished were then
 run alone with `signoff sim signoff/kolvi.toml BENCH --corner CORNER --samples 0 -j 1` at commits
 d751667 and 0008b20, whose circuits and benches are those of 2de5928. Of these, `agreement` finished,
-and `range250` and `sequence` had not finished when this was written. The table names the run of each
+and `range250` and `sequence` stopped at their 80-minute limit at every corner. The table names the run of each
 figure.
 
 | Row | Limit | Worst | Where | Run | Status |
@@ -54,10 +54,10 @@ figure.
 | passband | -0.5 to 0.5 dB | 0.037 dB | tt | CI | met |
 | passband_tt | -0.5 to 0.5 dB | 0.037 dB | tt | CI | met |
 | passband_mismatch | -0.5 to 0.5 dB | 0.043 dB in samples 2 and 4; sample 1 passes nothing | 4 samples | CI (samples 1, 2, 4) | missed, pending |
-| range250_tt | -0.5 to 0.5 dB | not finished (0.019 dB at commit 27786b4, before the logic's netlist) | tt | alone | not judged |
+| range250_tt | -0.5 to 0.5 dB | stopped at 80 minutes (0.019 dB at commit 27786b4, before the logic's netlist) | tt | alone | pending |
 | supply_current | at most 50 uA | 25.2 uA | tt | CI | met |
 | powerup_cm | at most 50 mV | 2.9 mV | ff | CI | met |
-| ready_margin | 0 to 1000 us | not finished | every corner | alone | pending |
+| ready_margin | 0 to 1000 us | stopped at 80 minutes | every corner | alone | pending |
 | thd | at most -66 dBc | -86.9 dBc | tt | CI, model | met |
 | thd_stretch | at most -72 dBc | -86.9 dBc | tt | CI, model | met |
 | dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff | CI, model | met |
@@ -77,7 +77,8 @@ CA and CB, and the lower row of the input pair wired to vss in the layout fail r
 from the first synchroniser flop fails `logic_bench` with 686 failures (a configuration with the logic
 rows alone, `signoff run --only faults`). In the CI run at 2de5928 the two layout faults of the OTA
 alone (the input pair's lower row on vss, and the sink cascodes' gates on the ibias track) failed LVS.
-`signoff/pending` lists what is open: the failing mismatch sample, the ready margin and the CI time.
+`signoff/pending` lists what is open: the failing mismatch sample, the ready margin, the 250 Hz row with
+the logic's netlist, and the CI time.
 
 ### CPU time
 
@@ -86,8 +87,10 @@ evaluates each at every Newton iteration. A 0.5 ms `supply` run at tt takes 122 
 signoff/kolvi.toml supply --corner tt_1v80_27c -j 1` at commit d4e8947), about 235 s for each ms of
 circuit against 27 s before the logic was added. Device bypass takes 30% off that, and the finer clock
 edge that the flops need (`doc/design_notes.md`) adds 40%. In the stopped CI run the seven `passband`
-runs (6.5 ms each) took about 35 minutes side by side, and each `sequence` run (14.9 ms) takes about an
-hour, so a whole `make check` is estimated at about 110 minutes on 8 cores against the aim of 30.
+runs (6.5 ms each) took about 35 minutes side by side, and the `sequence` runs (14.9 ms) and the
+`range250` tone run (14 ms) did not finish in 80 minutes when run alone, at over 4.5 minutes of CPU per
+ms of circuit with eight simulations on the machine. A whole `make check` is estimated at two to two and
+a half hours on 8 cores against the aim of 30 minutes, and the benches' limits are now 150 minutes.
 `range250` is three runs side by side, each from the release of reset, so that its longest run is 14 ms
 of circuit instead of 26 ms.
 

@@ -90,7 +90,7 @@ Runs:
 - D: `make thd-transistors` at commit ecaf3f5, before the control logic's netlist was in the top
   (`doc/thd_transistors.md`).
 - E: `make signoff` at commit 27786b4, before the control logic's netlist was in the top. The run of
-  `range250` with the netlist (run B) had not finished when this sheet was written.
+  `range250` with the netlist (run B) stopped at its 80-minute limit.
 
 ## Timing
 
@@ -112,8 +112,8 @@ a count for the selected range starts, and `ready` rises at its end. The counts 
 
 The `sequence` bench judges these times in the whole filter with the logic's netlist, once per event
 (row `ready_margin`, 0 to 1000 us from the output settling within 0.1% to `ready`). The counts aim at
-about 400 us after the model's settling. The bench's runs at commit d751667 (run B) had not finished
-when this sheet was written, and earlier runs, made before the bench clock was mended, read wrong
+about 400 us after the model's settling. The bench's runs at commit d751667 (run B) stopped at their
+80-minute limit at every corner, and earlier runs, made before the bench clock was mended, read wrong
 counts (`doc/design_notes.md`), so the row stands open in `signoff/pending` and no margin is given
 here.
 
@@ -142,8 +142,10 @@ Only the OTA is drawn so far (`layout/kolvi_ota.tcl`). Its extracted netlist sta
 
 ![Response of both ranges at tt](response.png)
 
-The response plot draws the model's gain in both ranges at tt from the fit of run A, with the 250 Hz
-line taken from the same fit with the bank added. RESPONSE_POINTS
+This response plot is still the one drawn from the capacitor model of `model/biquad.py` with the two
+cutoff rows at tt of run E, before the control logic's netlist was in the top. `make response` with the
+netlist did not finish within its time limit, so the new plot of `model/plot_response.py`, which draws
+the fitted model with the sum-of-tones points, has not been made yet.
 
 ![Output noise](noise.png)
 

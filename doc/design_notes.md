@@ -164,7 +164,10 @@ at tt and 7, 0, 1 at ss. Each D input was right before the edge, but ngspice too
 the clock edge, in which the clock tree, the flops' outputs and the next D all moved, so some flops took
 the new data. The bench clock now rises on a ramp written as points 0.1 ns apart for 4 ns, which are
 breakpoints, and the same trace counts 7, 8, 9 (with and without device bypass). Lowering `trtol` to 1
-instead stopped the count altogether. The finer edge costs about 40% more CPU in a whole-filter run.
+instead stopped the count altogether. The finer edge costs about 40% more CPU in a whole-filter run,
+and with it the 14.9 ms `sequence` runs and the 14 ms tone run of `range250` did not finish within
+their 80-minute limits (commit d751667, eight simulations on the machine at once). Their limits are now
+150 minutes.
 
 ## Model
 
