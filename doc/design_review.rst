@@ -179,8 +179,9 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - The logic's gate-level netlist runs in every whole-filter bench and could take the CPU per ms
        of circuit from 27 s to 70 or 95 s, so ``range250`` (26 ms) would need 30 to 41 minutes.
      - moderate
-     - A 0.5 ms ``supply`` run with the netlist was timed: 87 s of CPU at tt with device bypass, about
-       165 s per ms of circuit, six times the 27 s without the logic and more than the case feared.
-       ``range250`` is three runs side by side, each from the release of reset (0 V, +100 mV, tone),
-       so its longest run is 14 ms, and each bench's time limit follows the measured cost.
+     - A 0.5 ms ``supply`` run with the netlist was timed: 122 s of CPU at tt with device bypass and
+       the finer clock edge that the flops need, about 235 s per ms of circuit against 27 s without the
+       logic, far more than the case feared. ``range250`` is three runs side by side, each from the
+       release of reset (0 V, +100 mV, tone), so its longest run is 14 ms. CI no longer fits 30 minutes
+       and stands open in ``signoff/pending``.
      - CPU times in the README
