@@ -7,12 +7,13 @@ Kolvi 250 Hz range from the release of reset, one run of the cutoff figure
 .param level=$LEVEL amplitude=$AMPLITUDE
 .include $ROOT/benches/kolvi_top.inc
 
-Vdd vdd 0 {vdd}
-Vclock vclock 0 {vdd}
+* The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vclock vclock vdd 0
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 Vrange range_sel 0 {vdd}
 
-Vcm_in cm_in 0 {vdd/2}
+Vcm_in cm_in 0 pwl(0 0 10u {vdd/2})
 Vin_p drive_p cm_in sin({level/2} {amplitude/2} 250)
 Vin_n drive_n cm_in sin({-level/2} {-amplitude/2} 250)
 Rsource_p drive_p inp 1k

@@ -5,14 +5,15 @@
 
 .include benches/kolvi_top.inc
 
-Vdd vdd 0 {vdd}
-Vclock vclock 0 {vdd}
+* The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vclock vclock vdd 0
 
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 Vrange range_sel 0 {range_level}
 
 * tones, half on each side
-Vcm_in cm_in 0 {vdd/2}
+Vcm_in cm_in 0 pwl(0 0 10u {vdd/2})
 Vt1_p t1_p cm_in sin(0 {amplitude/2} {f1})
 Vt2_p t2_p t1_p sin(0 {amplitude/2} {f2})
 Vt3_p t3_p t2_p sin(0 {amplitude/2} {f3})

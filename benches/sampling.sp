@@ -1,11 +1,12 @@
 Kolvi output settling inside a clock period, 1 kHz range
 .param tsettle=1.5m ftone=1k step=0.6 range_level=0
-.param cm_start={vdd/2} tcm=1u
+.param cm_start=0 tcm=10u
 .csparam tstop=2.95m
 .include benches/kolvi_fixture.inc
 
-Vdd vdd 0 {vdd}
-Vclock vclock 0 {vdd}
+* The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vclock vclock vdd 0
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 
 .save v(outp) v(outn) v(xdut.ph1) v(xdut.ph2)

@@ -6,11 +6,12 @@ Kolvi whole filter, 1.2 Vpp differential 200 Hz tone in the 1 kHz range, from th
 * The fixture's input steps to +0.3 V a side at tsettle and back to 0 V when the tone starts at
 * 2 tsettle, so with tsettle = 0.1 ms both happen while rst_n is still low.
 .param tsettle=0.1m ftone=200 step=0.6 range_level=0
-.param cm_start={vdd/2} tcm=1u
+.param cm_start=0 tcm=10u
 .include $ROOT/benches/kolvi_fixture.inc
 
-Vdd vdd 0 {vdd}
-Vclock vclock 0 {vdd}
+* The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
+Vdd vdd 0 pwl(0 0 10u {vdd})
+Vclock vclock vdd 0
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 
 .save v(outp) v(outn) v(xdut.ph1)

@@ -169,6 +169,20 @@ and with it the 14.9 ms `sequence` runs and the 14 ms tone run of `range250` did
 their 80-minute limits (commit d751667, eight simulations on the machine at once). Their limits are now
 150 minutes.
 
+**A mismatch sample that passed nothing.** In the clean-clone run at 2de5928, mismatch sample 1 of
+`passband` at tt held its output near -0.8 mV for all 6.5 ms. Two causes were found. First, the benches
+started from a fixed supply, and gmin stepping gave a DC solution with the clock generator's and the
+logic's latches at mid-rail drawing 0.45 to 0.5 A (sample 1 and the nominal ss run). The whole-filter
+benches now ramp the supply from 0 V in 10 us with `rst_n` low, as `powerup` and `sequence` did. That
+alone did not mend sample 1: a trace of every net showed `state_0`, a set flop, falling on the clock's
+falling edge at 274.4 us with its D low, leaving the one-hot state at 000 with `int_rst` high. ngspice had
+crossed the plain 2 ns falling ramp in a 0.7 ns step, in which the leaf clock fell from 1.8 V to 0.03 V,
+and the slave latch took the open master's data. The falling edge is now written out like the rising
+edge. Points 0.2 ns apart on both edges count 132 periods at every corner and release `int_rst` in
+samples 1 and 2 (2.6 ms and 0.36 ms runs with `signoff sim`); points 0.2 ns apart on the rising edge
+alone stopped the count at tt, and 0.5 ns apart at ss. With both edges at 0.2 ns a run has about 15,400
+time points per ms of circuit, against 20,000 with the rising edge alone at 0.1 ns.
+
 ## Model
 
 **Distortion from an unsettled staircase.** The first DC staircase of the prefilter deck alternated
