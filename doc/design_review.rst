@@ -179,9 +179,10 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - The logic's gate-level netlist runs in every whole-filter bench and could take the CPU per ms
        of circuit from 27 s to 70 or 95 s, so ``range250`` (26 ms) would need 30 to 41 minutes.
      - moderate
-     - A 0.5 ms ``supply`` run with the netlist was timed: 122 s of CPU at tt with device bypass and
-       the finer clock edge that the flops need, about 235 s per ms of circuit against 27 s without the
-       logic, far more than the case feared. ``range250`` is three runs side by side, each from the
-       release of reset (0 V, +100 mV, tone), so its longest run is 14 ms. CI no longer fits 30 minutes
-       and stands open in ``signoff/pending``.
+     - A 0.5 ms ``supply`` run with the netlist was timed: 100 s of CPU at tt (commit 075a2be) with
+       device bypass and both clock edges written out as breakpoints, which the flops need, about
+       200 s per ms of circuit against 27 s without the logic, far more than the case feared.
+       ``range250`` is three runs side by side, each from the release of reset (0 V, +100 mV, tone),
+       so its longest run is 14 ms, and ``sequence`` and ``range250`` have 150-minute limits. CI no
+       longer fits 30 minutes and stands open in ``signoff/pending``.
      - CPU times in the README

@@ -77,20 +77,20 @@ CA and CB, and the lower row of the input pair wired to vss in the layout fail r
 from the first synchroniser flop fails `logic_bench` with 686 failures (a configuration with the logic
 rows alone, `signoff run --only faults`). In the CI run at 2de5928 the two layout faults of the OTA
 alone (the input pair's lower row on vss, and the sink cascodes' gates on the ibias track) failed LVS.
-`signoff/pending` lists what is open: the failing mismatch sample, the ready margin, the 250 Hz row with
-the logic's netlist, and the CI time.
+`signoff/pending` lists what is open: the CI time. The rows above marked pending come from runs before
+the supply ramp and the written-out falling clock edge of commit 075a2be.
 
 ### CPU time
 
 The control logic's 111 kit cells hold 1,356 transistors, against 372 in the analog blocks, and ngspice
-evaluates each at every Newton iteration. A 0.5 ms `supply` run at tt takes 122 s of CPU (`signoff sim
-signoff/kolvi.toml supply --corner tt_1v80_27c -j 1` at commit d4e8947), about 235 s for each ms of
-circuit against 27 s before the logic was added. Device bypass takes 30% off that, and the finer clock
-edge that the flops need (`doc/design_notes.md`) adds 40%. In the stopped CI run the seven `passband`
-runs (6.5 ms each) took about 35 minutes side by side, and the `sequence` runs (14.9 ms) and the
-`range250` tone run (14 ms) did not finish in 80 minutes when run alone, at over 4.5 minutes of CPU per
-ms of circuit with eight simulations on the machine. A whole `make check` is estimated at two to two and
-a half hours on 8 cores against the aim of 30 minutes, and the benches' limits are now 150 minutes.
+evaluates each at every Newton iteration. A 0.5 ms `supply` run at tt takes 100 s of CPU
+(`/usr/bin/time` around `signoff sim signoff/kolvi.toml supply --corner tt_1v80_27c --samples 0 -j 1`
+at commit 075a2be), about 200 s for each ms of circuit against 27 s before the logic was added. Device
+bypass takes 30% off that, and the clock edges written out as breakpoints that the flops need
+(`doc/design_notes.md`) add about 20% against plain edges. The whole-filter benches of the rows hold
+about 130 ms of circuit (`passband` 7 runs of 6.5 ms, `sequence` 3 of 14.9 ms, `range250` 6, 6 and
+14 ms, `agreement` 3 of 3.75 ms, `powerup` 3 of 1.4 ms), so `make check` is estimated at about two hours
+on 8 cores against the aim of 30 minutes; `sequence` and `range250` have limits of 150 minutes.
 `range250` is three runs side by side, each from the release of reset, so that its longest run is 14 ms
 of circuit instead of 26 ms.
 
