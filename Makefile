@@ -8,6 +8,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
+# signoff queues the runs in the order of the rows, which puts the 14.9 ms sequence runs behind the
+# seven passband runs; with two jobs a core the whole-filter runs of the rows start within minutes of
+# each other and the longest share the cores from the start. Each takes about 1.1 GB, so the 17
+# that then run at once take about 19 GB of the machine's 24.
+SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 .PHONY: all check test signoff pending layout flow full-scale response plots datasheet-plots clean
 
@@ -34,7 +39,7 @@ flow:
 # the drawn OTA alone, then the whole filter on its extracted netlist
 signoff:
 	signoff run $(OTA_CONFIG) -j $(JOBS)
-	signoff run $(CONFIG) -j $(JOBS)
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -89,8 +89,11 @@ at commit 075a2be), about 200 s for each ms of circuit against 27 s before the l
 bypass takes 30% off that, and the clock edges written out as breakpoints that the flops need
 (`doc/design_notes.md`) add about 20% against plain edges. The whole-filter benches of the rows hold
 about 130 ms of circuit (`passband` 7 runs of 6.5 ms, `sequence` 3 of 14.9 ms, `range250` 6, 6 and
-14 ms, `agreement` 3 of 3.75 ms, `powerup` 3 of 1.4 ms), so `make check` is estimated at about two hours
+14 ms, `agreement` 3 of 3.75 ms, `powerup` 3 of 1.4 ms), so `make check` is estimated at 80 to 100 minutes
 on 8 cores against the aim of 30 minutes; `sequence` and `range250` have limits of 150 minutes.
+signoff queues the runs in the order of the rows, which would start the `sequence` runs only when the
+`passband` runs end, so `make signoff` runs `signoff/kolvi.toml` with two jobs a core (`SIGNOFF_JOBS`):
+the longest runs then share the cores from the start. Each whole-filter ngspice run holds about 1.1 GB.
 `range250` is three runs side by side, each from the release of reset, so that its longest run is 14 ms
 of circuit instead of 26 ms.
 
