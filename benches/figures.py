@@ -89,7 +89,7 @@ def tone(time, value, frequency, start, periods):
     return 2 * math.hypot(real, imaginary) / (stop - start)
 
 
-def passband(time, vd, frequency, settle, step=0.1, periods=2):
+def passband(time, vd, frequency, settle, step=0.1, periods=1):
     """Cutoff error and offset from a run of 0 V, +step, then a tone of peak step, each settling for settle.
 
     The DC gain is a slope on the same sample, so the offset of integrator A drops out of it.
@@ -110,7 +110,7 @@ def passband(time, vd, frequency, settle, step=0.1, periods=2):
     }
 
 
-def passband_runs(zero, step_run, tone_run, frequency, settle, step=0.1, periods=2):
+def passband_runs(zero, step_run, tone_run, frequency, settle, step=0.1, periods=1):
     """Cutoff error and offset from three runs, each (time, {"vd": ...}), at 0 V, at +step DC and with
     a tone of peak step, each read after settle from its own start."""
     period = 1 / CLOCK_HZ

@@ -1,7 +1,7 @@
 Kolvi passband, 1 kHz range
 .param tsettle=1.5m ftone=1k step=0.1 range_level=0
 .param cm_start=0 tcm=10u
-.csparam tstop=6.5m
+.csparam tstop=5.5m
 .include benches/kolvi_fixture.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)

@@ -3,7 +3,7 @@
 
 Each run starts at the release of reset: one at 0 V, one at +100 mV DC and one with a 100 mV peak
 tone at 250 Hz. The DC gain is the slope between the first two after 6 ms, and the tone's gain is
-read over two periods after 6 ms, as the passband bench reads the 1 kHz range in one run.
+read over one period after 6 ms, as the passband bench reads the 1 kHz range in one run.
 """
 
 import sys
@@ -24,7 +24,7 @@ TOP = ROOT / "benches" / "kolvi_top.inc"
 TONE = 250.0
 STEP = 0.1
 SETTLE = 6e-3
-PERIODS = 2
+PERIODS = 1
 
 # name: differential DC level, tone peak, stop time
 RUNS = {

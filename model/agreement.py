@@ -20,8 +20,8 @@ LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.r
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 TONE = 1e3
 AMPLITUDE = 0.1
-# the tone starts at the release of reset, 0.2 ms, and is read over two periods 1.5 ms later
-WINDOW = (1.7e-3, 3.7e-3)
+# the tone starts at the release of reset, 0.2 ms, and is read over one period 1.5 ms later
+WINDOW = (1.7e-3, 2.7e-3)
 # the ADC reads once a clock period, 1 us before ph1 ends
 READ_EARLY = 1e-6
 

@@ -466,7 +466,7 @@ def test_frequency_names_are_plain_words():
 # the 250 Hz range from three runs
 
 def three_runs(dc_gain, tone_gain, offset, settle=6e-3, frequency=250.0):
-    time = np.linspace(0, settle + 2 / frequency, 140001)
+    time = np.linspace(0, settle + 1 / frequency, 140001)
     zero = (time, {"vd": np.full_like(time, offset)})
     step = (time, {"vd": np.full_like(time, offset + 0.1 * dc_gain)})
     wave = offset + 0.1 * tone_gain * np.sin(2 * math.pi * frequency * time + 0.7)

@@ -17,7 +17,7 @@ Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 .save v(outp) v(outn) v(xdut.ph1)
 .control
 set num_threads=1
-tran 1u 3.75m
+tran 1u 2.75m
 let vd = v(outp) - v(outn)
 let ph1 = v(xdut.ph1)
 set wr_singlescale
