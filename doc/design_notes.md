@@ -181,10 +181,18 @@ and the slave latch took the open master's data. The falling edge is now written
 edge. Points 0.2 ns apart on both edges count 132 periods at every corner and release `int_rst` in
 samples 1 and 2 (2.6 ms and 0.36 ms runs with `signoff sim`); points 0.2 ns apart on the rising edge
 alone stopped the count at tt, and 0.5 ns apart at ss. With both edges at 0.2 ns a run has about 15,400
-time points per ms of circuit, against 20,000 with the rising edge alone at 0.1 ns. Nothing switches
-before the ramp reaches 0.4 VDD, so the points now start at 0.8 ns and end at 3 ns: the same 2.6 ms
-runs count 132 periods at every corner with 34,300 time points against 40,200, and samples 1 and 2
-release `int_rst` (commit 26c2e07).
+time points per ms of circuit, against 20,000 with the rising edge alone at 0.1 ns.
+
+**A trimmed clock edge moved the 250 Hz settling.** Nothing switches before the ramp reaches 0.4 VDD,
+so commit 26c2e07 started the points at 0.8 ns and ended them at 3 ns. The 2.6 ms runs counted 132
+periods at every corner with 34,300 time points against 40,200, and samples 1 and 2 released `int_rst`.
+But in the clean-clone run at commit 127614e the `sequence` margins of the change to 250 Hz fell from
+703, 531 and 453 us (ff, ss, tt, run at 03c2506) to 0, -15.6 and 484 us, and that of the release at tt
+rose from 109 to 453 us. The logic counted the same periods, so the output's entry into the 0.1% band
+moved by up to 700 us with the time steps alone: the 250 Hz output creeps within about 0.1% of its
+final value for milliseconds, and its path there depends on how finely each edge is stepped. The trim
+is undone, so the benches run with the finer edge of the run at 03c2506. Why the creep depends on the
+steps is not found yet.
 
 **CI over its two hours.** The clean-clone run at commit 03c2506 started all whole-filter runs of the
 rows within four minutes of each other, 16 ngspice runs on 8 cores. Sharing the caches, a run took
@@ -192,8 +200,8 @@ about 285 s of CPU per ms of circuit against 170 to 200 s alone: the 6.5 ms `pas
 to 31 minutes of CPU and about 62 minutes of wall time, and the 14.9 ms `sequence` runs were still
 running 80 minutes after the start, so the run could not end within CI's two hours. The tone of
 `passband`, `range250` and `agreement` is now read over one period instead of two, which takes the
-whole-filter circuit time of the rows from about 132 ms to 118 ms, and the trimmed clock edges take
-15% off each run.
+whole-filter circuit time of the rows from about 132 ms to 118 ms. The run at commit 127614e, with
+the trimmed edges above, took 92 minutes.
 
 ## Model
 
