@@ -35,67 +35,68 @@ simulated from their schematics, so signoff marks those rows "met on the schemat
 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C, and mismatch rows ran 8 samples (start-up) or 4
 (passband) at tt.
 
-Most figures come from `.ci/run` on a clean clone with an empty HOME on 2026-12-25 at commit 2de5928.
-`signoff run signoff/kolvi_ota.toml` ended SIGNOFF PASS. The run of `signoff/kolvi.toml` was stopped
-after 55 minutes, when a mismatch sample of `passband` had failed, and was not repeated, because a
-whole run now takes about 110 minutes (see CPU time below). The benches it had not finished were then
-run alone with `signoff sim signoff/kolvi.toml BENCH --corner CORNER --samples 0 -j 1` at commits
-d751667 and 0008b20, whose circuits and benches are those of 2de5928. Of these, `agreement` finished,
-and `range250` and `sequence` stopped at their 80-minute limit at every corner. The table names the run of each
-figure.
+The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-26 at
+commit 03c2506 (run "CI 03c2506"). It took 97 minutes on 8 cores and ended green: SIGNOFF PASS for
+`signoff/kolvi_ota.toml` and for `signoff/kolvi.toml` (22 of 22 rows, 5 of 5 planted faults caught) and
+256 tests passed. The next commits read the tone of `passband`, `range250` and `agreement` over one
+period instead of two, on the same waveforms up to the shorter stop time, and a clean-clone run at
+commit 127614e (86 minutes) made them with trimmed clock edges: worst cutoff errors 0.063 dB (mismatch
+sample 1), 0.028 dB (250 Hz) and agreement -0.020 dB. That run missed `ready_margin` (-15.6 us at ss),
+because the trimmed edges moved the 250 Hz settling (`doc/design_notes.md`), and the edges of 03c2506
+are back. No clean-clone run has been made at the last commit, whose benches are those of 03c2506 with
+the one-period tone reading.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
-| ota_gain | at least 60 dB | 91.13 dB | ss | CI | met |
-| ota_pm | at least 55 deg | 77.6 deg | ff | CI | met |
-| cm_pm | at least 55 deg | 83.7 deg | ff | CI | met |
-| startup | at most 50 us | 0.575 us | ss | CI | met |
-| startup_mismatch | at most 50 us | 0 us | 8 samples | CI | met |
-| passband | -0.5 to 0.5 dB | 0.037 dB | tt | CI | met |
-| passband_tt | -0.5 to 0.5 dB | 0.037 dB | tt | CI | met |
-| passband_mismatch | -0.5 to 0.5 dB | 0.043 dB in samples 2 and 4; sample 1 passes nothing | 4 samples | CI (samples 1, 2, 4) | missed, pending |
-| range250_tt | -0.5 to 0.5 dB | stopped at 80 minutes (0.019 dB at commit 27786b4, before the logic's netlist) | tt | alone | pending |
-| supply_current | at most 50 uA | 25.2 uA | tt | CI | met |
-| powerup_cm | at most 50 mV | 2.9 mV | ff | CI | met |
-| ready_margin | 0 to 1000 us | stopped at 80 minutes | every corner | alone | pending |
-| thd | at most -66 dBc | -86.9 dBc | tt | CI, model | met |
-| thd_stretch | at most -72 dBc | -86.9 dBc | tt | CI, model | met |
-| dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff | CI, model | met |
-| agreement | -0.3 to 0.3 dB | 0.017 dB | ss | alone | met |
-| logic_bench | 0 failures | 0 | | CI | met |
-| logic_reset | 0 unknown outputs | 0 | | CI | met |
-| logic_setup_slow, logic_setup_fast | at least 0 ns | 15,618.8 and 15,623.3 ns | | CI | met |
-| logic_hold_slow, logic_hold_fast | at least 0 ns | 0.795 and 0.104 ns | | CI | met |
-| logic_route | 0 violations | 0 | | CI | met |
-| output_offset (stretch) | no limit | samples 2 and 4: -6.0 and -3.5 mV | | CI | measured |
+| ota_gain | at least 60 dB | 91.13 dB | ss | CI 03c2506 | met |
+| ota_pm | at least 55 deg | 77.6 deg | ff | CI 03c2506 | met |
+| cm_pm | at least 55 deg | 83.7 deg | ff | CI 03c2506 | met |
+| startup | at most 50 us | 0.575 us | ss | CI 03c2506 | met |
+| startup_mismatch | at most 50 us | 0 us | 8 samples | CI 03c2506 | met |
+| passband | -0.5 to 0.5 dB | 0.038 dB (0.016 to 0.038) | tt | CI 03c2506 | met |
+| passband_tt | -0.5 to 0.5 dB | 0.038 dB | tt | CI 03c2506 | met |
+| passband_mismatch | -0.5 to 0.5 dB | 0.054 dB (0.026 to 0.054) | sample 1 | CI 03c2506 | met |
+| range250_tt | -0.5 to 0.5 dB | 0.009 dB | tt | CI 03c2506 | met |
+| supply_current | at most 50 uA | 25.2 uA | tt | CI 03c2506 | met |
+| powerup_cm | at most 50 mV | 3.7 mV | ff | CI 03c2506 | met |
+| ready_margin | 0 to 1000 us | 109.4 us (109.4 to 703.1, 9 events) | tt, release | CI 03c2506 | met |
+| thd | at most -66 dBc | -86.9 dBc | tt | CI 03c2506, model | met |
+| thd_stretch | at most -72 dBc | -86.9 dBc | tt | CI 03c2506, model | met |
+| dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff | CI 03c2506, model | met |
+| agreement | -0.3 to 0.3 dB | -0.019 dB (-0.019 to 0.018) | ff | CI 03c2506 | met |
+| logic_bench | 0 failures | 0 | | CI 03c2506 | met |
+| logic_reset | 0 unknown outputs | 0 | | CI 03c2506 | met |
+| logic_setup_slow, logic_setup_fast | at least 0 ns | 15,618.8 and 15,623.3 ns | | CI 03c2506 | met |
+| logic_hold_slow, logic_hold_fast | at least 0 ns | 0.795 and 0.104 ns | | CI 03c2506 | met |
+| logic_route | 0 violations | 0 | | CI 03c2506 | met |
+| output_offset (stretch) | no limit | sigma 3.43 mV over 4 samples (2.1, -6.0, -3.6, -3.5 mV) | | CI 03c2506 | measured |
 
-The planted faults of the whole filter were not reached in the stopped run, and none of them was run
-with the logic's netlist in the top. Each had been run before: a cut start-up leg, a reset that shorts
-CA and CB, and the lower row of the input pair wired to vss in the layout fail rows `startup`,
-`powerup_cm` and `ota_gain` (the clean-clone CI at commit 5eeaa72), the C4 length slip fails
-`dynamic_range` at every corner (61.4, 62.4 and 60.4 dB, `doc/model.md`), and the range request taken
-from the first synchroniser flop fails `logic_bench` with 686 failures (a configuration with the logic
-rows alone, `signoff run --only faults`). In the CI run at 2de5928 the two layout faults of the OTA
-alone (the input pair's lower row on vss, and the sink cascodes' gates on the ibias track) failed LVS.
-`signoff/pending` lists what is open: the CI time. The rows above marked pending come from runs before
-the supply ramp and the written-out falling clock edge of commit 075a2be.
+The `ready_margin` values of 03c2506 by corner and event (release, change to 250 Hz, change back with
+the step): tt 109.4, 453.1, 437.5 us; ss 453.1, 531.3, 453.1 us; ff 281.3, 703.1, 437.5 us.
+
+The planted faults all failed their rows in both clean-clone runs: a cut start-up leg (`startup`), a
+reset that shorts CA and CB (`powerup_cm`), the lower row of the input pair wired to vss in the layout
+(`ota_gain`), the C4 length slip (`dynamic_range`, the model) and the range request taken from the first
+synchroniser flop (`logic_bench`), and in `signoff/kolvi_ota.toml` the input pair's lower row on vss and
+the sink cascodes' gates on the ibias track (LVS). `signoff/pending` lists what is open: the CI time.
 
 ### CPU time
 
 The control logic's 111 kit cells hold 1,356 transistors, against 372 in the analog blocks, and ngspice
 evaluates each at every Newton iteration. A 0.5 ms `supply` run at tt takes 100 s of CPU
 (`/usr/bin/time` around `signoff sim signoff/kolvi.toml supply --corner tt_1v80_27c --samples 0 -j 1`
-at commit 075a2be), about 200 s for each ms of circuit against 27 s before the logic was added. Device
-bypass takes 30% off that, and the clock edges written out as breakpoints that the flops need
-(`doc/design_notes.md`) add about 20% against plain edges. The whole-filter benches of the rows hold
-about 130 ms of circuit (`passband` 7 runs of 6.5 ms, `sequence` 3 of 14.9 ms, `range250` 6, 6 and
-14 ms, `agreement` 3 of 3.75 ms, `powerup` 3 of 1.4 ms), so `make check` is estimated at 80 to 100 minutes
-on 8 cores against the aim of 30 minutes; `sequence` and `range250` have limits of 150 minutes.
-signoff queues the runs in the order of the rows, which would start the `sequence` runs only when the
-`passband` runs end, so `make signoff` runs `signoff/kolvi.toml` with two jobs a core (`SIGNOFF_JOBS`):
-the longest runs then share the cores from the start. Each whole-filter ngspice run holds about 1.1 GB.
-`range250` is three runs side by side, each from the release of reset, so that its longest run is 14 ms
-of circuit instead of 26 ms.
+at commit 075a2be, whose clock edges the benches use), about 200 s for each ms of circuit against 27 s
+before the logic was added. Device bypass takes 30% off that, and the clock edges
+written out as breakpoints, which the flops need (`doc/design_notes.md`), add time points against
+plain edges. The whole-filter benches of the rows hold about 118 ms of circuit (`passband` 7 runs of
+5.5 ms, `sequence` 3 of 14.9 ms, `range250` 6, 6 and 10 ms, `agreement` 3 of 2.75 ms, `powerup` 3 of
+1.4 ms). signoff queues the runs in the order of the rows, which would start the `sequence` runs only
+when the `passband` runs end, so `make signoff` runs `signoff/kolvi.toml` with two jobs a core
+(`SIGNOFF_JOBS`) and the longest runs share the cores from the start. Each whole-filter ngspice run
+holds about 1.1 GB, so the 17 that run at once take about 19 GB. With 16 runs sharing 8 cores a run
+takes about 285 s of CPU per ms of circuit. `.ci/run` took 97 minutes at commit 03c2506 and 86 minutes
+at commit 127614e (shorter tone readings and trimmed clock edges, since undone), against the aim of 30
+minutes, which stands open in `signoff/pending`.
 
 ### The drawn OTA
 
