@@ -183,6 +183,7 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        device bypass and both clock edges written out as breakpoints, which the flops need, about
        200 s per ms of circuit against 27 s without the logic, far more than the case feared.
        ``range250`` is three runs side by side, each from the release of reset (0 V, +100 mV, tone),
-       so its longest run is 14 ms, and ``sequence`` and ``range250`` have 150-minute limits. CI no
-       longer fits 30 minutes and stands open in ``signoff/pending``.
+       so its longest run is 10 ms, and ``sequence`` and ``range250`` have 150-minute limits. The
+       clean-clone CI took 97 minutes at commit 03c2506, so the CI time stands open in
+       ``signoff/pending``.
      - CPU times in the README

@@ -55,10 +55,10 @@ over tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C, and typ is tt. Runs are na
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | clock running, inputs at rest | | 25.2 | | uA | extracted | A |
-| DC gain | 1 kHz range, slope from 0 to +100 mV | -0.119 | -0.106 | -0.084 | dB | extracted | A |
-| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | 0.019 | 0.037 | 0.043 | dB | extracted, with 2 mismatch samples | A |
-| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only, before the logic's netlist | | 0.019 | | dB | extracted OTA | E |
+| Supply current | clock running, inputs at rest | | 25.2 | | uA | extracted | F |
+| DC gain | 1 kHz range, slope from 0 to +100 mV | -0.121 | -0.121 | -0.082 | dB | extracted | F |
+| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | 0.016 | 0.038 | 0.054 | dB | extracted, with 4 mismatch samples | F |
+| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.009 | | dB | extracted | F |
 | Output offset | untrimmed, 30 mismatch samples at tt | | 3.1 sigma | 8.2 worst | mV | extracted OTA, no logic | C |
 | THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.9 | -86.9 | dBc | model | A |
 | THD | same, output read once a clock period | -93.6 | -93.6 | -85.2 | dBc | extracted OTA, no logic | D |
@@ -68,29 +68,29 @@ over tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C, and typ is tt. Runs are na
 | Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.1 | -19.5 | -17.6 | dB | model | A |
 | Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.4 | -19.8 | -17.9 | dB | model | A |
 | Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | A |
-| Model less transistors, gain at 1 kHz | 1 kHz range | -0.014 | -0.014 | 0.017 | dB | model and extracted | B |
+| Model less transistors, gain at 1 kHz | 1 kHz range | -0.019 | -0.001 | 0.018 | dB | model and extracted | F |
 | OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | A |
 | OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | A |
 | OTA phase margin | worst of both phases, ranges and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | A |
 | Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | A |
-| Output common mode at the end of reset | fast and slow supply ramps | 0.95 | 2.74 | 2.89 | mV from VDD/2 | extracted | A |
+| Output common mode at the end of reset | fast and slow supply ramps | 1.00 | 2.87 | 3.69 | mV from VDD/2 | extracted | F |
 | Bias current, each output | | 0.813 | 1.003 | 1.303 | uA | schematic | A |
 | Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.575 | us | schematic | A |
 
 Runs:
 
-- A: `.ci/run` on a clean clone at commit 2de5928, stopped after 55 minutes (README, Results). The
-  mismatch sample 1 of `passband` passed nothing there and is open in `signoff/pending`; sample 3 had
-  not finished when the run was stopped.
-- B: `signoff sim signoff/kolvi.toml BENCH --corner CORNER --samples 0 -j 1`, run alone after run A
-  was stopped, at commits d751667 (agreement at ss and ff, range250, sequence) and 0008b20 (agreement
-  at tt). Their circuits and benches are those of 2de5928.
+- F: `.ci/run` on a clean clone at commit 03c2506, 97 minutes, green (README, Results). The tone was
+  read over two periods there; the last commit reads one, and a clean-clone run at 127614e with that
+  reading gave 0.023 to 0.063 dB at 1 kHz, 0.028 dB at 250 Hz and -0.020 to 0.008 dB of agreement.
+- A: `.ci/run` on a clean clone at commit 2de5928, stopped after 55 minutes. The model's figures and
+  the OTA's are the same in run F (THD -86.85 dBc, dynamic range 75.2 dB, OTA gain 91.13 dB); the
+  noise, aliasing and feedthrough figures come from its fit at each corner.
 - C: `make mismatch SAMPLES=30` at commit 27786b4, before the control logic's netlist was in the top
   (`doc/mismatch.md`).
 - D: `make thd-transistors` at commit ecaf3f5, before the control logic's netlist was in the top
   (`doc/thd_transistors.md`).
-- E: `make signoff` at commit 27786b4, before the control logic's netlist was in the top. The run of
-  `range250` with the netlist (run B) stopped at its 80-minute limit.
+- E: `make signoff` at commit 27786b4, before the control logic's netlist was in the top (the response
+  plot below).
 
 ## Timing
 
@@ -111,11 +111,18 @@ a count for the selected range starts, and `ready` rises at its end. The counts 
 | `int_rst` low to `ready` high, 250 Hz range | 445 (6.95 ms) | clock periods |
 
 The `sequence` bench judges these times in the whole filter with the logic's netlist, once per event
-(row `ready_margin`, 0 to 1000 us from the output settling within 0.1% to `ready`). The counts aim at
-about 400 us after the model's settling. The bench's runs at commit d751667 (run B) stopped at their
-80-minute limit at every corner, and earlier runs, made before the bench clock was mended, read wrong
-counts (`doc/design_notes.md`), so the row stands open in `signoff/pending` and no margin is given
-here.
+(row `ready_margin`, 0 to 1000 us from the output settling within 0.1% to `ready`). In run F the
+margins were 109.4 to 703.1 us:
+
+| Event | tt | ss | ff | Unit |
+|---|---|---|---|---|
+| release of `rst_n`, 1 kHz range, 100 mV DC | 109.4 | 453.1 | 281.3 | us |
+| change to 250 Hz | 453.1 | 531.3 | 703.1 | us |
+| change back to 1 kHz, 100 mV step one clock before | 437.5 | 453.1 | 437.5 | us |
+
+The 250 Hz settling point moved by up to 700 us when the bench clock's edges were stepped more
+coarsely (run at 127614e: 0 us at ff and -15.6 us at ss for the change to 250 Hz), so these margins
+carry that uncertainty (`doc/design_notes.md`).
 
 The output is held by integrator B and changes twice in each clock period. ph1 follows the high
 half of `clk` and ph2 the low half, each after a non-overlap gap of 12 to 23 ns. At the start of ph1
