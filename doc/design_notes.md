@@ -201,7 +201,7 @@ to 31 minutes of CPU and about 62 minutes of wall time, and the 14.9 ms `sequenc
 running 80 minutes after the start, so the run could not end within CI's two hours. The tone of
 `passband`, `range250` and `agreement` is now read over one period instead of two, which takes the
 whole-filter circuit time of the rows from about 132 ms to 118 ms. The run at commit 127614e, with
-the trimmed edges above, took 92 minutes.
+the trimmed edges above, took 86 minutes.
 
 ## Model
 
