@@ -188,17 +188,19 @@ so commit 26c2e07 started the points at 0.8 ns and ended them at 3 ns. The 2.6 m
 periods at every corner with 34,300 time points against 40,200, and samples 1 and 2 released `int_rst`.
 But in the clean-clone run at commit 127614e the `sequence` margins of the change to 250 Hz fell from
 703, 531 and 453 us (ff, ss, tt, run at 03c2506) to 0, -15.6 and 484 us, and that of the release at tt
-rose from 109 to 453 us. The logic counted the same periods, so the output's entry into the 0.1% band
-moved by up to 700 us with the time steps alone: the 250 Hz output creeps within about 0.1% of its
-final value for milliseconds, and its path there depends on how finely each edge is stepped. The trim
-is undone, so the benches run with the finer edge of the run at 03c2506. Why the creep depends on the
-steps is not found yet.
+rose from 109 to 453 us. The 2.6 ms runs had counted 132 periods with the trimmed edges, so the margins
+most likely moved with the output's entry into the 0.1% band, by up to 700 us, rather than with
+`ready`; the `sequence` run's own `ready` times were not read. A likely reading is that the 250 Hz
+output approaches its final value slowly enough that how finely each clock edge is stepped moves its
+crossing of the band. The trim is undone, so the benches run with the finer edge of the run at
+03c2506. The cause is not found yet.
 
 **CI over its two hours.** The clean-clone run at commit 03c2506 started all whole-filter runs of the
 rows within four minutes of each other, 16 ngspice runs on 8 cores. Sharing the caches, a run took
 about 285 s of CPU per ms of circuit against 170 to 200 s alone: the 6.5 ms `passband` runs took 30
-to 31 minutes of CPU and about 62 minutes of wall time, and the 14.9 ms `sequence` runs were still
-running 80 minutes after the start, so the run could not end within CI's two hours. The tone of
+to 31 minutes of CPU and about 62 minutes of wall time, and the 14.9 ms `sequence` runs ended about
+93 minutes after the start. The whole run took 97 minutes, inside CI's two hours with little room
+(a CI run of an earlier commit, with the runs queued in row order, had not ended in two hours). The tone of
 `passband`, `range250` and `agreement` is now read over one period instead of two, which takes the
 whole-filter circuit time of the rows from about 132 ms to 118 ms. The run at commit 127614e, with
 the trimmed edges above, took 86 minutes.
