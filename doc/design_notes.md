@@ -195,8 +195,8 @@ output approaches its final value slowly enough that how finely each clock edge 
 crossing of the band. The trim is undone, so the benches run with the finer edge of the run at
 03c2506. The cause is not found yet.
 
-**CI over its two hours.** The clean-clone run at commit 03c2506 started all whole-filter runs of the
-rows within four minutes of each other, 16 ngspice runs on 8 cores. Sharing the caches, a run took
+**CI over its two hours.** The clean-clone run at commit 03c2506 started the whole-filter runs of the
+rows, all but `agreement`, within four minutes of each other, 16 ngspice runs on 8 cores. Sharing the caches, a run took
 about 285 s of CPU per ms of circuit against 170 to 200 s alone: the 6.5 ms `passband` runs took 30
 to 31 minutes of CPU and about 62 minutes of wall time, and the 14.9 ms `sequence` runs ended about
 93 minutes after the start. The whole run took 97 minutes, inside CI's two hours with little room
