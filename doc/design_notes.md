@@ -188,12 +188,16 @@ so commit 26c2e07 started the points at 0.8 ns and ended them at 3 ns. The 2.6 m
 periods at every corner with 34,300 time points against 40,200, and samples 1 and 2 released `int_rst`.
 But in the clean-clone run at commit 127614e the `sequence` margins of the change to 250 Hz fell from
 703, 531 and 453 us (ff, ss, tt, run at 03c2506) to 0, -15.6 and 484 us, and that of the release at tt
-rose from 109 to 453 us. The 2.6 ms runs had counted 132 periods with the trimmed edges, so the margins
-most likely moved with the output's entry into the 0.1% band, by up to 700 us, rather than with
-`ready`; the `sequence` run's own `ready` times were not read. A likely reading is that the 250 Hz
-output approaches its final value slowly enough that how finely each clock edge is stepped moves its
-crossing of the band. The trim is undone, so the benches run with the finer edge of the run at
-03c2506. The cause is not found yet.
+rose from 109 to 453 us. A read of that run's records (a short script over `sequence.dat` at each
+corner) found `int_rst` released at 3.204 ms and `ready` rising at 10.157 ms at every corner, 445
+periods as designed, so the margins moved with the output's entry into the 0.1% band. The output
+overshoots its final value and comes back on the 250 Hz poles' tail, which decays with a time constant
+of about 0.9 ms: it stood 0.26% above the final value at 9 ms and 0.11% at 10 ms at ss, 0.20% and
+0.12% at ff, but 0.17% and 0.05% at tt, and left the band for good at 10.165 ms at ss. A change of a
+few hundredths of a percent in that tail, or in the final value, moves the crossing by hundreds of
+microseconds, and the stepping of the clock edges changed it that much; why is not found yet. The
+trim is undone, so the benches run with the finer edge of the run at 03c2506. The 250 Hz count leaves
+`ready` 400 us after the model's settling, which this spread can use up.
 
 **CI over its two hours.** The clean-clone run at commit 03c2506 started the whole-filter runs of the
 rows, all but `agreement`, within four minutes of each other, 16 ngspice runs on 8 cores. Sharing the caches, a run took
