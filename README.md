@@ -44,7 +44,10 @@ commit 127614e (86 minutes) made them with trimmed clock edges: worst cutoff err
 sample 1), 0.028 dB (250 Hz) and agreement -0.020 dB. That run missed `ready_margin` (-15.6 us at ss),
 because the trimmed edges moved the 250 Hz settling (`doc/design_notes.md`), and the edges of 03c2506
 are back. No clean-clone run has been made at the last commit, whose benches are those of 03c2506 with
-the one-period tone reading.
+the one-period tone reading. At commit bd2f820 (benches as the last commit), `signoff sim
+signoff/kolvi.toml passband agreement range250 --corner tt_1v80_27c --samples 0 -j 3` read 0.041 dB at
+1 kHz (same DC gain and offset as run 03c2506, so the same waveform), 0.010 dB at 250 Hz and -0.001 dB
+of agreement at tt.
 
 | Row | Limit | Worst | Where | Run | Status |
 |---|---|---|---|---|---|
