@@ -3,7 +3,7 @@
 CONFIG := signoff/kolvi.toml
 OTA_CONFIG := signoff/kolvi_ota.toml
 TYPICAL := tt_1v80_27c
-BENCHES := ota_ac ota_loop startup powerup supply passband range250
+BENCHES := ota_ac ota_loop startup powerup supply passband range250 sequence model agreement logic flow
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -14,14 +14,19 @@ JOBS ?= $(shell nproc)
 # that then run at once take about 19 GB of the machine's 24.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
-.PHONY: all check test signoff pending layout flow full-scale response plots datasheet-plots clean
+LAYOUT_GDS := build/layout/kolvi_ota.gds
+FLOW_NETLIST := build/flow/results/sky130hd/kolvi_ctrl/base/6_final.v
+EVENTS := build/events/kolvi_ctrl.vvp
+CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
-# typical-corner benches and their table
-all:
+.PHONY: all check test signoff pending layout flow events full-scale response plots datasheet-plots clean
+
+# typical-corner benches and their table, after the drawn OTA and the event view that they run
+all: $(LAYOUT_GDS) $(EVENTS)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $(JOBS) --out build/typical
 	cat build/typical/spec/table.md
 
-check: pending layout flow signoff test
+check: pending layout flow events signoff test
 
 pending:
 	@echo "Open items (signoff/pending):"
@@ -31,10 +36,27 @@ pending:
 layout:
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kolvi_ota.tcl < /dev/null
 
-# kolvi_ctrl through the stock OpenROAD flow into build/flow, read by the flow bench and by the
-# test of spice/kolvi_ctrl.spice
+$(LAYOUT_GDS): layout/kolvi_ota.tcl
+	$(MAKE) layout
+
+# kolvi_ctrl through the stock OpenROAD flow into build/flow, read by the flow and logic benches, the
+# event view and the test of spice/kolvi_ctrl.spice
 flow:
 	bash flow/run_flow.sh
+
+$(FLOW_NETLIST): rtl/kolvi_ctrl.sv flow/config.mk flow/constraint.sdc flow/run_flow.sh
+	$(MAKE) flow
+
+# event view of kolvi_ctrl for the whole-filter benches: the flow's final netlist on the kit's
+# functional cell models, one unit delay a cell
+events: $(FLOW_NETLIST)
+	mkdir -p build/events
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=#1 -s kolvi_ctrl_events -o $(EVENTS) \
+	  $(CELL_VERILOG)/primitives.v $(CELL_VERILOG)/sky130_fd_sc_hd.v $(FLOW_NETLIST) \
+	  spice/kolvi_ctrl_events.sv
+
+$(EVENTS): $(FLOW_NETLIST) spice/kolvi_ctrl_events.sv
+	$(MAKE) events
 
 # the drawn OTA alone, then the whole filter on its extracted netlist
 signoff:
@@ -76,7 +98,7 @@ MISMATCH_BENCHES := ota_ac startup passband
 SAMPLES ?= 30
 RECORD_JOBS ?= 3
 
-.PHONY: crossings mismatch thd-transistors
+.PHONY: crossings mismatch thd-transistors convergence cpu
 
 # Each run logs its command, output and exit status, and a failed run does not stop
 # the others, so that the summary can record every failure.
@@ -107,3 +129,12 @@ thd-transistors:
 	rm -rf build/thd
 	-signoff sim records/thd.toml thd_transistors --corner $(shell echo $(THD_CORNERS) | tr ' ' ',') -j $(THD_JOBS) --out build/thd
 	$(PYTHON) model/thd_transistors.py --record build/thd --corners $(THD_CORNERS) --command "make thd-transistors"
+
+# passband and sequence at tt under CI's solver options beside tight ones, written to
+# doc/convergence.md; about 45 minutes, the two runs side by side
+convergence: $(LAYOUT_GDS) $(EVENTS)
+	$(PYTHON) records/convergence.py --command "make convergence"
+
+# CPU per ms of circuit of a 0.5 ms run at tt with each view of the logic, one after the other
+cpu: $(LAYOUT_GDS) $(EVENTS)
+	signoff sim records/cpu.toml cpu --corner $(TYPICAL) --samples 0 -j 1 --out build/cpu

@@ -89,7 +89,7 @@ def tone(time, value, frequency, start, periods):
     return 2 * math.hypot(real, imaginary) / (stop - start)
 
 
-def passband(time, vd, frequency, settle, step=0.1, periods=1):
+def passband(time, vd, frequency, settle, step=0.1, periods=2):
     """Cutoff error and offset from a run of 0 V, +step, then a tone of peak step, each settling for settle.
 
     The DC gain is a slope on the same sample, so the offset of integrator A drops out of it.
@@ -110,7 +110,7 @@ def passband(time, vd, frequency, settle, step=0.1, periods=1):
     }
 
 
-def passband_runs(zero, step_run, tone_run, frequency, settle, step=0.1, periods=1):
+def passband_runs(zero, step_run, tone_run, frequency, settle, step=0.1, periods=2):
     """Cutoff error and offset from three runs, each (time, {"vd": ...}), at 0 V, at +step DC and with
     a tone of peak step, each read after settle from its own start."""
     period = 1 / CLOCK_HZ
@@ -301,16 +301,18 @@ def settled_from(instants, values, band, count=4):
     return final, instants[first]
 
 
-def sequence(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=1000.0, step=1e-3):
-    """Margin from settling to ready rising, for every release of rst_n and every change of range_sel.
+def sequence_events(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=1000.0, step=1e-3):
+    """Release of int_rst, settling and ready of every release of rst_n and every change of range_sel.
 
     Each event's segment runs from its int_rst release to the next change of rst_n or range_sel, or
     of the input by more than step. Its output settles when it enters and stays within band of its
-    final value, the mean of its last count readings. ready is read with the output. The margin is the first reading with
-    ready high, from the assertion of int_rst on, less the settling time, so a ready that is high while
-    int_rst empties the integrators or before settling reads negative. A range change that pulses no
-    int_rst is judged from the change itself. A ready that never rises reads the time from settling to
-    the segment's end, and at least window_us plus a clock period, so that it fails.
+    final value, the mean of its last count readings. ready is read with the output. The margin is
+    the first reading with ready high, from the assertion of int_rst on, less the settling time, so a
+    ready that is high while int_rst empties the integrators or before settling reads negative. A
+    range change that pulses no int_rst is judged from the change itself. A ready that never rises
+    reads the time from settling to the segment's end, and at least window_us plus a clock period,
+    so that it fails. Each event is a dict of times in s (release, settled, ready, None where ready
+    never rose) and its margin_us.
     """
     supply = columns["supply"]
     vdd = float(np.max(supply))
@@ -330,10 +332,10 @@ def sequence(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=1000.0, s
     vin = columns["vin"]
     asserted, released = edges(time, columns["int_rst"], half)
 
-    events = [(releases_rst[0], None)] + [(change, change) for change in changes if change > releases_rst[0]]
+    starts = [(releases_rst[0], None)] + [(change, change) for change in changes if change > releases_rst[0]]
     stimuli = np.sort(np.concatenate((releases_rst, changes)))
-    margins = []
-    for start, change in events:
+    events = []
+    for start, change in starts:
         later = stimuli[stimuli > start]
         end = later[0] if len(later) else time[-1]
         if change is None:
@@ -351,11 +353,17 @@ def sequence(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=1000.0, s
         _, settled = settled_from(instants[inside], output[inside], band, count)
         high = instants[(instants >= watch) & (instants < end) & ready]
         if len(high):
-            margins.append(1e6 * (high[0] - settled))
+            rise, margin = high[0], 1e6 * (high[0] - settled)
         else:
             last = instants[inside][-1]
-            margins.append(max(1e6 * (last - settled), window_us + 1e6 * period))
-    return margins
+            rise, margin = None, max(1e6 * (last - settled), window_us + 1e6 * period)
+        events.append({"release": begin, "settled": settled, "ready": rise, "margin_us": margin})
+    return events
+
+
+def sequence(time, columns, lead=0.5e-6, **options):
+    """Margin in us from settling to ready rising, for every event of sequence_events."""
+    return [event["margin_us"] for event in sequence_events(time, columns, lead, **options)]
 
 
 def main(argv=None):
@@ -397,8 +405,9 @@ def main(argv=None):
             result = {f"gain_{frequency_name(f)}hz_db": gain for f, gain in gains.items()}
         elif args.bench == "sequence":
             time, columns = read_wrdata(paths[0], names)
-            for margin in sequence(time, columns, args.lead):
-                print(f"ready_margin_us = {margin:.6g}")
+            for event in sequence_events(time, columns, args.lead):
+                print(f"settling_us = {1e6 * (event['settled'] - event['release']):.6g}")
+                print(f"ready_margin_us = {event['margin_us']:.6g}")
             return 0
         elif args.bench == "swing":
             if args.tone is None:

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Runs the kolvi_ctrl testbench and reset test in Icarus and prints their figures."""
+"""Runs the kolvi_ctrl testbench and reset test in Icarus, on the RTL and on the flow's final netlist,
+and prints the figures of each."""
 
 import argparse
 import os
@@ -12,6 +13,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 RTL = [ROOT / "rtl" / "kolvi_ctrl.sv"]
 TESTS = ROOT / "tests" / "logic"
+NETLIST = ROOT / "build" / "flow" / "results" / "sky130hd" / "kolvi_ctrl" / "base" / "6_final.v"
+CELL_VERILOG = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+# The kit's functional cell models take a unit delay each, so that the benches also see the reset
+# reach the outputs through real gates.
+NETLIST_DEFINES = ["FUNCTIONAL", "UNIT_DELAY=#1"]
 
 # testbench: sources and the figure it prints
 RUNS = [
@@ -63,6 +69,30 @@ def bench(folder, rtl=RTL, runs=RUNS, defines=()):
     return figures
 
 
+def netlist_sources(netlist=NETLIST, pdk_root=None):
+    """The flow's final netlist behind the kit's cell models; either missing fails."""
+    pdk_root = pdk_root if pdk_root is not None else os.environ.get("PDK_ROOT")
+    if not pdk_root:
+        raise BenchError("PDK_ROOT is not set")
+    kit = Path(pdk_root) / CELL_VERILOG
+    sources = [kit / "primitives.v", kit / "sky130_fd_sc_hd.v", Path(netlist)]
+    missing = [str(path) for path in sources if not path.is_file()]
+    if missing:
+        raise BenchError("missing %s (run make flow)" % ", ".join(missing))
+    return sources
+
+
+def both_views(folder, rtl):
+    """Figures of the RTL and of the flow's netlist, each in a folder of its own."""
+    views = [("rtl", rtl, ()), ("netlist", netlist_sources(), NETLIST_DEFINES)]
+    results = []
+    for name, sources, defines in views:
+        place = Path(folder) / name
+        place.mkdir(parents=True, exist_ok=True)
+        results.append((name, bench(place, sources, defines=defines)))
+    return results
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--rtl", nargs="+", type=Path, default=RTL)
@@ -71,16 +101,19 @@ def main():
     folder = os.environ.get("SIGNOFF_DIR")
     try:
         if folder:
-            figures = bench(folder, args.rtl)
+            results = both_views(folder, args.rtl)
         else:
             with tempfile.TemporaryDirectory() as scratch:
-                figures = bench(scratch, args.rtl)
+                results = both_views(scratch, args.rtl)
     except BenchError as error:
         print("logic bench failed: %s" % error, file=sys.stderr)
         return 1
 
-    for name, value in figures.items():
-        print("%s = %d" % (name, value))
+    # every value printed under a name is judged, so the RTL and the netlist are held to each row
+    for view, figures in results:
+        for name, value in figures.items():
+            print("%s: %s = %d" % (view, name, value), file=sys.stderr)
+            print("%s = %d" % (name, value))
     return 0
 
 

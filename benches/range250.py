@@ -3,7 +3,7 @@
 
 Each run starts at the release of reset: one at 0 V, one at +100 mV DC and one with a 100 mV peak
 tone at 250 Hz. The DC gain is the slope between the first two after 6 ms, and the tone's gain is
-read over one period after 6 ms, as the passband bench reads the 1 kHz range in one run.
+read over two periods after 6 ms, as the passband bench reads the 1 kHz range in one run.
 """
 
 import sys
@@ -20,11 +20,10 @@ import spice  # noqa: E402
 from kolvi_model import ModelError  # noqa: E402
 
 TEMPLATE = ROOT / "benches" / "range250_part.sp"
-TOP = ROOT / "benches" / "kolvi_top.inc"
 TONE = 250.0
 STEP = 0.1
 SETTLE = 6e-3
-PERIODS = 1
+PERIODS = 2
 
 # name: differential DC level, tone peak, stop time
 RUNS = {
@@ -47,7 +46,7 @@ def simulate(run, kit, name):
 def main():
     try:
         run = spice.Run()
-        kit = agreement.kit_cells(run, [TEMPLATE, TOP])
+        kit = agreement.kit_cells(run, [TEMPLATE])
         with ThreadPoolExecutor(max_workers=len(RUNS)) as pool:
             futures = {name: pool.submit(simulate, run, kit, name) for name in RUNS}
             waves = {name: future.result() for name, future in futures.items()}

@@ -6,6 +6,7 @@ Kolvi 250 Hz range from the release of reset, one run of the cutoff figure
 * level is a differential DC input and amplitude the peak of a 250 Hz tone, both from time 0
 .param level=$LEVEL amplitude=$AMPLITUDE
 .include $ROOT/benches/kolvi_top.inc
+.include $ROOT/benches/logic_events.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -20,8 +21,11 @@ Rsource_p drive_p inp 1k
 Rsource_n drive_n inn 1k
 
 .save v(outp) v(outn)
+* ngspice drops trtol to 1 in a deck that holds XSPICE devices, such as the bridges of the logic's
+* event view, which doubles the time points; xtrtol restores the default of 7.
 .control
 set num_threads=1
+set xtrtol=7
 tran 1u $STOP
 let vd = v(outp) - v(outn)
 set wr_singlescale

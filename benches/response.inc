@@ -4,6 +4,7 @@
 .csparam tstop={tsettle+1/fbase}
 
 .include benches/kolvi_top.inc
+.include benches/logic_events.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -32,8 +33,11 @@ Rsource_p drive_p inp 1k
 Rsource_n drive_n inn 1k
 
 .save v(outp) v(outn) v(drive_p) v(drive_n)
+* ngspice drops trtol to 1 in a deck that holds XSPICE devices, such as the bridges of the logic's
+* event view, which doubles the time points; xtrtol restores the default of 7.
 .control
 set num_threads=1
+set xtrtol=7
 tran 1u $&tstop
 let vd = v(outp) - v(outn)
 let vin = v(drive_p) - v(drive_n)

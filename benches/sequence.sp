@@ -6,6 +6,7 @@ Kolvi reset and range sequence with the control logic
 .csparam tstop={tstop}
 
 .include benches/kolvi_top.inc
+.include benches/logic_events.inc
 
 * supply, and the clock buffer and input common mode that ramp with it
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})
@@ -23,8 +24,15 @@ Rsource_p drive_p inp 1k
 Rsource_n drive_n inn 1k
 
 .save v(outp) v(outn) v(drive_p) v(drive_n) v(ready) v(rst_n) v(range_sel) v(vdd) v(xdut.int_rst) v(xdut.ph1)
+
+* slow nodes set up at power-up, kept beside the output for the settling after the first release
+.save v(xdut.vcm) v(xdut.ibias_a) v(xdut.ibias_b) v(xdut.xbias.kick) v(xdut.xbiquad.xa.ctrl)
++ v(xdut.xbiquad.xb.ctrl) v(xdut.xbiquad.oap) v(xdut.xbiquad.oan)
+* ngspice drops trtol to 1 in a deck that holds XSPICE devices, such as the bridges of the logic's
+* event view, which doubles the time points; xtrtol restores the default of 7.
 .control
 set num_threads=1
+set xtrtol=7
 tran 1u $&tstop
 let vd = v(outp) - v(outn)
 let vin = v(drive_p) - v(drive_n)
@@ -34,8 +42,17 @@ let ph1 = v(xdut.ph1)
 let rst_n = v(rst_n)
 let range_sel = v(range_sel)
 let supply = v(vdd)
+let vcm = v(xdut.vcm)
+let bias_a = v(xdut.ibias_a)
+let bias_b = v(xdut.ibias_b)
+let kick = v(xdut.xbias.kick)
+let ctrl_a = v(xdut.xbiquad.xa.ctrl)
+let ctrl_b = v(xdut.xbiquad.xb.ctrl)
+let cm_a = (v(xdut.xbiquad.oap) + v(xdut.xbiquad.oan)) / 2
+let cm_b = (v(outp) + v(outn)) / 2
+let va = v(xdut.xbiquad.oap) - v(xdut.xbiquad.oan)
 set wr_singlescale
 set wr_vecnames
-wrdata sequence.dat vd vin ready int_rst ph1 rst_n range_sel supply
+wrdata sequence.dat vd vin ready int_rst ph1 rst_n range_sel supply vcm bias_a bias_b kick ctrl_a ctrl_b cm_a cm_b va
 .endc
 .end

@@ -15,13 +15,12 @@ import spice  # noqa: E402
 from kolvi_model import FS, ModelError  # noqa: E402
 
 DECK = run_model.DECKS / "agreement.sp"
-FIXTURE = spice.ROOT / "benches" / "kolvi_fixture.inc"
 LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / \
     "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 TONE = 1e3
 AMPLITUDE = 0.1
-# the tone starts at the release of reset, 0.2 ms, and is read over one period 1.5 ms later
-WINDOW = (1.7e-3, 2.7e-3)
+# the tone starts at the release of reset, 0.2 ms, and is read over two periods 1.5 ms later
+WINDOW = (1.7e-3, 3.7e-3)
 # the ADC reads once a clock period, 1 us before ph1 ends
 READ_EARLY = 1e-6
 
@@ -50,7 +49,7 @@ def read_once_a_period(path, start, stop):
 
 
 def transistor_gain_db(run):
-    include = kit_cells(run, [DECK, FIXTURE])
+    include = kit_cells(run, [DECK])
     run.simulate(DECK, ["agreement.dat"], {"KIT_CELLS": str(include)})
     reads, values = read_once_a_period(run.folder / "agreement.dat", *WINDOW)
     amplitude = run_model.sine_amplitude(reads, values, TONE)

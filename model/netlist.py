@@ -5,6 +5,7 @@ import re
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 GROUPS = ("c1", "c2", "c3", "c4", "ca", "cb", "ca_bank", "cb_bank")
 INSTANCE = re.compile(r"^X(C1|C2|C3|C4|CA|CB|CA_BANK|CB_BANK)_([PN])\d+$", re.IGNORECASE)
+COMMENT = re.compile(r"(?:^|\s)\$(?=\s|$)")
 SUFFIX = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6}
 
 
@@ -15,7 +16,8 @@ class NetlistError(Exception):
 def logical_lines(text):
     lines = []
     for raw in text.splitlines():
-        line = raw.split("$")[0].rstrip()
+        # a comment starts at a lone $, so that $ROOT and other placeholders stay
+        line = COMMENT.split(raw)[0].rstrip()
         if line.startswith("+") and lines:
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.lstrip().startswith("*"):
@@ -131,6 +133,8 @@ def included(path, root):
             words = line.split()
             if words[0].lower() == ".include" and len(words) > 1:
                 name = words[1].strip("'\"")
+                if name.startswith("$ROOT/"):
+                    name = name[len("$ROOT/"):]
                 if "$" not in name:
                     target = root / name if not name.startswith("/") else type(root)(name)
                     pending.append(target)

@@ -11,6 +11,7 @@ from kolvi_model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 PLACEHOLDER = re.compile(r"\$([A-Z_]+)")
+INCLUDE = re.compile(r"^\.include\s+(\S+)\s*$", re.IGNORECASE | re.MULTILINE)
 PRINTED = re.compile(r"^(\w+)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?\d+)?)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|simulation\(s\) aborted|doAnalyses: |timestep too small"
                      r"|is not available or has zero length|no such vector", re.IGNORECASE)
@@ -45,16 +46,34 @@ class Run:
         return path
 
     def render(self, deck, extra=None):
-        """The deck with its $NAME placeholders filled in; an unknown name fails."""
+        """The deck with its $NAME placeholders filled in; an unknown name fails.
+
+        Files of the project that it includes are put in their place, filled in too, so that a
+        placeholder in a shared fixture (the event view's $ROOT) reaches ngspice filled in.
+        """
         values = dict(self.values, **(extra or {}))
-        text = Path(deck).read_text()
 
-        def fill(match):
-            if match.group(1) not in values:
-                raise ModelError(f"{deck} names ${match.group(1)}, which this run does not set")
-            return values[match.group(1)]
+        def expand(path, seen):
+            def fill(match):
+                if match.group(1) not in values:
+                    raise ModelError(f"{path} names ${match.group(1)}, which this run does not set")
+                return values[match.group(1)]
 
-        return PLACEHOLDER.sub(fill, text)
+            def inline(match):
+                name = match.group(1).strip("'\"")
+                target = (Path(name) if name.startswith("/") else ROOT / name).resolve()
+                if not _project_source(target):
+                    return match.group(0)
+                if target in seen:
+                    raise ModelError(f"{target} includes itself")
+                if not target.is_file():
+                    raise ModelError(f"{path} includes {name}, which is missing")
+                return expand(target, seen | {target}).rstrip("\n")
+
+            text = PLACEHOLDER.sub(fill, Path(path).read_text())
+            return INCLUDE.sub(inline, text)
+
+        return expand(Path(deck), frozenset())
 
     def simulate(self, deck, outputs, extra=None):
         """Runs one deck with ngspice in the run folder and returns the figures it printed.
@@ -78,6 +97,11 @@ class Run:
         if missing:
             raise ModelError(f"{deck.name} wrote no {', '.join(missing)}")
         return printed(text)
+
+
+def _project_source(path):
+    """True for a file of the project's sources, which excludes what runs write under build/."""
+    return ROOT in path.parents and ROOT / "build" not in path.parents and path != ROOT / "build"
 
 
 def printed(text):

@@ -18,8 +18,9 @@ from kolvi_model import ModelError, thd_dbc, tone_amplitude  # noqa: E402
 DECK = run_model.DECKS / "thd.sp"
 TONE = 200.0
 PERIODS = 4
-# the tone starts at the release of reset, 0.2 ms, and is read over four periods 1.5 ms later
-WINDOW = (1.7e-3, 1.7e-3 + PERIODS / TONE)
+# The tone starts at the release of reset, 0.2 ms, and is read over four periods 3.2 ms later, 14 time
+# constants of the 1 kHz poles. A window 1.5 ms after the start read the tone's onset, not distortion.
+WINDOW = (3.4e-3, 3.4e-3 + PERIODS / TONE)
 FIGURES = ("thd_transistors_dbc", "thd_model_dbc", "amplitude_v")
 # the fixture's step is the differential peak, so full scale is step = 0.6 in the deck
 FULL_SCALE_PEAK = 0.6
@@ -28,7 +29,7 @@ FULL_SCALE_PEAK = 0.6
 def measure():
     run = spice.Run()
     model = run_model.build(run)
-    include = agreement.kit_cells(run, [DECK, agreement.FIXTURE])
+    include = agreement.kit_cells(run, [DECK])
     run.simulate(DECK, ["thd.dat"], {"KIT_CELLS": str(include)})
     reads, values = agreement.read_once_a_period(run.folder / "thd.dat", *WINDOW)
     values = values - values.mean()
@@ -76,7 +77,7 @@ def record(folder, corners, command, out, commit=None):
 # THD on transistors
 
 The whole filter in the 1 kHz range takes a 200 Hz tone of 1.2 Vpp differential through the bench's
-1 kOhm a side, from the release of reset. After 1.5 ms of settling its output is read once a clock
+1 kOhm a side, from the release of reset. After 3.2 ms of settling its output is read once a clock
 period, 1 us before ph1 ends, as the ADC reads it, over four periods of the tone. The THD sums the
 second to ninth harmonics of those 1,280 readings. The model's THD is that of the row `thd`, from
 the same corner's block runs. Only the model's figure is judged by sign-off.

@@ -5,17 +5,21 @@ from pathlib import Path
 
 import pytest
 
-BENCHES = sorted((Path(__file__).resolve().parents[1] / "benches").glob("*.sp"))
+ROOT = Path(__file__).resolve().parents[1]
+BENCHES = sorted((ROOT / "benches").glob("*.sp"))
+EVENT_DECKS = [deck for deck in BENCHES + sorted((ROOT / "model" / "decks").glob("*.sp"))
+               if "logic_events.inc" in deck.read_text()]
 
 
-def expanded(deck):
+def expanded(deck, root=None):
     """The deck's text with each .include of a file in benches/ put in its place."""
-    root = deck.parents[1]
+    root = root or deck.parents[1]
     lines = []
     for line in deck.read_text().splitlines():
         words = line.split()
-        if len(words) == 2 and words[0] == ".include" and words[1].startswith("benches/"):
-            lines.append(expanded(root / words[1]))
+        name = words[1].replace("$ROOT/", "") if len(words) == 2 else ""
+        if words[:1] == [".include"] and name.startswith("benches/"):
+            lines.append(expanded(root / name, root))
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
@@ -51,3 +55,36 @@ def test_included_control_block_counts(tmp_path):
     assert one_thread(expanded(deck))
     (tmp_path / "benches" / "body.inc").write_text(".control\ntran 1u 1m\n.endc\n")
     assert not one_thread(expanded(deck))
+
+
+def restores_trtol(text):
+    """True when the control block sets xtrtol=7 before its first analysis."""
+    match = re.search(r"^\.control\n(.*?)^\.endc", text, re.M | re.S)
+    if not match:
+        return False
+    for line in match.group(1).splitlines():
+        words = line.split()
+        if words[:2] == ["set", "xtrtol=7"]:
+            return True
+        if words and words[0] in ("tran", "ac", "op", "noise", "dc"):
+            return False
+    return False
+
+
+def test_trtol_known_answers():
+    assert restores_trtol(".control\nset num_threads=1\nset xtrtol=7\ntran 1u 1m\n.endc\n")
+    assert not restores_trtol(".control\nset num_threads=1\ntran 1u 1m\nset xtrtol=7\n.endc\n")
+    assert not restores_trtol(".control\nset xtrtol=1\ntran 1u 1m\n.endc\n")
+    assert not restores_trtol("* no control block\n")
+
+
+def test_every_event_deck_is_found():
+    names = {deck.name for deck in EVENT_DECKS}
+    assert {"passband.sp", "sequence.sp", "range250_part.sp", "agreement.sp", "thd.sp"} <= names
+    assert "supply.sp" not in names and "powerup.sp" not in names
+
+
+@pytest.mark.parametrize("deck", EVENT_DECKS, ids=lambda p: p.name)
+def test_event_deck_keeps_the_default_trtol(deck):
+    # ngspice lowers trtol to 1 for XSPICE devices, which doubles a whole-filter run's time points
+    assert restores_trtol(expanded(deck, ROOT))

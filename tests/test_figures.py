@@ -437,6 +437,22 @@ def test_sequence_main_prints_each_margin(tmp_path, capsys):
     assert figures.main(["sequence", str(path)]) == 0
     lines = capsys.readouterr().out.split("\n")
     assert sum(line.startswith("ready_margin_us = ") for line in lines) == 2
+    settling = [float(line.split("=")[1]) for line in lines if line.startswith("settling_us = ")]
+    expected = [expected_settling(release, 0.1e-3) - release for release in (0.35e-3, 3.1e-3)]
+    assert settling == pytest.approx([1e6 * value for value in expected], abs=0.3)
+
+
+def test_sequence_events_keep_release_settling_and_ready():
+    slow_first = two_events()
+    slow_first.settle(0.35e-3, -0.1, 0.2e-3)
+    slow_first.columns["vd"][slow_first.time >= 3.05e-3] = 0.0
+    slow_first.settle(3.1e-3, -0.1, 0.1e-3)
+    for run, taus in ((slow_first, (0.2e-3, 0.1e-3)), (two_events(), (0.1e-3, 0.1e-3))):
+        events = figures.sequence_events(run.time, run.columns)
+        for event, release, rise, tau in zip(events, (0.35e-3, 3.1e-3), (1.5e-3, 4.2e-3), taus):
+            assert event["release"] == pytest.approx(release, abs=0.3e-6)
+            assert event["settled"] == pytest.approx(expected_settling(release, tau), abs=0.3e-6)
+            assert event["ready"] == pytest.approx(run.reading_after(rise), abs=0.3e-6)
 
 
 # response records
@@ -466,7 +482,7 @@ def test_frequency_names_are_plain_words():
 # the 250 Hz range from three runs
 
 def three_runs(dc_gain, tone_gain, offset, settle=6e-3, frequency=250.0):
-    time = np.linspace(0, settle + 1 / frequency, 140001)
+    time = np.linspace(0, settle + 2 / frequency, 140001)
     zero = (time, {"vd": np.full_like(time, offset)})
     step = (time, {"vd": np.full_like(time, offset + 0.1 * dc_gain)})
     wave = offset + 0.1 * tone_gain * np.sin(2 * math.pi * frequency * time + 0.7)

@@ -88,6 +88,16 @@ def test_logic_bench_fails_without_its_rtl(tmp_path):
         logic.bench(tmp_path, rtl=[tmp_path / "missing.sv"])
 
 
+def test_logic_bench_fails_without_the_flow_netlist_or_the_kit(tmp_path):
+    with pytest.raises(logic.BenchError):
+        logic.netlist_sources(tmp_path / "6_final.v")
+    (tmp_path / "6_final.v").write_text("module kolvi_ctrl; endmodule\n")
+    with pytest.raises(logic.BenchError):
+        logic.netlist_sources(tmp_path / "6_final.v", pdk_root="")
+    with pytest.raises(logic.BenchError):
+        logic.netlist_sources(tmp_path / "6_final.v", pdk_root=str(tmp_path / "nokit"))
+
+
 # Flow bench
 
 STA_LOG = """\

@@ -268,6 +268,64 @@ def test_unknown_placeholder_fails(tmp_path):
         run.render(deck)
 
 
+def render_run(tmp_path, monkeypatch):
+    root = tmp_path / "project"
+    (root / "benches").mkdir(parents=True)
+    monkeypatch.setattr(spice, "ROOT", root)
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    run = spice.Run({"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+                     "SIGNOFF_NETLIST": str(header), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+                     "SIGNOFF_CORNER": "tt_1v80_27c"})
+    run.values["ROOT"] = str(root)
+    return root, run
+
+
+def test_render_fills_placeholders_in_included_project_files(tmp_path, monkeypatch):
+    root, run = render_run(tmp_path, monkeypatch)
+    (root / "benches" / "view.inc").write_text(".model m d_cosim sim_args=[\"$ROOT/build/x.vvp\"]\n")
+    (root / "benches" / "top.inc").write_text("* top\n.include benches/view.inc\n")
+    deck = root / "deck.sp"
+    deck.write_text("title\n.include $SIGNOFF_HEADER\n.include $ROOT/benches/top.inc\n.end\n")
+    text = run.render(deck)
+    assert f'sim_args=["{root}/build/x.vvp"]' in text
+    assert f".include {tmp_path / 'header.spice'}" in text
+    assert ".include benches" not in text and "$" not in text
+
+
+def test_render_leaves_built_files_included(tmp_path, monkeypatch):
+    root, run = render_run(tmp_path, monkeypatch)
+    (root / "build").mkdir()
+    (root / "build" / "cells.spice").write_text("* $NOT_FILLED\n")
+    deck = root / "deck.sp"
+    deck.write_text("title\n.include $ROOT/build/cells.spice\n")
+    assert f".include {root}/build/cells.spice" in run.render(deck)
+
+
+@pytest.mark.parametrize("body", ["title\n.include benches/missing.inc\n",
+                                  "title\n.include benches/self.inc\n"])
+def test_render_of_a_missing_or_circular_include_fails(tmp_path, monkeypatch, body):
+    root, run = render_run(tmp_path, monkeypatch)
+    (root / "benches" / "self.inc").write_text(".include benches/self.inc\n")
+    deck = root / "deck.sp"
+    deck.write_text(body)
+    with pytest.raises(km.ModelError):
+        run.render(deck)
+
+
+def test_included_files_follow_root_placeholders(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "view.inc").write_text("Xa a b sky130_fd_sc_hd__buf_1\n")
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\n.include $SIGNOFF_HEADER\n.include $ROOT/benches/view.inc\n")
+    assert netlist.included(deck, tmp_path) == [deck, tmp_path / "benches" / "view.inc"]
+
+
+def test_lone_dollar_starts_a_comment_and_placeholders_stay():
+    lines = netlist.logical_lines("Xa a b c $ comment\n+ d\n.include $ROOT/x.inc\n")
+    assert [line.split() for line in lines] == [["Xa", "a", "b", "c", "d"], [".include", "$ROOT/x.inc"]]
+
+
 def test_run_outside_signoff_fails():
     with pytest.raises(km.ModelError):
         spice.Run({})

@@ -8,6 +8,7 @@ Kolvi whole filter, 0.1 V peak 1 kHz tone in the 1 kHz range, from the release o
 .param tsettle=0.1m ftone=1k step=0.1 range_level=0
 .param cm_start=0 tcm=10u
 .include $ROOT/benches/kolvi_fixture.inc
+.include $ROOT/benches/logic_events.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})
@@ -15,9 +16,12 @@ Vclock vclock vdd 0
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
 
 .save v(outp) v(outn) v(xdut.ph1)
+* ngspice drops trtol to 1 in a deck that holds XSPICE devices, such as the bridges of the logic's
+* event view, which doubles the time points; xtrtol restores the default of 7.
 .control
 set num_threads=1
-tran 1u 2.75m
+set xtrtol=7
+tran 1u 3.75m
 let vd = v(outp) - v(outn)
 let ph1 = v(xdut.ph1)
 set wr_singlescale

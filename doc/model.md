@@ -83,7 +83,7 @@ only that the distortion is that small.
 The bench `agreement` (`model/agreement.py`) runs the model and then its own whole-filter deck,
 `model/decks/agreement.sp`, which takes the whole-filter fixture with a 0.1 V peak 1 kHz tone from
 the release of reset. After 1.5 ms of settling the output is read once a clock period, 1 us before
-ph1 ends, and a sine fit over one period gives its gain. The model's gain is the same quantity,
+ph1 ends, and a sine fit over two periods gives its gain. The model's gain is the same quantity,
 the held output over the input. signoff's netlist for a command bench carries the kit cells of the
 listed blocks only, so the script adds the kit cells that the parents use (the tie cell of `ready`,
 later the control logic) from the kit's library.
