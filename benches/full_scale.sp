@@ -1,8 +1,8 @@
 Kolvi full-scale 490 Hz tone, swing of both integrators
 .param tsettle=2m ftone=490 step=0.6 range_level=0
 .param cm_start=0 tcm=10u
-.include benches/kolvi_fixture.inc
 .include benches/logic_events.inc
+.include benches/kolvi_fixture.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})

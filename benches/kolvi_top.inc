@@ -1,6 +1,9 @@
 * Whole filter with its ADC load; each deck adds a view of the control logic with its clock
 * (logic_events.inc or logic_gates.inc), its inputs, rst_n and range_sel
 
+* Decks include the logic's view ahead of this file. With the transistor view after it, a 0.5 ms
+* supply run at tt took 25 Newton iterations a time point against 8, and five times the CPU.
+
 .include spice/kolvi_biquad.spice
 .include spice/kolvi.spice
 

@@ -3,9 +3,9 @@
 
 .include spice/kolvi_ctrl.spice
 
-* Bypass skips devices whose terminals have not moved, which takes 30% off a run with the logic's
-* transistors. It leaves a ragged tail of a few hundredths of a percent on a settling output, which
-* the supply current and the reset common mode of the two benches that run this view do not see.
+* Bypass takes 40% off a run with the logic's transistors. It leaves a ragged tail of a few
+* hundredths of a percent on a settling output, which the supply current and the reset common mode,
+* the figures of the two benches that run this view, do not see.
 .options bypass=1
 
 * Each clock edge is a 2 ns ramp written as points 0.2 ns apart, then held to 4 ns by three more,

@@ -1,7 +1,7 @@
 Kolvi power-up with rst_n held low, fast and slow supply ramps
 .param tramp=10u tsettle=1 ftone=1k step=0 range_level=0 cm_start=0 tcm={tramp}
-.include benches/kolvi_fixture.inc
 .include benches/logic_gates.inc
+.include benches/kolvi_fixture.inc
 
 * the clock buffer and the input common mode ramp with the supply
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})

@@ -5,8 +5,8 @@ Kolvi 250 Hz range from the release of reset, one run of the cutoff figure
 
 * level is a differential DC input and amplitude the peak of a 250 Hz tone, both from time 0
 .param level=$LEVEL amplitude=$AMPLITUDE
-.include $ROOT/benches/kolvi_top.inc
 .include $ROOT/benches/logic_events.inc
+.include $ROOT/benches/kolvi_top.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -3,8 +3,8 @@
 .param f1={fbase} f2={2*fbase} f3={4*fbase} f4={6*fbase} f5={8*fbase} f6={12*fbase} f7={16*fbase}
 .csparam tstop={tsettle+1/fbase}
 
-.include benches/kolvi_top.inc
 .include benches/logic_events.inc
+.include benches/kolvi_top.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})

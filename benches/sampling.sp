@@ -2,8 +2,8 @@ Kolvi output settling inside a clock period, 1 kHz range
 .param tsettle=1.5m ftone=1k step=0.6 range_level=0
 .param cm_start=0 tcm=10u
 .csparam tstop=2.95m
-.include benches/kolvi_fixture.inc
 .include benches/logic_events.inc
+.include benches/kolvi_fixture.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -5,8 +5,8 @@ Kolvi reset and range sequence with the control logic
 .param period=15.625u
 .csparam tstop={tstop}
 
-.include benches/kolvi_top.inc
 .include benches/logic_events.inc
+.include benches/kolvi_top.inc
 
 * supply, and the clock buffer and input common mode that ramp with it
 Vdd vdd 0 pwl(0 0 {tramp} {vdd})

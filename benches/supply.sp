@@ -1,8 +1,8 @@
 Kolvi supply current, clock running, inputs at rest
 .param tsettle=1 ftone=1k step=0 range_level=0
 .param cm_start=0 tcm=10u
-.include benches/kolvi_fixture.inc
 .include benches/logic_gates.inc
+.include benches/kolvi_fixture.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -5,8 +5,8 @@ Kolvi whole filter, 0.5 ms with the clock running, for the CPU time of one view 
 
 .param tsettle=1 ftone=1k step=0 range_level=0
 .param cm_start=0 tcm=10u
-.include $ROOT/benches/kolvi_fixture.inc
 .include $ROOT/benches/$VIEW.inc
+.include $ROOT/benches/kolvi_fixture.inc
 
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vclock vclock vdd 0

@@ -17,12 +17,12 @@ module kolvi_ctrl (
     output logic ready
 );
 
-    // Pulse and counts in clock periods. The counts come from rtl/ready_counts.py, which places
-    // ready 400 us after the model's settling to 0.1% from empty integrators.
+    // Pulse and counts in clock periods. The counts come from rtl/ready_counts.py, which centres
+    // ready in the 1 ms after the transistors' settling to 0.1% at the three corners.
     localparam int PULSE_PERIODS = 4;
     localparam int SWITCH_AT = 1;
-    localparam int COUNT_1KHZ = 132;
-    localparam int COUNT_250HZ = 445;
+    localparam int COUNT_1KHZ = 137;
+    localparam int COUNT_250HZ = 453;
     localparam int TIMER_BITS = $clog2(COUNT_250HZ);
 
     typedef enum logic [1:0] {

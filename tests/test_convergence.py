@@ -55,3 +55,9 @@ def test_a_run_without_its_figures_fails(tmp_path):
     (sequence / "sequence.dat").write_text("time vd\n0 0\n1 1\n")
     with pytest.raises(convergence.BadRecord):
         convergence.read_run(tmp_path)
+
+
+def test_signed_differences_keep_their_sign_and_drop_it_on_zero():
+    assert convergence.signed(-15.6, 1) == "-15.6"
+    assert convergence.signed(15.6, 1) == "+15.6"
+    assert convergence.signed(-0.00001, 1) == "+0.0"

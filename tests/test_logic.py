@@ -40,33 +40,60 @@ def test_unsettled_or_empty_response_fails():
         ready_counts.settling_periods([])
 
 
-def test_counts_follow_the_biquad():
-    counts = ready_counts.counts()
-    settle_1k, count_1k = counts["1 kHz"]
-    settle_250, count_250 = counts["250 Hz"]
+def test_model_settles_near_the_transistors():
     period = 1 / ready_counts.biquad.FS
-    assert 1.5e-3 < settle_1k * period < 1.8e-3
-    assert 3.6 < settle_250 / settle_1k < 4.4
-    for settle, count in counts.values():
-        assert 300e-6 <= (count - settle) * period <= 500e-6
+    for name, settle in ready_counts.model_settling().items():
+        crossings = ready_counts.CROSSINGS_US[name]
+        assert min(crossings) * 0.97 < 1e6 * settle * period < max(crossings) * 1.03
 
 
-def test_counts_take_the_slowest_corner(monkeypatch):
+def test_count_centres_its_crossings():
+    fs = 64e3
+    # crossings of 1600 and 1700 us: middle 1650 us, ready wanted 500 us later, less the lag
+    count = ready_counts.centred_count([1.6e-3, 1.7e-3], fs, window=1e-3, lag=0.0)
+    assert count == round(2.15e-3 * fs)
+    low, high = ready_counts.margins_us(count, [1.7e-3, 1.6e-3], fs, lag=0.0)
+    assert low == pytest.approx(450.0, abs=16) and high == pytest.approx(550.0, abs=16)
+    assert ready_counts.centred_count([1.7e-3, 1.6e-3], fs, window=1e-3, lag=0.0) == count
+
+
+def test_count_follows_the_lag_and_the_window():
+    fs = 64e3
+    base = ready_counts.centred_count([1.6e-3], fs, window=1e-3, lag=0.0)
+    assert ready_counts.centred_count([1.6e-3], fs, window=1e-3, lag=15.625e-6) == base - 1
+    assert ready_counts.centred_count([1.6e-3], fs, window=2e-3, lag=0.0) == base + 32
+
+
+def test_count_without_crossings_fails():
+    with pytest.raises(ValueError):
+        ready_counts.centred_count([])
+
+
+def test_model_settling_takes_the_slowest_corner(monkeypatch):
     caps = ready_counts.ranges()["1 kHz"]
-    slow = (2.0, 2.0)
-    fast = (0.5, 0.5)
+    slow, fast = (2.0, 2.0), (0.5, 0.5)
     expected = ready_counts.settling_periods(ready_counts.step_response(caps, *slow))
     assert expected > ready_counts.settling_periods(ready_counts.step_response(caps, *fast))
     for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
         monkeypatch.setattr(ready_counts, "CORNERS", corners)
-        assert ready_counts.counts()["1 kHz"][0] == expected
+        assert ready_counts.model_settling()["1 kHz"] == expected
+
+
+def test_committed_counts_leave_every_margin_inside_the_window():
+    for name, count in ready_counts.counts().items():
+        crossings = [1e-6 * value for value in ready_counts.CROSSINGS_US[name]]
+        margins = ready_counts.margins_us(count, crossings)
+        assert 400 < min(margins) and max(margins) < 600
 
 
 def test_rtl_holds_the_counts():
     text = (ROOT / "rtl" / "kolvi_ctrl.sv").read_text()
     counts = ready_counts.counts()
-    assert re.search(r"COUNT_1KHZ = %d;" % counts["1 kHz"][1], text)
-    assert re.search(r"COUNT_250HZ = %d;" % counts["250 Hz"][1], text)
+    assert re.search(r"COUNT_1KHZ = %d;" % counts["1 kHz"], text)
+    assert re.search(r"COUNT_250HZ = %d;" % counts["250 Hz"], text)
+    reference = (ROOT / "tests" / "logic" / "kolvi_ctrl_model.sv").read_text()
+    assert re.search(r"COUNT_1KHZ = %d," % counts["1 kHz"], reference)
+    assert re.search(r"COUNT_250HZ = %d\b" % counts["250 Hz"], reference)
 
 
 # Logic bench

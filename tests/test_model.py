@@ -506,3 +506,35 @@ def test_garbled_fit_file_fails(tmp_path, garble):
     path.write_text(garble(text))
     with pytest.raises(km.ModelError):
         km.read_fit(path)
+
+
+# Distortion term by term
+
+import thd_terms  # noqa: E402
+
+
+def test_each_term_alone_keeps_only_its_own_distortion():
+    parts = design_parts()
+    model = km.Filter(parts, ideal_ota(1e4, 5e-5), ideal_branch(third=0.02), ideal_switch(), 27.0)
+    terms = thd_terms.variants(model)
+    branch_only = km.Filter(parts, ideal_ota(1e4), ideal_branch(third=0.02), ideal_switch(), 27.0)
+    ota_only = km.Filter(parts, ideal_ota(1e4, 5e-5), ideal_branch(), ideal_switch(), 27.0)
+    assert terms["sampling branch alone"].thd_dbc(periods=10) == pytest.approx(
+        branch_only.thd_dbc(periods=10), abs=0.1)
+    assert terms["OTA gain curve alone"].thd_dbc(periods=10) == pytest.approx(
+        ota_only.thd_dbc(periods=10), abs=0.1)
+    assert terms["switch settling alone"].thd_dbc(periods=10) < -150
+
+
+def test_term_harmonics_of_a_known_cubic():
+    model = ideal_filter(third=0.02)
+    caps = biquad.solve()
+    shape = abs(complex(biquad.output_response(caps, 600.0)) / complex(biquad.output_response(caps, 200.0)))
+    thd, (h3, h5, h7) = thd_terms.harmonics(thd_terms.variants(model)["sampling branch alone"], periods=10)
+    assert h3 == pytest.approx(20 * math.log10(0.02 * 0.36 / 4 * shape / (1 + 3 * 0.02 * 0.36 / 4)), abs=0.05)
+    assert h5 < h3 - 40 and h7 < h3 - 40
+    assert thd == pytest.approx(h3, abs=0.1)
+
+
+def test_term_table_of_a_missing_fit_fails(tmp_path):
+    assert thd_terms.main([str(tmp_path / "model_fit.json")]) == 1

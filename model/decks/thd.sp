@@ -7,8 +7,8 @@ Kolvi whole filter, 1.2 Vpp differential 200 Hz tone in the 1 kHz range, from th
 * 2 tsettle, so with tsettle = 0.1 ms both happen while rst_n is still low.
 .param tsettle=0.1m ftone=200 step=0.6 range_level=0
 .param cm_start=0 tcm=10u
-.include $ROOT/benches/kolvi_fixture.inc
 .include $ROOT/benches/logic_events.inc
+.include $ROOT/benches/kolvi_fixture.inc
 
 * The supply ramps from 0 V with rst_n low, so that the start is a power-up (see the design notes)
 Vdd vdd 0 pwl(0 0 10u {vdd})

@@ -3,8 +3,8 @@
 module kolvi_ctrl_model #(
     parameter int PULSE_PERIODS = 4,
     parameter int SWITCH_DELAY = 2,
-    parameter int COUNT_1KHZ = 132,
-    parameter int COUNT_250HZ = 445
+    parameter int COUNT_1KHZ = 137,
+    parameter int COUNT_250HZ = 453
 ) (
     input  logic clk,
     input  logic rst_n,

@@ -89,13 +89,15 @@ module kolvi_ctrl_tb;
         else since_release++;
     end
 
+    // ready rises on the clock edge that ends the count, before the falling edge that would make
+    // since_release equal to it, so it is judged at the rise itself: an rst_n pulse in the next
+    // half period must not change the reading.
     always @(posedge ready) begin
-        @(negedge clk) #1;
         ready_rises[range]++;
-        if (since_release != (range ? model.COUNT_250HZ : model.COUNT_1KHZ)) begin
+        if (since_release + 1 != (range ? model.COUNT_250HZ : model.COUNT_1KHZ)) begin
             failures++;
             $display("ready rose %0d periods after the release in range %b at %0t ns",
-                     since_release, range, $realtime);
+                     since_release + 1, range, $realtime);
         end
     end
 

@@ -2,16 +2,16 @@
 # THD on transistors
 
 The whole filter in the 1 kHz range takes a 200 Hz tone of 1.2 Vpp differential through the bench's
-1 kOhm a side, from the release of reset. After 1.5 ms of settling its output is read once a clock
+1 kOhm a side, from the release of reset. After 3.2 ms of settling its output is read once a clock
 period, 1 us before ph1 ends, as the ADC reads it, over four periods of the tone. The THD sums the
 second to ninth harmonics of those 1,280 readings. The model's THD is that of the row `thd`, from
 the same corner's block runs. Only the model's figure is judged by sign-off.
 
-This record was made by `make thd-transistors` on 2026-12-25 at commit ecaf3f5, with the extracted OTA and the
+This record was made by `make thd-transistors` on 2026-12-26 at commit 2aca73a, with the extracted OTA and the
 other blocks from their schematics.
 
 | Corner | Output, V peak differential | THD on transistors, dBc | H3, dBc | H5, dBc | H7, dBc | THD of the model, dBc |
 |---|---|---|---|---|---|---|
-| tt_1v80_27c | 0.594 | -93.6 | -111.5 | -97.4 | -101.7 | -86.9 |
-| ss_1v62_0c | 0.593 | -85.2 | -94.4 | -88.1 | -92.1 | -91.1 |
-| ff_1v98_70c | 0.595 | -91.3 | -97.3 | -95.0 | -99.4 | -105.7 |
+| tt_1v80_27c | 0.594 | -96.1 | -107.7 | -99.0 | -101.2 | -86.9 |
+| ss_1v62_0c | 0.593 | -83.8 | -92.1 | -86.2 | -91.6 | -91.1 |
+| ff_1v98_70c | 0.595 | -93.3 | -96.5 | -97.8 | -103.4 | -105.7 |
