@@ -187,3 +187,65 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        clean-clone CI took 97 minutes at commit 03c2506, so the CI time stands open in
        ``signoff/pending``.
      - CPU times in the README
+   * - R19
+     - ``passband``, ``range250`` and ``agreement`` read the tone over one period since the runs were
+       shortened, while the specification measures it over two periods after 1.5 ms of settling. The
+       rows judged another measurement than the specification's.
+     - serious
+     - Two periods again in all three, with the runs as long as that needs (6.5 ms, 14 ms for the
+       tone of ``range250``, 3.75 ms). The CPU comes from the logic instead (R20).
+     - rows ``passband``, ``passband_tt``, ``passband_mismatch``, ``range250_tt`` and
+       ``agreement``; ``tests/test_figures.py``
+   * - R20
+     - The logic's 1,356-transistor netlist ran in every whole-filter bench, about 200 s of CPU per
+       ms of circuit against some 30 s for the analog blocks, so CI took 97 to 115 minutes on 8 cores
+       and could not finish on 2.
+     - serious
+     - An event view of ``kolvi_ctrl`` (the flow's netlist in Icarus through ``d_cosim``, behind
+       bridges and transistor copies of its output buffers) runs in every whole-filter bench but
+       ``supply`` and ``powerup``, which keep the transistor netlist. ngspice lowers trtol to 1
+       for any XSPICE device, which doubled the time points, so the event decks set ``xtrtol=7``.
+       The logic bench runs the RTL and the flow's netlist through the same checks.
+     - CPU per ms of each view and CI's time in the README; rows ``logic_bench`` and
+       ``logic_reset``; ``tests/test_decks.py``
+   * - R21
+     - The 250 Hz settling moved by up to 700 us with the stepping of the bench clock's edges, so
+       the ready margins carried an error as large as the count's 400 us.
+     - serious
+     - ``make convergence`` runs ``passband`` and ``sequence`` at tt under CI's options and under
+       reltol 1e-4 with default abstol and chgtol. Device bypass had moved fc_error_db by 0.005 dB
+       and left a ragged tail, so the event view turns it off. The counts are centred on the
+       transistor crossings at tt, ss and ff (137 and 453 periods).
+     - ``doc/convergence.md``; row ``ready_margin``; ``tests/test_logic.py``
+   * - R22
+     - The datasheet mixed figures from five runs, some without the logic in the top.
+     - minor
+     - Every whole-filter figure of the datasheet and the README names the clean-clone run that
+       made it. ``make response``, ``make thd-transistors`` and ``make mismatch`` were run again on
+       the design as it stands, and an older record says so with its commit.
+     - the datasheet's run list
+   * - R23
+     - After the power-up release the output settled later than after a range change, with a
+       second lobe of 0.33% at tt against 0.17% and a ragged tail, which left the release margin at
+       tt at 109 us.
+     - serious
+     - The cause was numerical. With bypass off the release and the change back settle in the same
+       1647.9 us at tt, and none of the probed slow nodes (``vcm``, the bias outputs, the start-up
+       node, the CMFB controls) moves at the release more than at the change back. No longer reset
+       is needed.
+     - row ``ready_margin``; the slow nodes saved in ``sequence``; ``doc/design_notes.md``
+   * - R28
+     - The transistor THD record opened its window 1.5 ms after the tone started, when the tone's
+       onset was still about -60 dB of it.
+     - moderate
+     - The window opens 3.2 ms after the tone starts and the record was renewed. The model's terms
+       were run one at a time from each corner's fit and set against it. The transistors' H5 comes
+       from a mechanism the model lacks, and the model reads 9.2 dB high to 12.4 dB low.
+     - ``doc/thd_transistors.md``, ``doc/model.md``; ``tests/test_model.py``
+   * - R29
+     - ``make`` on a fresh clone ran ``signoff sim`` before anything had drawn the OTA, and every
+       bench but ``startup`` stopped.
+     - moderate
+     - ``make`` builds the OTA's layout, the flow and the event view before it simulates, and runs
+       every bench of the rows at tt.
+     - the README's two commands, each run on a fresh clone

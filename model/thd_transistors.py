@@ -82,8 +82,8 @@ period, 1 us before ph1 ends, as the ADC reads it, over four periods of the tone
 second to ninth harmonics of those 1,280 readings. The model's THD is that of the row `thd`, from
 the same corner's block runs. Only the model's figure is judged by sign-off.
 
-This record was made by `{command}` on {today} at commit {commit}, with the extracted OTA and the
-other blocks from their schematics.
+This record was made by `{command}` on {today} at commit {commit}, with the extracted OTA, the
+control logic as events and the other blocks from their schematics.
 
 | Corner | Output, V peak differential | THD on transistors, dBc | H3, dBc | H5, dBc | H7, dBc | THD of the model, dBc |
 |---|---|---|---|---|---|---|

@@ -2,21 +2,22 @@
 # Numerical error of the settling figures
 
 `passband` and `sequence` ran at tt_1v80_27c with the event view of the logic, once under the solver
-options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13, no bypass) and once under tight
-ones (reltol 1e-4, default abstol and chgtol, no bypass). CI's options may move fc_error_db by
-0.005 dB and each event's settling by 50 us. The settling
-runs from the release of `int_rst` to the last entry into the 0.1% band.
+options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13) and once under tight ones
+(reltol 1e-4, default abstol and chgtol). The event view turns device bypass off in both, and both
+keep ngspice's trtol of 7. CI's options may move fc_error_db by 0.005 dB and each
+event's settling by 50 us. The settling runs from the release of `int_rst`
+to the last entry into the 0.1% band.
 
-This record was made by `make convergence` on 2026-12-26 at commit 8cb4167 (work tree changed from it in `Makefile`, `benches/figures.py`, `benches/full_scale.sp`, `benches/kolvi_top.inc`, `benches/logic.py`, `benches/passband.sp`, `benches/powerup.sp`, `benches/range250.py`, `benches/range250_part.sp`, `benches/response.inc`, `benches/sampling.sp`, `benches/sequence.sp`, `benches/supply.sp`, `doc/model.md`, `model/agreement.py`, `model/decks/agreement.sp`, `model/decks/thd.sp`, `model/netlist.py`, `model/spice.py`, `model/thd_transistors.py`, `signoff/kolvi.limits.toml`, `signoff/kolvi.toml`, `signoff/pending`, `tests/test_ctrl_netlist.py`, `tests/test_decks.py`, `tests/test_figures.py`, `tests/test_logic.py`, `tests/test_model.py`).
+This record was made by `make convergence` on 2026-12-26 at commit ffa5edf (work tree clean).
 
 | Figure | CI's options | Tight | Difference |
 |---|---|---|---|
 | fc_error_db (passband), dB | 0.0188 | 0.0185 | +0.0004 |
-| settling after the release into 1 kHz, us | 1647.9 | 1647.9 | -0.0 |
+| settling after the release into 1 kHz, us | 1647.9 | 1647.9 | +0.0 |
 | settling after the change to 250 Hz, us | 6601.1 | 6585.4 | +15.6 |
-| settling after the change back to 1 kHz with the step, us | 1647.9 | 1647.9 | -0.0 |
-| ready margin after the release into 1 kHz, us | 421.9 | 421.9 | +0.0 |
-| ready margin after the change to 250 Hz, us | 359.4 | 375.0 | -15.6 |
-| ready margin after the change back to 1 kHz with the step, us | 421.9 | 421.9 | -0.0 |
+| settling after the change back to 1 kHz with the step, us | 1647.9 | 1647.9 | +0.0 |
+| ready margin after the release into 1 kHz, us | 500.0 | 500.0 | +0.0 |
+| ready margin after the change to 250 Hz, us | 484.4 | 500.0 | -15.6 |
+| ready margin after the change back to 1 kHz with the step, us | 500.0 | 500.0 | +0.0 |
 
 Every figure moved less than its tolerance, so CI's options stand.

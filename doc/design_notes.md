@@ -209,6 +209,83 @@ to 31 minutes of CPU and about 62 minutes of wall time, and the 14.9 ms `sequenc
 whole-filter circuit time of the rows from about 132 ms to 118 ms. The run at commit 127614e, with
 the trimmed edges above, took 86 minutes.
 
+## Logic as events
+
+The whole-filter benches other than `supply` and `powerup` run `kolvi_ctrl` as events: the flow's
+final netlist on the kit's functional cell models in Icarus, inside ngspice through `d_cosim`, with
+`adc_bridge` inputs at half the supply and `dac_bridge` outputs into transistor copies of the
+netlist's output buffers (`spice/kolvi_ctrl_events.spice`). These failures were met on the way.
+
+**The event view first cost twice the analog blocks.** The first `passband` run with events took
+370 s of CPU for 6.5 ms at tt. In 1 ms runs of the same deck, replacing the logic by plain sources
+gave 7,070 accepted time points and 30 s, the event view 13,633 points and 54 s. A lone idle
+`adc_bridge`, or a `d_pullup` into a `d_inverter`, gave the same 13,448 points, and an RC circuit
+went from 3,253 to 4,033 points with one `d_pullup` in it. ngspice lowers trtol from 7 to 1 in any
+deck that holds an XSPICE device ('Reducing trtol to 1 for xspice A devices' in the log) and then
+ignores `.options trtol`. The control variable `xtrtol` sets it back, so every deck with the event
+view sets `xtrtol=7` before its analysis (checked by `tests/test_decks.py`), and the 1 ms run took
+7,077 points and 32 s.
+
+**Device bypass left a ragged tail and moved the cutoff figure.** With the event view at tt (trtol
+still 1), `passband` read fc_error_db 0.0233 dB with bypass, 0.0184 dB without it and 0.0185 dB
+with reltol 1e-4, and the offset -0.112 mV against 0.0002 mV. A `sequence` run with bypass settled
+1460 us after the first release and 1648 us after the change back, with the tail stepping by up to
+0.06% of the final value from one period to the next. Without bypass both settle in 1647.9 us, and
+the two normalised step responses agree to 0.0005% over their whole course. The event view turns
+bypass off. The transistor view of the logic keeps it, which takes 40% off its runs (7,926 Newton
+iterations against 9,025 in 0.1 ms) and touches neither the supply current nor the reset common
+mode.
+
+**The slow second lobe after the power-up release was numerical.** At commit 8cb4167 the step after
+the first release of `int_rst` had a second lobe of 0.33% at tt, against 0.17% for the change back,
+and entered the 0.1% band 1.96 ms after the release. The `sequence` deck now also saves `vcm`, both
+bias outputs, the start-up node `kick`, both CMFB control nodes and both output common modes. In the
+run at tt without bypass none of them is still moving at the first release that is not moving at the
+change back too: `kick` sits at 1.799999 V from well before the release, `vcm` dips to 0.89978 V at
+both releases and is back at 0.89997 V 0.5 ms later, and `ctrl` of OTA A dips 2.2 mV at both and
+recovers in the same time. The second lobe is 0.187% at both releases, the Butterworth's own, and
+both settle in 1647.9 us. The extra lobe came from device bypass on the slow tail (note above), so
+no longer reset is needed and the count needs no allowance for it.
+
+**`.options` lines: the last one wins.** With `bypass=0` and then `bypass=1` a 0.1 ms run took the
+Newton iterations of `bypass=1` alone, and the other order those of `bypass=0`. Each view of the
+logic sets bypass, and `benches/solver.inc` leaves it alone.
+
+**The transistor view slowed five times when included after the filter.** A 0.5 ms `supply` run at
+tt took 139 s of CPU with the logic's netlist ahead of the filter in the deck and over 10 minutes
+with the same lines after it: Newton needed 25 iterations a time point against 8. Every deck now
+includes its view of the logic first.
+
+**A testbench race after the counts changed.** With the counts at 137 and 453 periods the
+self-checking bench read 11 failures, each 'ready rose -1 periods after the release', in the RTL and
+the netlist alike. The bench judged the count at the falling clock edge after `ready` rose, and
+where the random stimulus pulsed `rst_n` in that half period the counter had already been cleared.
+It now judges the count at the rise itself. The planted fault of the range synchroniser still gives
+685 failures.
+
+**The tone over two periods again.** The same `passband` run at tt read 0.0344 dB over one period
+and 0.0233 dB over two, because 1.5 ms after the tone starts its onset is still about 0.15% of the
+tone. The benches read two periods, as the specification measures.
+
+### Ready counts against the transistor crossings
+
+The counts were 132 and 445 periods, from the model's settling plus 400 us. `sequence` with the event
+view and without bypass read these settling times after the release of `int_rst` and these margins
+(at tt in `make convergence` at commit 8cb4167 with this work uncommitted, at ss and ff with
+`signoff sim ... sequence --corner ss_1v62_0c,ff_1v98_70c` at commit 2aca73a):
+
+| Event | tt | ss | ff |
+|---|---|---|---|
+| release into 1 kHz, settling / margin, us | 1647.9 / 421.9 | 1647.9 / 421.9 | 1647.9 / 421.9 |
+| change to 250 Hz | 6601.1 / 359.4 | 6569.8 / 390.6 | 6585.4 / 375.0 |
+| change back to 1 kHz with the step | 1647.9 / 421.9 | 1632.3 / 437.5 | 1647.9 / 421.9 |
+
+Every margin sat inside the window, the least at 359.4 us. `rtl/ready_counts.py` now centres each
+count on the spread of these crossings, 500 us after their middle less the 7.3 us from the count's
+end to the reading that sees `ready`. That gives 137 and 453 periods and margins of 500.0 to 515.6 us
+at 1 kHz and 484.4 to 515.6 us at 250 Hz. The model settles within 1% of the transistors (1656 and
+6547 us) and stays as the cross-check.
+
 ## Model
 
 **Distortion from an unsettled staircase.** The first DC staircase of the prefilter deck alternated

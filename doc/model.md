@@ -84,9 +84,10 @@ The bench `agreement` (`model/agreement.py`) runs the model and then its own who
 `model/decks/agreement.sp`, which takes the whole-filter fixture with a 0.1 V peak 1 kHz tone from
 the release of reset. After 1.5 ms of settling the output is read once a clock period, 1 us before
 ph1 ends, and a sine fit over two periods gives its gain. The model's gain is the same quantity,
-the held output over the input. signoff's netlist for a command bench carries the kit cells of the
-listed blocks only, so the script adds the kit cells that the parents use (the tie cell of `ready`,
-later the control logic) from the kit's library.
+the held output over the input. The deck runs the control logic as events (`benches/logic_events.inc`).
+signoff's netlist for a command bench carries the kit cells of the listed blocks only, so the script
+adds the kit cells that the clock buffer and the event view's output buffers use from the kit's
+library.
 
 | Corner | Model, dB | Transistors, dB | gain_1k_error_db |
 |---|---|---|---|
@@ -108,11 +109,51 @@ missed row dynamic_range at every corner, with 61.4, 62.4 and 60.4 dB.
 ## THD on transistors
 
 `make thd-transistors` runs the whole filter at full scale and 200 Hz at the three corners and
-writes the record "THD on transistors" beside the model's figures. In its run at commit ecaf3f5 the
-transistors gave -93.6, -85.2 and -91.3 dBc at tt, ss and ff, and the model -86.9, -91.1 and
--105.7 dBc. Both lie far below the specification's -66 dBc, and at that level neither the model's
-staircase fit nor the transient's tolerance resolves the distortion to better than several dB, so
-the two are not expected to agree more closely.
+writes the record "THD on transistors" beside the model's figures. Its window opens 3.2 ms after
+the tone starts, 14 time constants of the 1 kHz poles. An earlier window, 1.5 ms after the start,
+read the tone's onset (H5 above H3 at every corner). In the run at commit 2aca73a, with the logic as
+events:
+
+| Corner | Transistors, dBc | H3 | H5 | H7 | Model, dBc |
+|---|---|---|---|---|---|
+| tt | -96.1 | -107.7 | -99.0 | -101.2 | -86.9 |
+| ss | -83.8 | -92.1 | -86.2 | -91.6 | -91.1 |
+| ff | -93.3 | -96.5 | -97.8 | -103.4 | -105.7 |
+
+The later window took 2.5 dB off at tt and 2.0 dB at ff and added 1.4 dB at ss against the record
+at commit ecaf3f5, so the onset was not what set those readings. H5 still stands above H3 at tt and
+ss, and the transistors rank ss worst where the model ranks tt worst.
+
+`model/thd_transistors.py` does not split the model's THD, so `model/thd_terms.py` runs the model's
+record with every term and with each term alone, the other two made linear, from the fit of each
+corner (`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c` at commit
+2aca73a, then `python3 model/thd_terms.py` on the three `model_fit.json`):
+
+| Corner | Model | THD, dBc | H3, dBc | H5, dBc |
+|---|---|---|---|---|
+| tt | all terms | -86.9 | -86.9 | -152.6 |
+| tt | OTA gain curve alone | -124.9 | -124.9 | -152.7 |
+| tt | sampling branch alone | -86.8 | -86.8 | below -300 |
+| tt | switch settling alone | -302.8 | -314.5 | below -300 |
+| ss | all terms | -91.1 | -91.1 | -144.9 |
+| ss | OTA gain curve alone | -121.5 | -121.5 | -144.9 |
+| ss | sampling branch alone | -91.4 | -91.4 | below -300 |
+| ff | all terms | -105.7 | -105.7 | -155.5 |
+| ff | OTA gain curve alone | -122.3 | -122.3 | -155.5 |
+| ff | sampling branch alone | -104.6 | -104.6 | below -300 |
+
+The switch settling is linear at every corner to below -300 dBc, because each phase leaves at least
+93 time constants of two switches in series with the largest capacitor (C3 at ss, from the fit). The model's THD is the third-order term of the sampling
+branch's staircase, about 1e-5 of full scale and at the edge of what the staircase fit resolves, and
+its H5 comes only from the OTA's gain curve, below -144 dBc. The transistors show H5 at -86 to -99
+dBc, 50 dB above anything the model holds, and H3 21 dB below the model's at tt, 1 dB below it at ss
+and 9 dB above it at ff. Their
+distortion therefore comes from a mechanism that the model does not have. The static terms, the OTA's
+DC curve and the held staircase, are in it. A dynamic one, such as charge that the switches inject in
+proportion to the signal or the OTA's settling through the signal-dependent switch resistance inside
+a phase, is not. This was not traced further, because both lie 18 dB or more below the
+specification's -66 dBc. The row `thd` stays the model's. Against the transistors the model reads 9.2 dB high at tt and
+7.3 dB and 12.4 dB low at ss and ff, and that is its error on this figure.
 
 ## Fit file and plots
 
