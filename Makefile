@@ -10,8 +10,8 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
 # signoff queues the runs in the order of the rows, which puts the 14.9 ms sequence runs behind the
 # seven passband runs; with two jobs a core the whole-filter runs of the rows start within minutes of
-# each other and the longest share the cores from the start. Each takes about 1.1 GB, so the 17
-# that then run at once take about 19 GB of the machine's 24.
+# each other and the longest share the cores from the start. A run with the logic as events takes
+# about 0.3 GB and one with its transistors about 1.1 GB.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 LAYOUT_GDS := build/layout/kolvi_ota.gds
