@@ -81,7 +81,7 @@ def test_trtol_known_answers():
 def test_every_event_deck_is_found():
     names = {deck.name for deck in EVENT_DECKS}
     assert {"passband.sp", "sequence.sp", "range250_part.sp", "agreement.sp", "thd.sp"} <= names
-    assert "supply.sp" not in names and "powerup_part.sp" not in names
+    assert "supply.sp" not in names and "powerup.sp" not in names
 
 
 @pytest.mark.parametrize("deck", EVENT_DECKS, ids=lambda p: p.name)

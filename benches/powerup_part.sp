@@ -1,26 +1,0 @@
-Kolvi power-up with rst_n held low, one supply ramp
-.include $SIGNOFF_HEADER
-.include $SIGNOFF_NETLIST
-.include $KIT_CELLS
-
-.param tramp=$TRAMP tsettle=1 ftone=1k step=0 range_level=0 cm_start=0 tcm={tramp}
-.include $ROOT/benches/logic_gates.inc
-.include $ROOT/benches/kolvi_fixture.inc
-
-* the clock buffer and the input common mode ramp with the supply
-Vdd vdd 0 pwl(0 0 {tramp} {vdd})
-Vclock vclock vdd 0
-Vrst rst_n 0 0
-
-.save v(xdut.xbiquad.oap) v(xdut.xbiquad.oan) v(outp) v(outn) v(vdd)
-.control
-set num_threads=1
-tran 1u $STOP
-let cm_a = (v(xdut.xbiquad.oap) + v(xdut.xbiquad.oan)) / 2
-let cm_b = (v(outp) + v(outn)) / 2
-let supply = v(vdd)
-set wr_singlescale
-set wr_vecnames
-wrdata $OUTPUT cm_a cm_b supply
-.endc
-.end

@@ -48,49 +48,44 @@ series with each input, 2 pF on each output, and the clock through a kit buffer 
 
 ## Electrical characteristics
 
-Each figure is marked by its netlist. Extracted means the whole filter with the OTA's extracted
-netlist and the control logic's gate netlist, the other blocks from their schematics. Model means the
-Python model fitted from block simulations of the same corner (`doc/model.md`). Min and max are taken
-over tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C, and typ is tt. Runs are named under the table.
+Each figure is marked by its netlist and by its view of the control logic. Extracted means the whole
+filter with the OTA's extracted netlist and the other analog blocks from their schematics. Events
+means the logic's final netlist run in Icarus inside ngspice, with transistor copies of its output
+buffers, and transistors means its netlist of kit cells. Model means the Python model fitted from
+block simulations of the same corner (`doc/model.md`). Min and max are taken over tt 1.8 V 27 C, ss
+1.62 V 0 C and ff 1.98 V 70 C, and typ is tt. Runs are named under the table.
 
-| Parameter | Conditions | Min | Typ | Max | Unit | Netlist | Run |
+| Parameter | Conditions | Min | Typ | Max | Unit | Netlist, logic | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | clock running, inputs at rest | | 25.2 | | uA | extracted | F |
-| DC gain | 1 kHz range, slope from 0 to +100 mV | -0.121 | -0.121 | -0.082 | dB | extracted | F |
-| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | 0.016 | 0.038 | 0.054 | dB | extracted, with 4 mismatch samples | F |
-| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.009 | | dB | extracted | F |
-| Output offset | untrimmed, 30 mismatch samples at tt | | 3.1 sigma | 8.2 worst | mV | extracted OTA, no logic | C |
-| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.9 | -86.9 | dBc | model | A |
-| THD | same, output read once a clock period | -93.6 | -93.6 | -85.2 | dBc | extracted OTA, no logic | D |
-| Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | A |
-| Output noise | same, at 70 C | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | A |
-| Dynamic range | 1.2 Vpp over the noise at 70 C | 75.2 | 75.7 | 76.1 | dB | model | A |
-| Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.1 | -19.5 | -17.6 | dB | model | A |
-| Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.4 | -19.8 | -17.9 | dB | model | A |
-| Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | A |
-| Model less transistors, gain at 1 kHz | 1 kHz range | -0.019 | -0.001 | 0.018 | dB | model and extracted | F |
-| OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | A |
-| OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | A |
-| OTA phase margin | worst of both phases, ranges and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | A |
-| Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | A |
-| Output common mode at the end of reset | fast and slow supply ramps | 1.00 | 2.87 | 3.69 | mV from VDD/2 | extracted | F |
-| Bias current, each output | | 0.813 | 1.003 | 1.303 | uA | schematic | A |
-| Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.575 | us | schematic | A |
+| Supply current | clock running, inputs at rest | | 25.2 | | uA | extracted, transistors | F |
+| DC gain | 1 kHz range, slope from 0 to +100 mV | -0.114 | -0.095 | -0.076 | dB | extracted, events | F |
+| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | -0.001 | 0.019 | 0.035 | dB | extracted, events | F |
+| Same, 4 mismatch samples at tt | 1 kHz range | 0.017 | | 0.023 | dB | extracted, events | F |
+| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.017 | | dB | extracted, events | F |
+| Output offset | untrimmed, 30 mismatch samples at tt | | OFFSET_SIGMA sigma | OFFSET_WORST worst | mV | extracted, events | C |
+| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.9 | -86.9 | dBc | model | F |
+| THD | same, output read once a clock period | -96.1 | -96.1 | -83.8 | dBc | extracted, events | D |
+| Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | F |
+| Output noise | same, at 70 C | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | F |
+| Dynamic range | 1.2 Vpp over the noise at 70 C | 75.2 | 75.7 | 76.1 | dB | model | F |
+| Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.1 | -19.5 | -17.6 | dB | model | F |
+| Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.4 | -19.8 | -17.9 | dB | model | F |
+| Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | F |
+| Model less transistors, gain at 1 kHz | 1 kHz range | -0.008 | -0.008 | -0.002 | dB | model and extracted, events | F |
+| OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | F |
+| OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | F |
+| OTA phase margin | worst of both phases, ranges and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | F |
+| Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | F |
+| Output common mode at the end of reset | fast and slow supply ramps | 1.05 | 2.87 | 3.71 | mV from VDD/2 | extracted, transistors | F |
+| Bias current, each output | | 0.813 | 1.003 | 1.303 | uA | schematic | F |
+| Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.575 | us | schematic | F |
 
 Runs:
 
-- F: `.ci/run` on a clean clone at commit 03c2506, 97 minutes, green (README, Results). The tone was
-  read over two periods there; the last commit reads one, and a clean-clone run at 127614e with that
-  reading gave 0.023 to 0.063 dB at 1 kHz, 0.028 dB at 250 Hz and -0.020 to 0.008 dB of agreement.
-- A: `.ci/run` on a clean clone at commit 2de5928, stopped after 55 minutes. The model's figures and
-  the OTA's are the same in run F (THD -86.85 dBc, dynamic range 75.2 dB, OTA gain 91.13 dB); the
-  noise, aliasing and feedthrough figures come from its fit at each corner.
-- C: `make mismatch SAMPLES=30` at commit 27786b4, before the control logic's netlist was in the top
-  (`doc/mismatch.md`).
-- D: `make thd-transistors` at commit ecaf3f5, before the control logic's netlist was in the top
-  (`doc/thd_transistors.md`).
-- E: `make signoff` at commit 27786b4, before the control logic's netlist was in the top (the response
-  plot below).
+- F: `.ci/run` on a clean clone at commit f447e44, 30.2 minutes, green (README, Results).
+- C: `make mismatch SAMPLES=30` at MISMATCH_RUN (`doc/mismatch.md`).
+- D: `make thd-transistors` at commit 2aca73a (`doc/thd_transistors.md`), with the ready counts of
+  before commit ffa5edf, which the tone does not see.
 
 ## Timing
 
@@ -98,8 +93,9 @@ Runs:
 longer belongs to the input. `rst_n` sets `int_rst` and clears `ready` at once, without a clock, and
 its release passes two flops. `range_sel` passes two flops of its own, and every change of the
 synchronised value starts a pulse of `int_rst` in which `range` switches. When `int_rst` releases,
-a count for the selected range starts, and `ready` rises at its end. The counts place `ready` about
-400 us after the model's settling to 0.1% at the slowest corner (`rtl/ready_counts.py`).
+a count for the selected range starts, and `ready` rises at its end. Each count is centred in the
+1 ms that follows the output's settling to 0.1% on transistors at the three corners
+(`rtl/ready_counts.py`).
 
 | Event | Timing | Unit |
 |---|---|---|
@@ -107,22 +103,22 @@ a count for the selected range starts, and `ready` rises at its end. The counts 
 | `rst_n` high to `int_rst` low | 6 | clock periods |
 | `range_sel` change to `int_rst` high | 2 to 3 | clock periods |
 | `int_rst` pulse at a range change, `range` switching at its second period | 4 | clock periods |
-| `int_rst` low to `ready` high, 1 kHz range | 132 (2.06 ms) | clock periods |
-| `int_rst` low to `ready` high, 250 Hz range | 445 (6.95 ms) | clock periods |
+| `int_rst` low to `ready` high, 1 kHz range | 137 (2.14 ms) | clock periods |
+| `int_rst` low to `ready` high, 250 Hz range | 453 (7.08 ms) | clock periods |
 
-The `sequence` bench judges these times in the whole filter with the logic's netlist, once per event
+The `sequence` bench judges these times in the whole filter with the logic as events, once per event
 (row `ready_margin`, 0 to 1000 us from the output settling within 0.1% to `ready`). In run F the
-margins were 109.4 to 703.1 us:
+output settled 1632 to 1648 us after the release of `int_rst` in the 1 kHz range and 6570 to 6601 us
+in the 250 Hz range, and the margins were:
 
 | Event | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| release of `rst_n`, 1 kHz range, 100 mV DC | 109.4 | 453.1 | 281.3 | us |
-| change to 250 Hz | 453.1 | 531.3 | 703.1 | us |
-| change back to 1 kHz, 100 mV step one clock before | 437.5 | 453.1 | 437.5 | us |
+| release of `rst_n`, 1 kHz range, 100 mV DC | 500.0 | 500.0 | 500.0 | us |
+| change to 250 Hz | 484.4 | 515.6 | 500.0 | us |
+| change back to 1 kHz, 100 mV step one clock before | 500.0 | 515.6 | 500.0 | us |
 
-The 250 Hz settling point moved by up to 700 us when the bench clock's edges were stepped more
-coarsely (run at 127614e: 0 us at ff and -15.6 us at ss for the change to 250 Hz), so these margins
-carry that uncertainty (`doc/design_notes.md`).
+Against reltol 1e-4 the solver options of these runs move each settling time by at most one clock
+period (`doc/convergence.md`).
 
 The output is held by integrator B and changes twice in each clock period. ph1 follows the high
 half of `clk` and ph2 the low half, each after a non-overlap gap of 12 to 23 ns. At the start of ph1
@@ -131,7 +127,7 @@ charge. The ADC should sample late in either phase, in the last 6 us before the 
 it. At ss with 0.6 V of differential DC the output stepped 107.4 mV at
 the start of ph1 and settled within 0.1 mV in 1.60 us, and 14.1 mV in 1.01 us at the start of ph2,
 which leaves 6.17 us of each phase to sample in (bench `sampling`, `signoff sim` at commit 1fc3027,
-before the control logic's netlist was in the top).
+before the control logic was in the top, a record older than this issue's runs).
 
 ## Layout
 
@@ -149,10 +145,8 @@ Only the OTA is drawn so far (`layout/kolvi_ota.tcl`). Its extracted netlist sta
 
 ![Response of both ranges at tt](response.png)
 
-This response plot is still the one drawn from the capacitor model of `model/biquad.py` with the two
-cutoff rows at tt of run E, before the control logic's netlist was in the top. `make response` with the
-netlist did not finish within its time limit, so the new plot of `model/plot_response.py`, which draws
-the fitted model with the sum-of-tones points, has not been made yet.
+The lines are the fitted model at tt of run F in each range, and the points the whole filter's
+response to a sum of tones at tt with the logic as events (`make response` at commit ffa5edf).
 
 ![Output noise](noise.png)
 

@@ -267,6 +267,16 @@ It now judges the count at the rise itself. The planted fault of the range synch
 and 0.0233 dB over two, because 1.5 ms after the tone starts its onset is still about 0.15% of the
 tone. The benches read two periods, as the specification measures.
 
+**CI just over its aim of 30 minutes.** With the logic as events the clean-clone `.ci/run` at commit
+f447e44 took 30.2 minutes of wall time and 169 minutes of CPU on 8 cores, against 97 to 115 minutes
+before. The rows took 21 minutes and the planted faults 7 more, most of it the fault of `powerup_cm`,
+which runs `powerup` again at three corners with the logic's transistors. Each such run spends about
+80 s expanding and parsing the kit cells' subcircuits before its transient starts. Running the two
+supply ramps of `powerup` as two ngspice runs side by side cut the faults to 5.6 minutes, but in the
+clean-clone run at commit 62c05d7 the three extra 1 GB runs sharing the cores slowed every other run
+by about a third: the rows took 26 minutes, CI 34.1 minutes and 207 minutes of CPU, over the 180 that
+a 2-core machine allows. The split is undone, and the CI time stays open at 30.2 minutes.
+
 ### Ready counts against the transistor crossings
 
 The counts were 132 and 445 periods, from the model's settling plus 400 us. `sequence` with the event

@@ -91,12 +91,11 @@ library.
 
 | Corner | Model, dB | Transistors, dB | gain_1k_error_db |
 |---|---|---|---|
-| tt | -3.0823 | -3.0745 | -0.0077 |
-| ss | -3.0810 | -3.0774 | -0.0036 |
-| ff | -3.0792 | -3.0768 | -0.0024 |
+| tt | -3.0823 | -3.0747 | -0.0076 |
+| ss | -3.0810 | -3.0776 | -0.0034 |
+| ff | -3.0792 | -3.0770 | -0.0022 |
 
-These come from `signoff sim signoff/kolvi.toml agreement --corner CORNER -j 1` on 2026-12-25, tt
-just before commit 860c6d8 and ss and ff at it, about 3 minutes of CPU each.
+These come from the clean-clone run at commit f447e44 (README, Results), with the logic as events.
 
 ## Planted fault
 
