@@ -133,7 +133,7 @@ These records are make targets, too long for CI, and each names its run.
 |---|---|---|---|
 | `doc/convergence.md` | `make convergence` | commit ffa5edf | `passband` and `sequence` at tt under CI's solver options and under reltol 1e-4: fc_error_db moved 0.0004 dB and each settling time at most 15.6 us (one clock period) |
 | `doc/thd_transistors.md` | `make thd-transistors` | commit 2aca73a, logic as events | whole-filter THD at 1.2 Vpp and 200 Hz: -96.1, -83.8 and -93.3 dBc at tt, ss and ff, beside the model's -86.9, -91.1 and -105.7 dBc; `doc/model.md` sets the model's terms against it |
-| `doc/mismatch.md` | `make mismatch` | MISMATCH_RUN | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband` |
+| `doc/mismatch.md` | `make mismatch` | commit ffa5edf, logic as events | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband`: OTA gain 92.19 dB mean, 0.038 dB sigma; cutoff error 0.019 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.47 mV sigma, 7.89 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma; start-up 0 us in every sample |
 | `doc/response.png` | `make response`, `make datasheet-plots` | commit ffa5edf, logic as events | the response to a sum of tones in both ranges at tt, on the model's lines |
 | `doc/crossings.md` | `make crossings` | commit 27786b4, before the control logic was in the top | block benches at the five crossings of supply, temperature and passive corners that the sign-off corners leave out; no row was missed, and the least headroom across the input pair was 0.236 V at ss 1.62 V 0 C with low resistors and capacitors |
 | CPU per ms of each view | `make cpu` | commit f447e44 | above |
@@ -167,7 +167,7 @@ CA = 7.898 pF, CB = 5.243 pF; the 250 Hz range adds 22.26 pF to CA and 15.79 pF 
 
 | Command | What it does |
 |---|---|
-| `make` | draws the OTA, runs the flow and builds the event view where they are missing or older than their sources, then runs every bench of the rows at the typical corner and prints their table, in `build/typical`; MAKE_TIME |
+| `make` | draws the OTA, runs the flow and builds the event view where they are missing or older than their sources, then runs every bench of the rows at the typical corner and prints their table, in `build/typical`; on a fresh clone at commit 646a2d1 it took 14.6 minutes on 8 cores and 57 minutes of CPU, with a 2-job record running beside it |
 | `make check` | prints `signoff/pending`, draws the OTA, runs the control logic through the OpenROAD flow, builds the event view, runs `signoff run` on `signoff/kolvi_ota.toml` and `signoff/kolvi.toml`, and the tests; this is the test command |
 | `make layout` | draws the OTA into `build/layout` with Magic |
 | `make flow` | `kolvi_ctrl` through the stock OpenROAD flow (sky130hd) into `build/flow` |

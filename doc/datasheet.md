@@ -62,7 +62,7 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 | Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | -0.001 | 0.019 | 0.035 | dB | extracted, events | F |
 | Same, 4 mismatch samples at tt | 1 kHz range | 0.017 | | 0.023 | dB | extracted, events | F |
 | Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.017 | | dB | extracted, events | F |
-| Output offset | untrimmed, 30 mismatch samples at tt | | OFFSET_SIGMA sigma | OFFSET_WORST worst | mV | extracted, events | C |
+| Output offset | untrimmed, 30 mismatch samples at tt | | 3.47 sigma | 7.89 worst | mV | extracted, events | C |
 | THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.9 | -86.9 | dBc | model | F |
 | THD | same, output read once a clock period | -96.1 | -96.1 | -83.8 | dBc | extracted, events | D |
 | Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | F |
@@ -83,7 +83,7 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 Runs:
 
 - F: `.ci/run` on a clean clone at commit f447e44, 30.2 minutes, green (README, Results).
-- C: `make mismatch SAMPLES=30` at MISMATCH_RUN (`doc/mismatch.md`).
+- C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events (`doc/mismatch.md`).
 - D: `make thd-transistors` at commit 2aca73a (`doc/thd_transistors.md`), with the ready counts of
   before commit ffa5edf, which the tone does not see.
 
@@ -147,6 +147,8 @@ Only the OTA is drawn so far (`layout/kolvi_ota.tcl`). Its extracted netlist sta
 
 The lines are the fitted model at tt of run F in each range, and the points the whole filter's
 response to a sum of tones at tt with the logic as events (`make response` at commit ffa5edf).
+
+The output noise, the THD spectrum and the aliasing below come from the same fit of run F.
 
 ![Output noise](noise.png)
 
