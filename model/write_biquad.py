@@ -30,7 +30,7 @@ def netlist():
     L.append("* kolvi_biquad, typed out by model/write_biquad.py (edit the script, not this file)")
     L.append("* switched-capacitor biquad, two-integrator loop with C4 damping B")
     L.append(".subckt kolvi_biquad inp inn outp outn vcm ibias_a ibias_b ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db")
-    L.append("+ range range_b int_rst int_rst_b vdd vss")
+    L.append("+ bank1 bank1_b int_rst int_rst_b vdd vss")
     L.append("")
     L.append("* Each OTA's inn drives its outp, so CA_P runs from san to oap, and a capacitor from")
     L.append("* a p signal into an inn summing node is non-inverting.")
@@ -80,16 +80,16 @@ def netlist():
         ("cb_bank", "cb", [("p", "sbn", "outp"), ("n", "sbp", "outn")]),
     ]
     for group, short, sides in banks:
-        L.append("* %s range bank, both plates on vcm when unselected so that it joins empty" % short.upper())
+        L.append("* %s bank 1, both plates on vcm when unselected so that it joins empty" % short.upper())
         for side, summing, output in sides:
             x = "%sx%s_top" % (short, side)
             y = "%sx%s_bottom" % (short, side)
             lines, count, length = cap_lines(caps, group, side, x, y)
             L.extend(lines)
-            L.append("XS%sX%s_1 %s %s range range_b vdd vss kolvi_switch_wide" % (short.upper(), side.upper(), x, summing))
-            L.append("XS%sX%s_2 %s %s range range_b vdd vss kolvi_switch_wide" % (short.upper(), side.upper(), y, output))
-            L.append("XS%sX%s_3 %s vcm range_b range vdd vss kolvi_switch" % (short.upper(), side.upper(), x))
-            L.append("XS%sX%s_4 %s vcm range_b range vdd vss kolvi_switch" % (short.upper(), side.upper(), y))
+            L.append("XS%sX%s_1 %s %s bank1 bank1_b vdd vss kolvi_switch_wide" % (short.upper(), side.upper(), x, summing))
+            L.append("XS%sX%s_2 %s %s bank1 bank1_b vdd vss kolvi_switch_wide" % (short.upper(), side.upper(), y, output))
+            L.append("XS%sX%s_3 %s vcm bank1_b bank1 vdd vss kolvi_switch" % (short.upper(), side.upper(), x))
+            L.append("XS%sX%s_4 %s vcm bank1_b bank1 vdd vss kolvi_switch" % (short.upper(), side.upper(), y))
         L.append("")
 
     L.append("* reset")

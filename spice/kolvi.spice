@@ -1,20 +1,22 @@
 * kolvi: anti-alias filter top
-.subckt kolvi inp inn outp outn clk rst_n range_sel ready vdd vss
+.subckt kolvi inp inn outp outn clk rst_n range_sel1 range_sel0 ready vdd vss
 
 * control logic
-Xctrl clk rst_n range_sel range range_b int_rst int_rst_b ready vdd vss kolvi_ctrl
+Xctrl clk rst_n range_sel1 range_sel0 clk_filter bank1 bank1_b slow slow_b int_rst int_rst_b ready
++ vdd vss kolvi_ctrl
 
 * references
 Xbias ibias_a ibias_b vdd vss kolvi_bias
 Xvcm vcm vdd vss kolvi_vcm
-Xclock clk ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss kolvi_clkgen
+Xclock clk_filter ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db vdd vss kolvi_clkgen
 
 * signal path
-Xprefilter inp inn filter_p filter_n vss kolvi_prefilter
+Xprefilter inp inn filter_p filter_n slow slow_b vdd vss kolvi_prefilter
 Xbiquad filter_p filter_n outp outn vcm ibias_a ibias_b ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+ range range_b int_rst int_rst_b vdd vss kolvi_biquad
++ bank1 bank1_b int_rst int_rst_b vdd vss kolvi_biquad
 
 * estimated wire loads
+Cw_clk_filter clk_filter vss 20f
 Cw_ph1 ph1 vss 100f
 Cw_ph1b ph1b vss 100f
 Cw_ph1d ph1d vss 100f
@@ -23,8 +25,10 @@ Cw_ph2 ph2 vss 100f
 Cw_ph2b ph2b vss 100f
 Cw_ph2d ph2d vss 100f
 Cw_ph2db ph2db vss 100f
-Cw_range range vss 20f
-Cw_range_b range_b vss 20f
+Cw_bank1 bank1 vss 20f
+Cw_bank1_b bank1_b vss 20f
+Cw_slow slow vss 20f
+Cw_slow_b slow_b vss 20f
 Cw_rst int_rst vss 20f
 Cw_rst_b int_rst_b vss 20f
 Cw_ibias_a ibias_a vss 30f

@@ -1,7 +1,7 @@
 * kolvi_biquad, typed out by model/write_biquad.py (edit the script, not this file)
 * switched-capacitor biquad, two-integrator loop with C4 damping B
 .subckt kolvi_biquad inp inn outp outn vcm ibias_a ibias_b ph1 ph1b ph1d ph1db ph2 ph2b ph2d ph2db
-+ range range_b int_rst int_rst_b vdd vss
++ bank1 bank1_b int_rst int_rst_b vdd vss
 
 * Each OTA's inn drives its outp, so CA_P runs from san to oap, and a capacitor from
 * a p signal into an inn summing node is non-inverting.
@@ -120,7 +120,7 @@ XCB_N8 sbp outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=16.43
 XCB_N9 sbp outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=16.43
 XCB_N10 sbp outn sky130_fd_pr__cap_mim_m3_1 w=15.66 l=16.43
 
-* CA range bank, both plates on vcm when unselected so that it joins empty
+* CA bank 1, both plates on vcm when unselected so that it joins empty
 XCA_BANK_P1 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_P2 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_P3 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
@@ -166,10 +166,10 @@ XCA_BANK_P42 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_P43 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_P44 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_P45 caxp_top caxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
-XSCAXP_1 caxp_top san range range_b vdd vss kolvi_switch_wide
-XSCAXP_2 caxp_bottom oap range range_b vdd vss kolvi_switch_wide
-XSCAXP_3 caxp_top vcm range_b range vdd vss kolvi_switch
-XSCAXP_4 caxp_bottom vcm range_b range vdd vss kolvi_switch
+XSCAXP_1 caxp_top san bank1 bank1_b vdd vss kolvi_switch_wide
+XSCAXP_2 caxp_bottom oap bank1 bank1_b vdd vss kolvi_switch_wide
+XSCAXP_3 caxp_top vcm bank1_b bank1 vdd vss kolvi_switch
+XSCAXP_4 caxp_bottom vcm bank1_b bank1 vdd vss kolvi_switch
 XCA_BANK_N1 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_N2 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_N3 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
@@ -215,12 +215,12 @@ XCA_BANK_N42 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_N43 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_N44 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
 XCA_BANK_N45 caxn_top caxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.49
-XSCAXN_1 caxn_top sap range range_b vdd vss kolvi_switch_wide
-XSCAXN_2 caxn_bottom oan range range_b vdd vss kolvi_switch_wide
-XSCAXN_3 caxn_top vcm range_b range vdd vss kolvi_switch
-XSCAXN_4 caxn_bottom vcm range_b range vdd vss kolvi_switch
+XSCAXN_1 caxn_top sap bank1 bank1_b vdd vss kolvi_switch_wide
+XSCAXN_2 caxn_bottom oan bank1 bank1_b vdd vss kolvi_switch_wide
+XSCAXN_3 caxn_top vcm bank1_b bank1 vdd vss kolvi_switch
+XSCAXN_4 caxn_bottom vcm bank1_b bank1 vdd vss kolvi_switch
 
-* CB range bank, both plates on vcm when unselected so that it joins empty
+* CB bank 1, both plates on vcm when unselected so that it joins empty
 XCB_BANK_P1 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_P2 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_P3 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
@@ -253,10 +253,10 @@ XCB_BANK_P29 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_P30 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_P31 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_P32 cbxp_top cbxp_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
-XSCBXP_1 cbxp_top sbn range range_b vdd vss kolvi_switch_wide
-XSCBXP_2 cbxp_bottom outp range range_b vdd vss kolvi_switch_wide
-XSCBXP_3 cbxp_top vcm range_b range vdd vss kolvi_switch
-XSCBXP_4 cbxp_bottom vcm range_b range vdd vss kolvi_switch
+XSCBXP_1 cbxp_top sbn bank1 bank1_b vdd vss kolvi_switch_wide
+XSCBXP_2 cbxp_bottom outp bank1 bank1_b vdd vss kolvi_switch_wide
+XSCBXP_3 cbxp_top vcm bank1_b bank1 vdd vss kolvi_switch
+XSCBXP_4 cbxp_bottom vcm bank1_b bank1 vdd vss kolvi_switch
 XCB_BANK_N1 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_N2 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_N3 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
@@ -289,10 +289,10 @@ XCB_BANK_N29 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_N30 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_N31 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
 XCB_BANK_N32 cbxn_top cbxn_bottom sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.45
-XSCBXN_1 cbxn_top sbp range range_b vdd vss kolvi_switch_wide
-XSCBXN_2 cbxn_bottom outn range range_b vdd vss kolvi_switch_wide
-XSCBXN_3 cbxn_top vcm range_b range vdd vss kolvi_switch
-XSCBXN_4 cbxn_bottom vcm range_b range vdd vss kolvi_switch
+XSCBXN_1 cbxn_top sbp bank1 bank1_b vdd vss kolvi_switch_wide
+XSCBXN_2 cbxn_bottom outn bank1 bank1_b vdd vss kolvi_switch_wide
+XSCBXN_3 cbxn_top vcm bank1_b bank1 vdd vss kolvi_switch
+XSCBXN_4 cbxn_bottom vcm bank1_b bank1 vdd vss kolvi_switch
 
 * reset
 * We short each OTA's outputs rather than CA and CB, because CA and CB shorted with
