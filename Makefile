@@ -3,7 +3,8 @@
 CONFIG := signoff/kolvi.toml
 OTA_CONFIG := signoff/kolvi_ota.toml
 TYPICAL := tt_1v80_27c
-BENCHES := ota_ac ota_loop startup powerup supply passband range250 sequence model agreement logic flow
+BENCHES := ota_ac ota_loop startup powerup supply passband range250 range100 sequence sequence100 model \
+  agreement logic flow
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
@@ -98,7 +99,7 @@ MISMATCH_BENCHES := ota_ac startup passband
 SAMPLES ?= 30
 RECORD_JOBS ?= 3
 
-.PHONY: crossings mismatch thd-transistors convergence cpu
+.PHONY: crossings mismatch thd-transistors convergence cpu powerup-views
 
 # Each run logs its command, output and exit status, and a failed run does not stop
 # the others, so that the summary can record every failure.
@@ -138,3 +139,8 @@ convergence: $(LAYOUT_GDS) $(EVENTS)
 # CPU per ms of circuit of a 0.5 ms run at tt with each view of the logic, one after the other
 cpu: $(LAYOUT_GDS) $(EVENTS)
 	signoff sim records/cpu.toml cpu --corner $(TYPICAL) --samples 0 -j 1 --out build/cpu
+
+# powerup with the logic's transistors beside its event view at tt, ss and ff, written to
+# doc/powerup_views.md; run again whenever the logic changes
+powerup-views: $(LAYOUT_GDS) $(EVENTS)
+	$(PYTHON) records/powerup_views.py --command "make powerup-views"

@@ -12,13 +12,14 @@ import numpy as np
 CLOCK_HZ = 64e3
 VECTORS_PER_BENCH = {
     "passband": ["vd"],
+    "zero": ["vd"],
     "supply": ["idd"],
-    "powerup": ["cm_a", "cm_b", "supply"],
+    "powerup": ["cm_a", "cm_b", "supply", "int_rst", "int_rst_b", "ready"],
     "swing": ["a_p", "a_n", "b_p", "b_n"],
     "startup": ["ia", "ib", "ta", "tb", "vsup", "isup"],
     "sampling": ["vd", "ph1", "ph2"],
     "response": ["vd", "vin"],
-    "sequence": ["vd", "vin", "ready", "int_rst", "ph1", "rst_n", "range_sel", "supply"],
+    "sequence": ["vd", "vin", "ready", "int_rst", "ph1", "rst_n", "range_sel1", "range_sel0", "supply"],
 }
 
 
@@ -89,19 +90,17 @@ def tone(time, value, frequency, start, periods):
     return 2 * math.hypot(real, imaginary) / (stop - start)
 
 
-def passband(time, vd, frequency, settle, step=0.1, periods=2):
-    """Cutoff error and offset from a run of 0 V, +step, then a tone of peak step, each settling for settle.
+def cutoff(high, zero, tone_amplitude, step):
+    """Cutoff error from the output at +step DC and at 0 V and the output tone of a peak-step input.
 
     The DC gain is a slope on the same sample, so the offset of integrator A drops out of it.
     """
-    # four clock periods, ending one period before the input moves
-    period = 1 / CLOCK_HZ
-    zero = mean(time, vd, settle - 5 * period, settle - period)
-    high = mean(time, vd, 2 * settle - 5 * period, 2 * settle - period)
     dc_gain = (high - zero) / step
-    tone_gain = tone(time, vd, frequency, 3 * settle, periods) / step
+    tone_gain = tone_amplitude / step
     if abs(dc_gain) < 1e-3:
         raise BadWaveform(f"the DC gain is {dc_gain:.3g}, so the filter passes nothing")
+    if tone_gain <= 0:
+        raise BadWaveform("the output holds no tone")
     return {
         "dc_gain": dc_gain,
         "tone_gain": tone_gain,
@@ -110,22 +109,67 @@ def passband(time, vd, frequency, settle, step=0.1, periods=2):
     }
 
 
-def passband_runs(zero, step_run, tone_run, frequency, settle, step=0.1, periods=2):
-    """Cutoff error and offset from three runs, each (time, {"vd": ...}), at 0 V, at +step DC and with
-    a tone of peak step, each read after settle from its own start."""
+def dc_level(time, vd, stop):
+    """Mean output over four clock periods that end one period before stop."""
     period = 1 / CLOCK_HZ
-    low = mean(zero[0], zero[1]["vd"], settle - 5 * period, settle - period)
-    high = mean(step_run[0], step_run[1]["vd"], settle - 5 * period, settle - period)
-    dc_gain = (high - low) / step
-    tone_gain = tone(tone_run[0], tone_run[1]["vd"], frequency, settle, periods) / step
-    if abs(dc_gain) < 1e-3:
-        raise BadWaveform(f"the DC gain is {dc_gain:.3g}, so the filter passes nothing")
-    return {
-        "dc_gain": dc_gain,
-        "tone_gain": tone_gain,
-        "fc_error_db": 20 * math.log10(tone_gain / abs(dc_gain)) + 3,
-        "offset_mv": 1e3 * low,
-    }
+    return mean(time, vd, stop - 5 * period, stop - period)
+
+
+def passband(time, vd, frequency, start, settle, step=0.1, periods=2):
+    """Cutoff error and offset from one run of +step DC until start, then a tone of peak step.
+
+    The tone is read over whole periods from settle after start, and the mean over the same window is
+    the output at 0 V, offset included.
+    """
+    stop = start + settle + periods / frequency
+    return cutoff(dc_level(time, vd, start), mean(time, vd, start + settle, stop),
+                  tone(time, vd, frequency, start + settle, periods), step)
+
+
+def passband_runs(step_run, tone_run, frequency, settle, step=0.1, periods=2):
+    """Cutoff error and offset from two runs, each (time, {"vd": ...}), at +step DC and with a tone of
+    peak step, each read after settle from its own start; the tone window's mean is the 0 V output."""
+    stop = settle + periods / frequency
+    return cutoff(dc_level(step_run[0], step_run[1]["vd"], settle),
+                  mean(tone_run[0], tone_run[1]["vd"], settle, stop),
+                  tone(tone_run[0], tone_run[1]["vd"], frequency, settle, periods), step)
+
+
+def sampled_tone(instants, values, frequency, periods):
+    """Mean and amplitude of one frequency over readings that span whole periods evenly."""
+    count = len(values)
+    if count < 4 * periods:
+        raise BadWaveform(f"{count} readings are too few for {periods} periods")
+    spacing = np.diff(instants)
+    expected = periods / (frequency * float(np.median(spacing)))
+    if abs(count - expected) > 0.5 or np.ptp(spacing) > 1e-2 * np.median(spacing):
+        raise BadWaveform(f"the readings do not span {periods} periods of {frequency:g} Hz evenly")
+    phase = 2 * math.pi * frequency * (instants - instants[0])
+    amplitude = 2 * abs(np.sum(values * np.exp(-1j * phase))) / count
+    return float(np.mean(values)), amplitude
+
+
+def sampled_level(run, stop, lead=0.5e-6):
+    """Mean of the last four readings before stop of a run (time, {"vd", "ph1"}), read once a filter
+    clock period lead before ph1 falls."""
+    time, columns = run
+    instants, values = readings(time, columns["vd"], columns["ph1"], lead)
+    before = values[instants < stop]
+    if len(before) < 4:
+        raise BadWaveform("the run holds fewer than four readings before its window ends")
+    return float(np.mean(before[-4:]))
+
+
+def sampled_passband_runs(step_run, tone_run, frequency, settle, step=0.1, periods=2, lead=0.5e-6):
+    """Cutoff error and offset from two runs read as the ADC reads them. The DC level is the mean of
+    the four readings before settle, and the tone and its mean come from the readings over whole
+    periods from settle."""
+    high = sampled_level(step_run, settle, lead)
+    time, columns = tone_run
+    instants, values = readings(time, columns["vd"], columns["ph1"], lead)
+    inside = (instants >= settle) & (instants < settle + periods / frequency)
+    zero, amplitude = sampled_tone(instants[inside], values[inside], frequency, periods)
+    return cutoff(high, zero, amplitude, step)
 
 
 def supply(time, idd, start, stop):
@@ -151,6 +195,21 @@ def powerup(runs, hold):
     if worst < 0:
         raise BadWaveform("no run to judge")
     return {"cm_error_mv": 1e3 * worst}
+
+
+def reset_hold(time, columns, alive=0.9):
+    """How far int_rst, int_rst_b and ready stray from reset once the supply passes alive volts, when
+    the analog blocks start to work: int_rst below the supply, and int_rst_b and ready above 0 V,
+    each the worst over the rest of the run, in mV."""
+    supply = columns["supply"]
+    awake = supply >= alive
+    if not np.any(awake):
+        raise BadWaveform(f"the supply never reaches {alive:g} V")
+    return {
+        "int_rst_droop_mv": 1e3 * float(np.max(supply[awake] - columns["int_rst"][awake])),
+        "int_rst_b_mv": 1e3 * float(np.max(columns["int_rst_b"][awake])),
+        "ready_mv": 1e3 * float(np.max(columns["ready"][awake])),
+    }
 
 
 def settled_at(time, supply):
@@ -302,9 +361,9 @@ def settled_from(instants, values, band, count=4):
 
 
 def sequence_events(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=1000.0, step=1e-3):
-    """Release of int_rst, settling and ready of every release of rst_n and every change of range_sel.
+    """Release of int_rst, settling and ready of every release of rst_n and every change of a range pin.
 
-    Each event's segment runs from its int_rst release to the next change of rst_n or range_sel, or
+    Each event's segment runs from its int_rst release to the next change of rst_n or a range pin, or
     of the input by more than step. Its output settles when it enters and stays within band of its
     final value, the mean of its last count readings. ready is read with the output. The margin is
     the first reading with ready high, from the assertion of int_rst on, less the settling time, so a
@@ -327,8 +386,10 @@ def sequence_events(time, columns, lead=0.5e-6, band=1e-3, count=4, window_us=10
     releases_rst, _ = edges(time, columns["rst_n"], half)
     if not len(releases_rst):
         raise BadWaveform("rst_n is never released")
-    range_rise, range_fall = edges(time, columns["range_sel"], half)
-    changes = np.sort(np.concatenate((range_rise, range_fall)))
+    # both pins moving within a clock period make one change
+    moves = np.sort(np.concatenate([np.concatenate(edges(time, columns[pin], half))
+                                    for pin in ("range_sel1", "range_sel0")]))
+    changes = moves[np.concatenate(([True], np.diff(moves) > 1 / CLOCK_HZ))] if len(moves) else moves
     vin = columns["vin"]
     asserted, released = edges(time, columns["int_rst"], half)
 
@@ -372,7 +433,9 @@ def main(argv=None):
     parser.add_argument("files", nargs="+", help="wrdata files, relative to SIGNOFF_DIR when it is set")
     parser.add_argument("--tone", type=float, help="tone frequency in Hz (passband, swing)")
     parser.add_argument("--settle", type=float, help="settling time of each segment in s (passband)")
-    parser.add_argument("--start", type=float, help="window start in s (supply)")
+    parser.add_argument("--start", type=float,
+                        help="window start in s (supply), the start of the tone (passband), or the "
+                        "end of the level's window (zero)")
     parser.add_argument("--base", type=float, help="lowest tone in Hz (response)")
     parser.add_argument("--hold", type=float, default=4 / CLOCK_HZ, help="averaging window in s (powerup)")
     parser.add_argument("--band", type=float, default=1e-4, help="settling band in V (sampling)")
@@ -385,10 +448,15 @@ def main(argv=None):
     names = VECTORS_PER_BENCH[args.bench]
     try:
         if args.bench == "passband":
-            if args.tone is None or args.settle is None:
-                parser.error("passband needs --tone and --settle")
+            if args.tone is None or args.start is None or args.settle is None:
+                parser.error("passband needs --tone, --start and --settle")
             time, columns = read_wrdata(paths[0], names)
-            result = passband(time, columns["vd"], args.tone, args.settle)
+            result = passband(time, columns["vd"], args.tone, args.start, args.settle)
+        elif args.bench == "zero":
+            if args.start is None:
+                parser.error("zero needs --start")
+            time, columns = read_wrdata(paths[0], names)
+            result = {"zero_mv": 1e3 * dc_level(time, columns["vd"], args.start)}
         elif args.bench == "supply":
             if args.start is None:
                 parser.error("supply needs --start")
@@ -418,10 +486,12 @@ def main(argv=None):
                 "swing_b_mv": swing(time, [columns["b_p"], columns["b_n"]], args.tone),
             }
         else:
+            # the power-up figure reads the common modes and the supply of each ramp
+            used = names[:3] if args.bench == "powerup" else names
             runs = []
             for path in paths:
-                time, columns = read_wrdata(path, names)
-                runs.append((time, *(columns[name] for name in names)))
+                time, columns = read_wrdata(path, used)
+                runs.append((time, *(columns[name] for name in used)))
             result = powerup(runs, args.hold) if args.bench == "powerup" else startup(runs)
     except BadWaveform as error:
         print(f"error: {error}", file=sys.stderr)

@@ -1,5 +1,5 @@
 Kolvi full-scale 490 Hz tone, swing of both integrators
-.param tsettle=2m ftone=490 step=0.6 range_level=0
+.param tstart=4m ftone=490 step=0.6 sel1=0 sel0=0
 .param cm_start=0 tcm=10u
 .include benches/logic_events.inc
 .include benches/kolvi_fixture.inc

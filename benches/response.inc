@@ -1,4 +1,4 @@
-* Sum-of-tones body of the response records; the deck sets fbase, tsettle and range_level
+* Sum-of-tones body of the response records; the deck sets fbase, tsettle, sel1 and sel0
 .param amplitude=0.02
 .param f1={fbase} f2={2*fbase} f3={4*fbase} f4={6*fbase} f5={8*fbase} f6={12*fbase} f7={16*fbase}
 .csparam tstop={tsettle+1/fbase}
@@ -11,7 +11,8 @@ Vdd vdd 0 pwl(0 0 10u {vdd})
 Vclock vclock vdd 0
 
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
-Vrange range_sel 0 {range_level}
+Vrange1 range_sel1 0 {sel1}
+Vrange0 range_sel0 0 {sel0}
 
 * tones, half on each side
 Vcm_in cm_in 0 pwl(0 0 10u {vdd/2})

@@ -1,5 +1,5 @@
 Kolvi output settling inside a clock period, 1 kHz range
-.param tsettle=1.5m ftone=1k step=0.6 range_level=0
+.param tstart=3m ftone=1k step=0.6 sel1=0 sel0=0
 .param cm_start=0 tcm=10u
 .csparam tstop=2.95m
 .include benches/logic_events.inc

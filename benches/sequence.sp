@@ -14,7 +14,8 @@ Vclock vclock vdd 0
 
 * pins
 Vrst rst_n 0 pwl(0 0 {trelease} 0 {trelease+10n} {vdd})
-Vrange range_sel 0 pwl(0 0 {tchange} 0 {tchange+10n} {vdd} {tback} {vdd} {tback+10n} 0)
+Vrange1 range_sel1 0 0
+Vrange0 range_sel0 0 pwl(0 0 {tchange} 0 {tchange+10n} {vdd} {tback} {vdd} {tback+10n} 0)
 
 * 100 mV differential, 200 mV from one clock before the change back
 Vcm_in cm_in 0 pwl(0 0 {tramp} {vdd/2})
@@ -23,7 +24,7 @@ Vin_n drive_n cm_in pwl(0 {-step/2} {tback-period} {-step/2} {tback-period+1u} {
 Rsource_p drive_p inp 1k
 Rsource_n drive_n inn 1k
 
-.save v(outp) v(outn) v(drive_p) v(drive_n) v(ready) v(rst_n) v(range_sel) v(vdd) v(xdut.int_rst) v(xdut.ph1)
+.save v(outp) v(outn) v(drive_p) v(drive_n) v(ready) v(rst_n) v(range_sel1) v(range_sel0) v(vdd) v(xdut.int_rst) v(xdut.ph1)
 
 * slow nodes set up at power-up, kept beside the output for the settling after the first release
 .save v(xdut.vcm) v(xdut.ibias_a) v(xdut.ibias_b) v(xdut.xbias.kick) v(xdut.xbiquad.xa.ctrl)
@@ -40,7 +41,8 @@ let ready = v(ready)
 let int_rst = v(xdut.int_rst)
 let ph1 = v(xdut.ph1)
 let rst_n = v(rst_n)
-let range_sel = v(range_sel)
+let range_sel1 = v(range_sel1)
+let range_sel0 = v(range_sel0)
 let supply = v(vdd)
 let vcm = v(xdut.vcm)
 let bias_a = v(xdut.ibias_a)
@@ -53,6 +55,6 @@ let cm_b = (v(outp) + v(outn)) / 2
 let va = v(xdut.xbiquad.oap) - v(xdut.xbiquad.oan)
 set wr_singlescale
 set wr_vecnames
-wrdata sequence.dat vd vin ready int_rst ph1 rst_n range_sel supply vcm bias_a bias_b kick ctrl_a ctrl_b cm_a cm_b va
+wrdata sequence.dat vd vin ready int_rst ph1 rst_n range_sel1 range_sel0 supply vcm bias_a bias_b kick ctrl_a ctrl_b cm_a cm_b va
 .endc
 .end

@@ -1,5 +1,5 @@
 Kolvi supply current, clock running, inputs at rest
-.param tsettle=1 ftone=1k step=0 range_level=0
+.param tstart=1 ftone=1k step=0 sel1=0 sel0=0
 .param cm_start=0 tcm=10u
 .include benches/logic_gates.inc
 .include benches/kolvi_fixture.inc

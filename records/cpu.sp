@@ -3,7 +3,7 @@ Kolvi whole filter, 0.5 ms with the clock running, for the CPU time of one view 
 .include $SIGNOFF_NETLIST
 .include $KIT_CELLS
 
-.param tsettle=1 ftone=1k step=0 range_level=0
+.param tstart=1 ftone=1k step=0 sel1=0 sel0=0
 .param cm_start=0 tcm=10u
 .include $ROOT/benches/$VIEW.inc
 .include $ROOT/benches/kolvi_fixture.inc

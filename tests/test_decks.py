@@ -7,18 +7,20 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
+# decks that include the event view, or a view that their script names at run time
 EVENT_DECKS = [deck for deck in BENCHES + sorted((ROOT / "model" / "decks").glob("*.sp"))
-               if "logic_events.inc" in deck.read_text()]
+               if "logic_events.inc" in deck.read_text() or "$VIEW.inc" in deck.read_text()]
 
 
 def expanded(deck, root=None):
-    """The deck's text with each .include of a file in benches/ put in its place."""
+    """The deck's text with each .include of a file in benches/ put in its place; a name that a
+    script fills in at run time stays as it is."""
     root = root or deck.parents[1]
     lines = []
     for line in deck.read_text().splitlines():
         words = line.split()
         name = words[1].replace("$ROOT/", "") if len(words) == 2 else ""
-        if words[:1] == [".include"] and name.startswith("benches/"):
+        if words[:1] == [".include"] and name.startswith("benches/") and "$" not in name:
             lines.append(expanded(root / name, root))
         else:
             lines.append(line)
@@ -80,8 +82,9 @@ def test_trtol_known_answers():
 
 def test_every_event_deck_is_found():
     names = {deck.name for deck in EVENT_DECKS}
-    assert {"passband.sp", "sequence.sp", "range250_part.sp", "agreement.sp", "thd.sp"} <= names
-    assert "supply.sp" not in names and "powerup.sp" not in names
+    assert {"passband.sp", "sequence.sp", "sequence100.sp", "range_part.sp", "powerup_part.sp",
+            "agreement.sp", "thd.sp"} <= names
+    assert "supply.sp" not in names
 
 
 @pytest.mark.parametrize("deck", EVENT_DECKS, ids=lambda p: p.name)

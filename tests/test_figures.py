@@ -24,12 +24,12 @@ def write(path, time, columns):
     return path
 
 
-def filter_output(time, settle, frequency, dc_gain, tone_gain, offset, phase=0.4):
-    """0 V, then 100 mV, then a 100 mV tone, through a gain with an offset."""
+def filter_output(time, start, frequency, dc_gain, tone_gain, offset, phase=0.4):
+    """100 mV until start, then a 100 mV tone, through a gain with an offset."""
     out = np.full_like(time, offset)
-    out[(time >= settle) & (time < 2 * settle)] += 0.1 * dc_gain
-    late = time >= 2 * settle
-    out[late] += 0.1 * tone_gain * np.sin(2 * math.pi * frequency * (time[late] - 2 * settle) + phase)
+    out[time < start] += 0.1 * dc_gain
+    late = time >= start
+    out[late] += 0.1 * tone_gain * np.sin(2 * math.pi * frequency * (time[late] - start) + phase)
     return out
 
 
@@ -64,35 +64,62 @@ def test_window_outside_the_run_fails():
 @pytest.mark.parametrize("tone_gain", [1 / math.sqrt(2), 0.5, 1.0, 1.4])
 def test_passband_cutoff_error(tone_gain):
     expected = 20 * math.log10(tone_gain) + 3
-    time = np.linspace(0, 6.5e-3, 130001)
-    vd = filter_output(time, 1.5e-3, 1e3, -1.0, tone_gain, 0.0)
-    result = figures.passband(time, np.concatenate(([0.0], vd[1:])), 1e3, 1.5e-3)
+    time = np.linspace(0, 5.2e-3, 104001)
+    vd = filter_output(time, 1.7e-3, 1e3, -1.0, tone_gain, 0.0)
+    result = figures.passband(time, np.concatenate(([0.0], vd[1:])), 1e3, 1.7e-3, 1.5e-3)
     assert result["fc_error_db"] == pytest.approx(expected, abs=0.002)
     assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-3)
 
 
 def test_passband_slope_removes_the_offset_and_keeps_its_sign():
-    time = np.linspace(0, 6.5e-3, 130001)
-    vd = filter_output(time, 1.5e-3, 1e3, -1.0, 0.7, 0.004)
-    result = figures.passband(time, vd, 1e3, 1.5e-3)
+    time = np.linspace(0, 5.2e-3, 104001)
+    vd = filter_output(time, 1.7e-3, 1e3, -1.0, 0.7, 0.004)
+    result = figures.passband(time, vd, 1e3, 1.7e-3, 1.5e-3)
     assert result["offset_mv"] == pytest.approx(4.0, rel=1e-3)
     assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-3)
-    vd = filter_output(time, 1.5e-3, 1e3, -1.0, 0.7, -0.004)
-    assert figures.passband(time, vd, 1e3, 1.5e-3)["offset_mv"] == pytest.approx(-4.0, rel=1e-3)
+    vd = filter_output(time, 1.7e-3, 1e3, 1.0, 0.7, -0.004)
+    result = figures.passband(time, vd, 1e3, 1.7e-3, 1.5e-3)
+    assert result["offset_mv"] == pytest.approx(-4.0, rel=1e-3)
+    assert result["dc_gain"] == pytest.approx(1.0, rel=1e-3)
+
+
+def test_passband_zero_is_the_tone_window_mean():
+    # a level that moves only inside the tone window must move the offset and the gain
+    time = np.linspace(0, 5.2e-3, 104001)
+    vd = filter_output(time, 1.7e-3, 1e3, -1.0, 0.7, 0.0)
+    vd[time >= 3.2e-3] += 0.002
+    result = figures.passband(time, vd, 1e3, 1.7e-3, 1.5e-3)
+    assert result["offset_mv"] == pytest.approx(2.0, rel=1e-3)
+    assert result["dc_gain"] == pytest.approx(-1.02, rel=1e-3)
 
 
 def test_passband_reads_a_held_output():
-    time = np.linspace(0, 6.5e-3, 260001)
-    vd = staircase(time, lambda t: filter_output(t, 1.5e-3, 1e3, -1.0, 1 / math.sqrt(2), 0.0))
+    time = np.linspace(0, 5.2e-3, 208001)
+    vd = staircase(time, lambda t: filter_output(t, 1.7e-3, 1e3, -1.0, 1 / math.sqrt(2), 0.0))
     hold = math.sin(math.pi * 1e3 / CLOCK) / (math.pi * 1e3 / CLOCK)
     expected = 20 * math.log10(hold / math.sqrt(2)) + 3
-    assert figures.passband(time, vd, 1e3, 1.5e-3)["fc_error_db"] == pytest.approx(expected, abs=0.002)
+    result = figures.passband(time, vd, 1e3, 1.7e-3, 1.5e-3)
+    assert result["fc_error_db"] == pytest.approx(expected, abs=0.002)
 
 
 def test_dead_filter_fails():
-    time = np.linspace(0, 6.5e-3, 6501)
+    time = np.linspace(0, 5.2e-3, 5201)
     with pytest.raises(figures.BadWaveform):
-        figures.passband(time, np.zeros_like(time), 1e3, 1.5e-3)
+        figures.passband(time, np.zeros_like(time), 1e3, 1.7e-3, 1.5e-3)
+
+
+def test_passband_run_too_short_fails():
+    time = np.linspace(0, 4.5e-3, 90001)
+    vd = filter_output(time, 1.7e-3, 1e3, -1.0, 0.7, 0.0)
+    with pytest.raises(figures.BadWaveform):
+        figures.passband(time, vd, 1e3, 1.7e-3, 1.5e-3)
+
+
+def test_dc_level_reads_before_its_window_end():
+    time = np.linspace(0, 2e-3, 20001)
+    vd = np.where(time < 1e-3, 0.3, -0.2)
+    assert figures.dc_level(time, vd, 1e-3) == pytest.approx(0.3, rel=1e-9)
+    assert figures.dc_level(time, vd, 2e-3) == pytest.approx(-0.2, rel=1e-9)
 
 
 # supply
@@ -128,13 +155,53 @@ def test_powerup_collapsed_output_reads_large():
     assert figures.powerup([run(1.62, 0.81)], 1e-4)["cm_error_mv"] == pytest.approx(810.0, rel=1e-6)
 
 
+def ramp_columns(droop_at=None, droop=0.0):
+    """A 1 ms supply ramp to 1.8 V with int_rst on the supply, int_rst_b and ready at 0 V."""
+    time = np.linspace(0, 1.2e-3, 1201)
+    supply = np.minimum(time / 1e-3, 1.0) * 1.8
+    columns = {"supply": supply, "int_rst": supply.copy(), "int_rst_b": np.zeros_like(time),
+               "ready": np.zeros_like(time)}
+    if droop_at is not None:
+        columns["int_rst"][np.argmin(np.abs(time - droop_at))] -= droop
+    return time, columns
+
+
+def test_reset_hold_of_a_clean_reset_reads_zero():
+    time, columns = ramp_columns()
+    assert figures.reset_hold(time, columns) == pytest.approx(
+        {"int_rst_droop_mv": 0.0, "int_rst_b_mv": 0.0, "ready_mv": 0.0})
+
+
+def test_reset_hold_sees_a_droop_only_once_the_supply_is_alive():
+    # a droop at 0.3 ms (0.54 V) comes before the blocks work, one at 0.8 ms (1.44 V) after
+    assert figures.reset_hold(*ramp_columns(0.3e-3, 0.2))["int_rst_droop_mv"] == pytest.approx(0.0)
+    assert figures.reset_hold(*ramp_columns(0.8e-3, 0.2))["int_rst_droop_mv"] == pytest.approx(200.0)
+
+
+def test_reset_hold_reads_int_rst_b_and_ready_separately():
+    time, columns = ramp_columns()
+    columns["int_rst_b"][time > 1.1e-3] = 0.05
+    columns["ready"][time > 1.1e-3] = 0.9
+    result = figures.reset_hold(time, columns)
+    assert result["int_rst_b_mv"] == pytest.approx(50.0)
+    assert result["ready_mv"] == pytest.approx(900.0)
+
+
+def test_reset_hold_without_a_supply_fails():
+    time, columns = ramp_columns()
+    columns["supply"] = np.zeros_like(time)
+    with pytest.raises(figures.BadWaveform):
+        figures.reset_hold(time, columns)
+
+
 # files
 
 def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
-    time = np.linspace(0, 6.5e-3, 65001)
-    write(tmp_path / "passband.dat", time, {"vd": filter_output(time, 1.5e-3, 1e3, -1.0, 0.7, 0.0)})
+    time = np.linspace(0, 5.2e-3, 52001)
+    write(tmp_path / "passband.dat", time, {"vd": filter_output(time, 1.7e-3, 1e3, -1.0, 0.7, 0.0)})
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    assert figures.main(["passband", "passband.dat", "--tone", "1000", "--settle", "1.5e-3"]) == 0
+    assert figures.main(["passband", "passband.dat", "--tone", "1000", "--start", "1.7e-3",
+                         "--settle", "1.5e-3"]) == 0
     out = capsys.readouterr().out
     assert "fc_error_db = " in out and "offset_mv = " in out
 
@@ -327,10 +394,10 @@ class Sequence:
 
 
 def two_events(ready_at=(1.5e-3, 4.2e-3), tau=0.1e-3, final=(-0.1, -0.1)):
-    """rst_n released at 0.3 ms, range_sel high at 3 ms, int_rst released at 0.35 and 3.1 ms."""
+    """rst_n released at 0.3 ms, range_sel0 high at 3 ms, int_rst released at 0.35 and 3.1 ms."""
     run = Sequence()
     run.high("rst_n", 0.3e-3)
-    run.high("range_sel", 3e-3)
+    run.high("range_sel0", 3e-3)
     run.columns["vin"][:] = 0.1
     run.high("int_rst", 0, 0.35e-3)
     run.high("int_rst", 3.05e-3, 3.1e-3)
@@ -416,6 +483,19 @@ def test_sequence_segment_ends_at_an_input_step():
     assert run.margins() == pytest.approx(two_events().margins())
 
 
+def test_sequence_change_of_either_pin_is_an_event():
+    run = two_events()
+    run.columns["range_sel0"][:] = 0.0
+    run.high("range_sel1", 3e-3)
+    assert run.margins() == pytest.approx(two_events().margins())
+
+
+def test_sequence_pins_moving_together_make_one_event():
+    run = two_events()
+    run.high("range_sel1", 3e-3 + 2e-6)
+    assert len(run.margins()) == 2
+
+
 def test_sequence_without_a_release_fails():
     run = two_events()
     run.columns["rst_n"][:] = 0.0
@@ -479,36 +559,94 @@ def test_frequency_names_are_plain_words():
     assert figures.frequency_name(1000.0) == "1000"
 
 
-# the 250 Hz range from three runs
+# the 250 Hz and 100 Hz ranges from runs side by side
 
-def three_runs(dc_gain, tone_gain, offset, settle=6e-3, frequency=250.0):
+def two_runs(dc_gain, tone_gain, offset, settle=6e-3, frequency=250.0):
     time = np.linspace(0, settle + 2 / frequency, 140001)
-    zero = (time, {"vd": np.full_like(time, offset)})
     step = (time, {"vd": np.full_like(time, offset + 0.1 * dc_gain)})
     wave = offset + 0.1 * tone_gain * np.sin(2 * math.pi * frequency * time + 0.7)
-    return zero, step, (time, {"vd": wave})
+    return step, (time, {"vd": wave})
 
 
 @pytest.mark.parametrize("tone_gain", [0.5, 1 / math.sqrt(2), 1.0])
 def test_passband_runs_cutoff_error(tone_gain):
-    result = figures.passband_runs(*three_runs(-1.0, tone_gain, 0.003), 250.0, 6e-3)
+    result = figures.passband_runs(*two_runs(-1.0, tone_gain, 0.003), 250.0, 6e-3)
     assert result["fc_error_db"] == pytest.approx(20 * math.log10(tone_gain) + 3, abs=0.002)
     assert result["offset_mv"] == pytest.approx(3.0, rel=1e-6)
     assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-6)
 
 
-def test_passband_runs_keep_the_order_of_zero_and_step():
-    zero, step, tone = three_runs(-1.0, 0.7, 0.0)
-    result = figures.passband_runs(step, zero, tone, 250.0, 6e-3)
+def test_passband_runs_keep_the_sign_of_the_gain():
+    result = figures.passband_runs(*two_runs(1.0, 0.7, -0.002), 250.0, 6e-3)
     assert result["dc_gain"] == pytest.approx(1.0, rel=1e-6)
+    assert result["offset_mv"] == pytest.approx(-2.0, rel=1e-6)
 
 
 def test_passband_runs_with_no_gain_fail():
     with pytest.raises(figures.BadWaveform):
-        figures.passband_runs(*three_runs(0.0, 0.7, 0.0), 250.0, 6e-3)
+        figures.passband_runs(*two_runs(0.0, 0.7, 0.0), 250.0, 6e-3)
 
 
 def test_passband_runs_too_short_fail():
-    zero, step, tone = three_runs(-1.0, 0.7, 0.0, settle=5e-3)
+    step, tone = two_runs(-1.0, 0.7, 0.0, settle=5e-3)
     with pytest.raises(figures.BadWaveform):
-        figures.passband_runs(zero, step, tone, 250.0, 6e-3)
+        figures.passband_runs(step, tone, 250.0, 6e-3)
+
+# readings once a filter clock period
+
+FILTER_PERIOD = 10 / CLOCK
+
+
+def held_run(stop, value, period=FILTER_PERIOD, step=1e-6):
+    """ph1 high for the first half of each filter period, vd held at value(start of the period)."""
+    time = np.arange(0, stop, step)
+    start = np.floor(time / period) * period
+    ph1 = np.where(np.mod(time, period) < 0.5 * period - 1e-6, 1.8, 0.0)
+    return time, {"vd": value(start), "ph1": ph1}
+
+
+@pytest.mark.parametrize("tone_gain", [0.5, 1 / math.sqrt(2), 1.1])
+def test_sampled_passband_runs_cutoff_error(tone_gain):
+    settle = 16.2e-3
+    step = held_run(settle + 0.2e-3, lambda t: 0.002 - 0.1 + 0 * t)
+    tone = held_run(settle + 20.5e-3,
+                    lambda t: 0.002 + 0.1 * tone_gain * np.sin(2 * math.pi * 100 * t + 0.3))
+    result = figures.sampled_passband_runs(step, tone, 100.0, settle)
+    assert result["fc_error_db"] == pytest.approx(20 * math.log10(tone_gain) + 3, abs=1e-6)
+    assert result["dc_gain"] == pytest.approx(-1.0, rel=1e-9)
+    assert result["offset_mv"] == pytest.approx(2.0, rel=1e-6)
+
+
+def test_sampled_passband_runs_keep_the_sign_of_the_gain():
+    step = held_run(16.4e-3, lambda t: 0.1 + 0 * t)
+    tone = held_run(36.7e-3, lambda t: 0.07 * np.sin(2 * math.pi * 100 * t))
+    assert figures.sampled_passband_runs(step, tone, 100.0, 16.2e-3)["dc_gain"] == pytest.approx(1.0)
+
+
+def test_sampled_level_takes_the_last_four_readings():
+    run = held_run(2e-3, lambda t: np.where(t < 1e-3, 0.3, -0.2))
+    assert figures.sampled_level(run, 0.9e-3) == pytest.approx(0.3)
+    assert figures.sampled_level(run, 1.9e-3) == pytest.approx(-0.2)
+    with pytest.raises(figures.BadWaveform):
+        figures.sampled_level(run, 0.3e-3)
+
+
+def test_sampled_tone_reads_amplitude_and_mean_and_rejects_other_tones():
+    instants = np.arange(128) / 6400
+    values = 0.01 + 0.05 * np.sin(2 * math.pi * 100 * instants + 1.0) + 0.03 * np.sin(2 * math.pi * 200 * instants)
+    mean, amplitude = figures.sampled_tone(instants, values, 100.0, 2)
+    assert mean == pytest.approx(0.01, abs=1e-12)
+    assert amplitude == pytest.approx(0.05, rel=1e-9)
+
+
+@pytest.mark.parametrize("count", [100, 127, 129])
+def test_sampled_tone_over_broken_periods_fails(count):
+    instants = np.arange(count) / 6400
+    with pytest.raises(figures.BadWaveform):
+        figures.sampled_tone(instants, np.sin(2 * math.pi * 100 * instants), 100.0, 2)
+
+
+def test_sampled_tone_with_a_missing_reading_fails():
+    instants = np.delete(np.arange(129) / 6400, 60)
+    with pytest.raises(figures.BadWaveform):
+        figures.sampled_tone(instants, np.sin(2 * math.pi * 100 * instants), 100.0, 2)

@@ -3,9 +3,9 @@ Kolvi whole filter, 0.1 V peak 1 kHz tone in the 1 kHz range, from the release o
 .include $SIGNOFF_NETLIST
 .include $KIT_CELLS
 
-* The fixture's input steps to +50 mV a side at tsettle and back to 0 V when the tone starts at
-* 2 tsettle, so with tsettle = 0.1 ms both happen while rst_n is still low.
-.param tsettle=0.1m ftone=1k step=0.1 range_level=0
+* The fixture's input holds +50 mV a side until the tone starts at tstart, at the release of
+* reset.
+.param tstart=0.2m ftone=1k step=0.1 sel1=0 sel0=0
 .param cm_start=0 tcm=10u
 .include $ROOT/benches/logic_events.inc
 .include $ROOT/benches/kolvi_fixture.inc

@@ -3,9 +3,9 @@ Kolvi whole filter, 1.2 Vpp differential 200 Hz tone in the 1 kHz range, from th
 .include $SIGNOFF_NETLIST
 .include $KIT_CELLS
 
-* The fixture's input steps to +0.3 V a side at tsettle and back to 0 V when the tone starts at
-* 2 tsettle, so with tsettle = 0.1 ms both happen while rst_n is still low.
-.param tsettle=0.1m ftone=200 step=0.6 range_level=0
+* The fixture's input holds +0.3 V a side until the tone starts at tstart, at the release of
+* reset.
+.param tstart=0.2m ftone=200 step=0.6 sel1=0 sel0=0
 .param cm_start=0 tcm=10u
 .include $ROOT/benches/logic_events.inc
 .include $ROOT/benches/kolvi_fixture.inc

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Output common mode of both OTAs at the end of reset, after a fast and a slow supply ramp with rst_n
+held low, and how well the reset holds while the supply rises.
+
+Each ramp is its own ngspice run, side by side, because d_cosim does not survive a second analysis in
+one run. The logic runs as events unless --view gates asks for its transistors.
+"""
+
+import argparse
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+import figures  # noqa: E402
+import netlist  # noqa: E402
+import side_by_side  # noqa: E402
+import spice  # noqa: E402
+from kolvi_model import ModelError  # noqa: E402
+
+TEMPLATE = ROOT / "benches" / "powerup_part.sp"
+HOLD = 4 / figures.CLOCK_HZ
+VIEWS = {"events": "logic_events", "gates": "logic_gates"}
+
+# name: supply ramp, stop time
+RAMPS = {
+    "fast": (10e-6, 210e-6),
+    "slow": (1e-3, 1.2e-3),
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--view", choices=sorted(VIEWS), default="events")
+    args = parser.parse_args(argv)
+    view = VIEWS[args.view]
+    names = figures.VECTORS_PER_BENCH["powerup"]
+    runs = {f"ramp_{ramp}": {"TRAMP": f"{rise:g}", "STOP": f"{stop:g}", "VIEW": view}
+            for ramp, (rise, stop) in RAMPS.items()}
+    try:
+        run = spice.Run()
+        waves = side_by_side.simulate(run, TEMPLATE, runs, names, [ROOT / "benches" / f"{view}.inc"])
+        result = {}
+        for name, (time, columns) in waves.items():
+            ramp = name.removeprefix("ramp_")
+            single = figures.powerup([(time, columns["cm_a"], columns["cm_b"], columns["supply"])], HOLD)
+            result[f"cm_error_{ramp}_mv"] = single["cm_error_mv"]
+            for key, value in figures.reset_hold(time, columns).items():
+                result[key.replace("_mv", f"_{ramp}_mv")] = value
+        result["cm_error_mv"] = max(result[f"cm_error_{ramp}_mv"] for ramp in RAMPS)
+    except (ModelError, netlist.NetlistError, figures.BadWaveform) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
