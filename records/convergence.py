@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Numerical error of the settling figures: passband and sequence under CI's solver options beside
-tight ones, written to doc/convergence.md."""
+"""Numerical error of the cutoff and settling figures: passband, range100, sequence and sequence100
+under CI's solver options beside tight ones, written to doc/convergence.md."""
 
 import argparse
 import os
@@ -21,11 +21,22 @@ TIGHT = """* Tight solver options of the convergence record, written by records/
 .options klu
 .options reltol=1e-4
 """
+# ngspice's own trtol for XSPICE decks, which the tight copy's decks keep in place of 7
+TIGHT_TRTOL = "set xtrtol=1"
 CORNER = "tt_1v80_27c"
-BENCHES = ("passband", "sequence")
-# the largest moves of CI's options against the tight ones that leave the figures trusted
+CUTOFF_BENCHES = ("passband", "range100")
+SEQUENCE_BENCHES = ("sequence", "sequence100")
+BENCHES = CUTOFF_BENCHES + SEQUENCE_BENCHES
+# the largest move of a cutoff error under CI's options against the tight ones that leaves it trusted;
+# a settling time may move by half of its filter clock period
 FC_ERROR_TOLERANCE_DB = 0.005
-SETTLING_TOLERANCE_US = 50.0
+# each event of a sequence bench, with its filter clock period in periods of the 64 kHz clock
+EVENTS = {
+    "sequence": [("release into 1 kHz", 1), ("change to 250 Hz", 1),
+                 ("change back to 1 kHz with the step", 1)],
+    "sequence100": [("release into 100 Hz", 10), ("change to 1 kHz", 1),
+                    ("change back to 100 Hz with the step", 10)],
+}
 # built views that the copy takes from this tree
 BUILT = ("layout", "events", "flow")
 
@@ -47,6 +58,10 @@ def tight_tree(root, dest):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target)
     (dest / SOLVER).write_text(TIGHT)
+    for deck in sorted((dest / "benches").glob("*.sp")):
+        text = deck.read_text()
+        if "set xtrtol=7" in text:
+            deck.write_text(text.replace("set xtrtol=7", TIGHT_TRTOL))
     (dest / "build").mkdir(exist_ok=True)
     for name in BUILT:
         if not (root / "build" / name).exists():
@@ -66,35 +81,47 @@ def simulate(tree, out, log):
 
 
 def read_run(out):
-    """fc_error_db of passband and the events of sequence from one signoff sim folder."""
+    """The cutoff errors and the sequence events of one signoff sim folder."""
     spec = Path(out) / "spec"
-    fc_error = summarise.printed(spec / "passband" / CORNER, "fc_error_db")
-    if fc_error is None:
-        raise BadRecord(f"{spec / 'passband' / CORNER} printed no fc_error_db")
-    try:
-        time, columns = figures.read_wrdata(spec / "sequence" / CORNER / "sequence.dat",
-                                            figures.VECTORS_PER_BENCH["sequence"])
-        events = figures.sequence_events(time, columns)
-    except figures.BadWaveform as error:
-        raise BadRecord(str(error)) from None
-    return {"fc_error_db": fc_error,
-            "settling_us": [1e6 * (event["settled"] - event["release"]) for event in events],
-            "margin_us": [event["margin_us"] for event in events]}
+    fc_errors = {}
+    for bench in CUTOFF_BENCHES:
+        value = summarise.printed(spec / bench / CORNER, "fc_error_db")
+        if value is None:
+            raise BadRecord(f"{spec / bench / CORNER} printed no fc_error_db")
+        fc_errors[bench] = value
+    events = []
+    for bench in SEQUENCE_BENCHES:
+        try:
+            time, columns = figures.read_wrdata(spec / bench / CORNER / "sequence.dat",
+                                                figures.VECTORS_PER_BENCH["sequence"])
+            found = figures.sequence_events(time, columns)
+        except figures.BadWaveform as error:
+            raise BadRecord(f"{bench}: {error}") from None
+        if len(found) != len(EVENTS[bench]):
+            raise BadRecord(f"{bench} has {len(found)} events, not {len(EVENTS[bench])}")
+        for (name, ratio), event in zip(EVENTS[bench], found):
+            events.append({"bench": bench, "name": name,
+                           "tolerance_us": 0.5e6 * ratio / figures.CLOCK_HZ,
+                           "settling_us": 1e6 * (event["settled"] - event["release"]),
+                           "margin_us": event["margin_us"]})
+    return {"fc_error_db": fc_errors, "events": events}
 
 
 def compare(ci, tight):
     """Moves of each figure under CI's options against the tight ones, and those beyond tolerance."""
-    if len(ci["settling_us"]) != len(tight["settling_us"]):
-        raise BadRecord(f"CI's run has {len(ci['settling_us'])} events and the tight run "
-                        f"{len(tight['settling_us'])}")
-    moves = {"fc_error_db": ci["fc_error_db"] - tight["fc_error_db"],
-             "settling_us": [a - b for a, b in zip(ci["settling_us"], tight["settling_us"])]}
+    if [(e["bench"], e["name"]) for e in ci["events"]] != [(e["bench"], e["name"]) for e in tight["events"]]:
+        raise BadRecord("CI's run and the tight run hold different events")
+    moves = {"fc_error_db": {bench: ci["fc_error_db"][bench] - tight["fc_error_db"][bench]
+                             for bench in ci["fc_error_db"]},
+             "settling_us": [a["settling_us"] - b["settling_us"]
+                             for a, b in zip(ci["events"], tight["events"])]}
     beyond = []
-    if abs(moves["fc_error_db"]) > FC_ERROR_TOLERANCE_DB:
-        beyond.append(f"fc_error_db moved {moves['fc_error_db']:+.4f} dB")
-    for number, move in enumerate(moves["settling_us"], start=1):
-        if abs(move) > SETTLING_TOLERANCE_US:
-            beyond.append(f"the settling of event {number} moved {move:+.1f} us")
+    for bench, move in moves["fc_error_db"].items():
+        if abs(move) > FC_ERROR_TOLERANCE_DB:
+            beyond.append(f"fc_error_db of {bench} moved {move:+.4f} dB")
+    for event, move in zip(ci["events"], moves["settling_us"]):
+        if abs(move) > event["tolerance_us"]:
+            beyond.append(f"the settling of {event['bench']}, {event['name']}, moved {move:+.1f} us")
     return moves, beyond
 
 
@@ -103,30 +130,28 @@ def signed(value, digits):
     return f"{round(value, digits) + 0.0:+.{digits}f}"
 
 
-EVENT_NAMES = ("release into 1 kHz", "change to 250 Hz", "change back to 1 kHz with the step")
-
-
 def markdown(stamp, ci, tight, moves, beyond):
-    rows = [f"| fc_error_db (passband), dB | {ci['fc_error_db']:.4f} | {tight['fc_error_db']:.4f} | "
-            f"{signed(moves['fc_error_db'], 4)} |"]
-    for number, (a, b, move) in enumerate(zip(ci["settling_us"], tight["settling_us"],
-                                              moves["settling_us"])):
-        name = EVENT_NAMES[number] if number < len(EVENT_NAMES) else f"event {number + 1}"
-        rows.append(f"| settling after the {name}, us | {a:.1f} | {b:.1f} | {signed(move, 1)} |")
-    for number, (a, b) in enumerate(zip(ci["margin_us"], tight["margin_us"])):
-        name = EVENT_NAMES[number] if number < len(EVENT_NAMES) else f"event {number + 1}"
-        rows.append(f"| ready margin after the {name}, us | {a:.1f} | {b:.1f} | {signed(a - b, 1)} |")
+    rows = [f"| fc_error_db ({bench}), dB | {ci['fc_error_db'][bench]:.4f} | "
+            f"{tight['fc_error_db'][bench]:.4f} | {signed(moves['fc_error_db'][bench], 4)} |"
+            for bench in CUTOFF_BENCHES]
+    for a, b, move in zip(ci["events"], tight["events"], moves["settling_us"]):
+        rows.append(f"| settling after the {a['name']} ({a['bench']}), us | {a['settling_us']:.1f} | "
+                    f"{b['settling_us']:.1f} | {signed(move, 1)} |")
+    for a, b in zip(ci["events"], tight["events"]):
+        rows.append(f"| ready margin after the {a['name']} ({a['bench']}), us | {a['margin_us']:.1f} | "
+                    f"{b['margin_us']:.1f} | {signed(a['margin_us'] - b['margin_us'], 1)} |")
     verdict = ("Every figure moved less than its tolerance, so CI's options stand."
                if not beyond else "Beyond tolerance: " + "; ".join(beyond) + ".")
     return f"""<!-- Generated by records/convergence.py from a run of make convergence. -->
-# Numerical error of the settling figures
+# Numerical error of the cutoff and settling figures
 
-`passband` and `sequence` ran at {CORNER} with the event view of the logic, once under the solver
-options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13) and once under tight ones
-(reltol 1e-4, default abstol and chgtol). The event view turns device bypass off in both, and both
-keep ngspice's trtol of 7. CI's options may move fc_error_db by {FC_ERROR_TOLERANCE_DB} dB and each
-event's settling by {SETTLING_TOLERANCE_US:g} us. The settling runs from the release of `int_rst`
-to the last entry into the 0.1% band.
+`passband`, `range100`, `sequence` and `sequence100` ran at {CORNER} with the event view of the logic,
+once under the solver options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13, and
+trtol 7 restored by `xtrtol`) and once under tight ones (reltol 1e-4, default abstol and chgtol, and
+the trtol of 1 that ngspice sets for XSPICE devices). The event view turns device bypass off in both.
+CI's options may move a cutoff error by {FC_ERROR_TOLERANCE_DB} dB and each event's settling by half
+a period of its filter clock (7.8 us at 64 kHz, 78.1 us at 6.4 kHz). The settling runs from the
+release of `int_rst` to the last entry into the 0.1% band, read once a filter clock period.
 
 This record was made by {summarise.stamp_text(stamp)}.
 

@@ -7,54 +7,82 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "records"))
 import convergence  # noqa: E402
 
 
-def run(fc_error, settling, margins=None):
-    return {"fc_error_db": fc_error, "settling_us": list(settling),
-            "margin_us": list(margins if margins is not None else [500.0] * len(settling))}
+def run(fc_errors, settling, margins=None):
+    """A run's figures: the cutoff errors of passband and range100, and events with their periods."""
+    names = [("sequence", "release into 1 kHz", 7.8125), ("sequence100", "release into 100 Hz", 78.125)]
+    margins = margins if margins is not None else [500.0] * len(settling)
+    events = [{"bench": bench, "name": name, "tolerance_us": tolerance, "settling_us": value,
+               "margin_us": margin}
+              for (bench, name, tolerance), value, margin in zip(names, settling, margins)]
+    return {"fc_error_db": dict(zip(convergence.CUTOFF_BENCHES, fc_errors)), "events": events}
 
 
 def test_moves_are_ci_less_tight():
-    moves, beyond = convergence.compare(run(0.0184, [1460.0, 6540.0]), run(0.0185, [1450.0, 6560.0]))
-    assert moves["fc_error_db"] == pytest.approx(-0.0001)
-    assert moves["settling_us"] == pytest.approx([10.0, -20.0])
+    moves, beyond = convergence.compare(run([0.0184, 0.02], [1650.0, 16500.0]),
+                                        run([0.0185, 0.021], [1650.0, 16450.0]))
+    assert moves["fc_error_db"]["passband"] == pytest.approx(-0.0001)
+    assert moves["fc_error_db"]["range100"] == pytest.approx(-0.001)
+    assert moves["settling_us"] == pytest.approx([0.0, 50.0])
     assert beyond == []
 
 
 @pytest.mark.parametrize("ci, tight", [(0.024, 0.018), (0.018, 0.024)])
-def test_fc_error_beyond_tolerance_either_way(ci, tight):
-    _, beyond = convergence.compare(run(ci, [1000.0]), run(tight, [1000.0]))
-    assert len(beyond) == 1 and "fc_error_db" in beyond[0]
+def test_fc_error_beyond_tolerance_either_way_names_its_bench(ci, tight):
+    _, beyond = convergence.compare(run([0.02, ci], [1000.0]), run([0.02, tight], [1000.0]))
+    assert len(beyond) == 1 and "fc_error_db of range100" in beyond[0]
 
 
-@pytest.mark.parametrize("ci, tight", [([1460.0, 1700.0], [1460.0, 1640.0]),
-                                       ([1460.0, 1640.0], [1460.0, 1700.0])])
-def test_settling_beyond_tolerance_names_its_event(ci, tight):
-    _, beyond = convergence.compare(run(0.02, ci), run(0.02, tight))
-    assert beyond == [f"the settling of event 2 moved {ci[1] - tight[1]:+.1f} us"]
+@pytest.mark.parametrize("ci, tight", [([1650.0, 16600.0], [1650.0, 16500.0]),
+                                       ([1650.0, 16500.0], [1650.0, 16600.0])])
+def test_settling_beyond_half_a_filter_period_names_its_event(ci, tight):
+    _, beyond = convergence.compare(run([0.02, 0.02], ci), run([0.02, 0.02], tight))
+    assert beyond == [f"the settling of sequence100, release into 100 Hz, moved {ci[1] - tight[1]:+.1f} us"]
 
 
-def test_settling_at_the_tolerance_passes():
-    _, beyond = convergence.compare(run(0.0200, [1050.0]), run(0.0249, [1000.0]))
+def test_one_period_at_64_khz_is_beyond_and_at_6k4_within():
+    _, beyond = convergence.compare(run([0.02, 0.02], [1665.6, 16656.25]),
+                                    run([0.02, 0.02], [1650.0, 16500.0]))
+    assert beyond == ["the settling of sequence, release into 1 kHz, moved +15.6 us",
+                      "the settling of sequence100, release into 100 Hz, moved +156.2 us"]
+    _, beyond = convergence.compare(run([0.02, 0.02], [1650.0, 16550.0]),
+                                    run([0.02, 0.02], [1650.0, 16500.0]))
     assert beyond == []
 
 
-def test_unequal_event_counts_fail():
+def test_unequal_events_fail():
     with pytest.raises(convergence.BadRecord):
-        convergence.compare(run(0.02, [1000.0, 2000.0]), run(0.02, [1000.0]))
+        convergence.compare(run([0.02, 0.02], [1000.0, 2000.0]), run([0.02, 0.02], [1000.0]))
 
 
 def test_a_run_without_its_figures_fails(tmp_path):
     with pytest.raises(convergence.BadRecord):
         convergence.read_run(tmp_path)
-    passband = tmp_path / "spec" / "passband" / convergence.CORNER
-    passband.mkdir(parents=True)
-    (passband / "post.log").write_text("fc_error_db = 0.0185\n")
+    for bench in convergence.CUTOFF_BENCHES:
+        folder = tmp_path / "spec" / bench / convergence.CORNER
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text("fc_error_db = 0.0185\n")
     with pytest.raises(convergence.BadRecord):
         convergence.read_run(tmp_path)
-    sequence = tmp_path / "spec" / "sequence" / convergence.CORNER
-    sequence.mkdir(parents=True)
-    (sequence / "sequence.dat").write_text("time vd\n0 0\n1 1\n")
+    for bench in convergence.SEQUENCE_BENCHES:
+        folder = tmp_path / "spec" / bench / convergence.CORNER
+        folder.mkdir(parents=True)
+        (folder / "sequence.dat").write_text("time vd\n0 0\n1 1\n")
     with pytest.raises(convergence.BadRecord):
         convergence.read_run(tmp_path)
+
+
+def test_the_tight_copy_runs_at_the_tight_trtol(tmp_path):
+    (tmp_path / "build").mkdir()
+    for name in convergence.BUILT:
+        (tmp_path / "build" / name).mkdir()
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "solver.inc").write_text(".options klu\n")
+    (tmp_path / "benches" / "deck.sp").write_text("title\n.control\nset xtrtol=7\ntran 1u 1m\n.endc\n")
+    import subprocess
+    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
+    tree = convergence.tight_tree(tmp_path, tmp_path / "build" / "tight")
+    assert "set xtrtol=1" in (tree / "benches" / "deck.sp").read_text()
+    assert "reltol=1e-4" in (tree / "benches" / "solver.inc").read_text()
 
 
 def test_signed_differences_keep_their_sign_and_drop_it_on_zero():
