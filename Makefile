@@ -74,9 +74,10 @@ full-scale:
 clean:
 	rm -rf build
 
-# transistor points of the datasheet's response plot, both ranges at tt; too long for CI
+# transistor points of the datasheet's response plot, the three ranges at tt; too long for CI
 response:
-	signoff sim $(CONFIG) response_1k response_250 --corner $(TYPICAL) --samples 0 -j 2 --out build/response
+	signoff sim $(CONFIG) response_1k response_250 response_100 --corner $(TYPICAL) --samples 0 -j 3 \
+	  --out build/response
 
 # datasheet plots from the fitted model at tt and the response records (make response), and the
 # OTA layout plot; RUN names the runs in the captions

@@ -1,7 +1,9 @@
-* Sum-of-tones body of the response records; the deck sets fbase, tsettle, sel1 and sel0
+* Sum-of-tones body of the response records; the deck sets fbase, tsettle, sel1, sel0 and the
+* largest time step tmax
 .param amplitude=0.02
 .param f1={fbase} f2={2*fbase} f3={4*fbase} f4={6*fbase} f5={8*fbase} f6={12*fbase} f7={16*fbase}
 .csparam tstop={tsettle+1/fbase}
+.csparam tmax={tmax}
 
 .include benches/logic_events.inc
 .include benches/kolvi_top.inc
@@ -39,7 +41,7 @@ Rsource_n drive_n inn 1k
 .control
 set num_threads=1
 set xtrtol=7
-tran 1u $&tstop
+tran 1u $&tstop 0 $&tmax
 let vd = v(outp) - v(outn)
 let vin = v(drive_p) - v(drive_n)
 set wr_singlescale
