@@ -58,11 +58,12 @@ def run(command, folder, log):
 
 def bench(folder, rtl=RTL, runs=RUNS, defines=()):
     figures = {}
+    folder = Path(folder).resolve()
     for top, sources, figure in runs:
-        image = Path(folder) / (top + ".vvp")
-        log = Path(folder) / (top + ".log")
+        image = folder / (top + ".vvp")
+        log = folder / (top + ".log")
         log.write_text("")
-        sources = [str(path) for path in list(rtl) + sources]
+        sources = [str(Path(path).resolve()) for path in list(rtl) + sources]
         options = ["-D" + define for define in defines]
         run(["iverilog", "-g2012"] + options + ["-s", top, "-o", str(image)] + sources, folder, log)
         figures[figure] = read_figure(run(["vvp", "-n", str(image)], folder, log), figure)

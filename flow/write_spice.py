@@ -13,7 +13,8 @@ OUTPUT = ROOT / "spice" / "kolvi_ctrl.spice"
 CELL_SPICE = Path("sky130A") / "libs.ref" / "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 
 DESIGN = "kolvi_ctrl"
-PORTS = ["clk", "rst_n", "range_sel", "range", "range_b", "int_rst", "int_rst_b", "ready", "vdd", "vss"]
+PORTS = ["clk", "rst_n", "range_sel1", "range_sel0", "clk_filter", "bank1", "bank1_b", "slow", "slow_b",
+         "int_rst", "int_rst_b", "ready", "vdd", "vss"]
 SUPPLIES = {"VPWR": "vdd", "VPB": "vdd", "VGND": "vss", "VNB": "vss"}
 PREFIX = "sky130_fd_sc_hd__"
 

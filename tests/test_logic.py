@@ -96,6 +96,15 @@ def test_rtl_holds_the_counts():
     assert re.search(r"COUNT_250HZ = %d\b" % counts["250 Hz"], reference)
 
 
+def test_rtl_and_reference_share_one_100hz_count():
+    rtl = re.findall(r"\bCOUNT_100HZ = (\d+);", (ROOT / "rtl" / "kolvi_ctrl.sv").read_text())
+    reference = re.findall(r"\bCOUNT_100HZ = (\d+)\b",
+                           (ROOT / "tests" / "logic" / "kolvi_ctrl_model.sv").read_text())
+    assert len(rtl) == 1 and len(reference) == 1
+    assert rtl == reference
+    assert int(rtl[0]) < 2 ** 11
+
+
 # Logic bench
 
 def test_logic_figure_is_read():
@@ -113,6 +122,15 @@ def test_missing_or_garbled_logic_figure_fails(log):
 def test_logic_bench_fails_without_its_rtl(tmp_path):
     with pytest.raises(logic.BenchError):
         logic.bench(tmp_path, rtl=[tmp_path / "missing.sv"])
+
+
+def test_logic_bench_runs_in_a_relative_folder(tmp_path, monkeypatch):
+    (tmp_path / "tiny_tb.sv").write_text(
+        'module tiny_tb; initial begin $display("failures = 2"); $finish; end endmodule\n')
+    (tmp_path / "run").mkdir()
+    monkeypatch.chdir(tmp_path)
+    runs = [("tiny_tb", [Path("tiny_tb.sv")], "failures")]
+    assert logic.bench(Path("run"), rtl=[], runs=runs) == {"failures": 2}
 
 
 def test_logic_bench_fails_without_the_flow_netlist_or_the_kit(tmp_path):
