@@ -5,24 +5,26 @@ checks it against the model's."""
 import argparse
 import math
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "model"))
 import biquad  # noqa: E402
 
 TOLERANCE = 1e-3
-HORIZON = 20e-3
+WINDOW = 1000e-6
+# ready is judged at its first reading, once a filter period 0.5 us before ph1 falls; in the 64 kHz
+# ranges that reading comes 7.3 us after the end of a count
+READY_LAG = 7.3e-6
+CLOCK = biquad.FS
+PERIOD = 1 / CLOCK
 
 # Settling to 0.1% after the release of int_rst in the whole filter with the event view of the logic,
-# each event of the sequence bench at tt, ss and ff (runs named in doc/design_notes.md).
+# each event of the sequence benches at tt, ss and ff (runs named in doc/design_notes.md).
 CROSSINGS_US = {
     "1 kHz": [1647.93, 1647.93, 1647.93, 1632.31, 1647.93, 1647.93],
     "250 Hz": [6601.06, 6569.81, 6585.43],
 }
-# ready is judged from settling to its first reading, once a period 0.5 us before ph1 falls; that
-# reading comes 7.3 us after the count's last period.
-READY_LAG = 7.3e-6
-WINDOW = 1000e-6
 
 # Prefilter resistance and MIM density against tt: 308 kOhm for 283 kOhm at ss (the prefilter's
 # own sizing), and the kit's camimc of 2.231 fF/um2 for 2.00 at cap high. The biquad is set by
@@ -33,8 +35,44 @@ CORNERS = {
 }
 
 
-def step_response(caps, r_scale=1.0, c_scale=1.0, fs=biquad.FS, horizon=HORIZON):
-    """Output after each clock period, from empty integrators, for a unit input step at release.
+@dataclass(frozen=True)
+class Setting:
+    """One range as the logic runs it: the capacitors, the filter clock as a division of clk, the
+    prefilter's resistance against the fast section alone, and when the ADC reads the output.
+
+    int_rst releases on a rising edge of the filter clock, and ph1 follows the filter clock, so the
+    readings come READY_LAG after the release and then once a filter period, and in the 100 Hz range,
+    whose ph1 lasts five periods of clk, the first comes four and a half periods of clk later.
+    """
+    caps: biquad.Capacitors
+    divide: int
+    resistance: float
+
+    @property
+    def fs(self):
+        return CLOCK / self.divide
+
+    @property
+    def reading_offset(self):
+        return READY_LAG + (self.divide - 1) / 2 * PERIOD
+
+    def horizon(self):
+        return 20e-3 * self.divide / 5 if self.divide > 1 else 20e-3
+
+    def ready_reading(self, count):
+        """Time from the release to the first reading that sees ready, count periods of clk after it."""
+        periods = math.ceil((count * PERIOD - self.reading_offset) * self.fs - 1e-9)
+        return self.reading_offset + max(periods, 0) / self.fs
+
+
+def ranges():
+    caps = biquad.realized(biquad.solve())
+    return {"1 kHz": Setting(caps, 1, 1.0), "250 Hz": Setting(caps.with_bank(), 1, 1.0),
+            "100 Hz": Setting(caps, 10, 10.0)}
+
+
+def step_response(caps, r_scale=1.0, c_scale=1.0, fs=CLOCK, horizon=20e-3):
+    """Output after each filter clock period, from empty integrators, for a unit input step at release.
 
     The prefilter starts from rest too, which is the worse case. C1 samples it at the end of
     ph1, half a period into each clock period.
@@ -75,49 +113,57 @@ def settling_periods(output, tolerance=TOLERANCE):
     return last_outside + 1
 
 
-def ranges():
-    caps = biquad.realized(biquad.solve())
-    return {"1 kHz": caps, "250 Hz": caps.with_bank()}
+def model_settling():
+    """The model's worst settling over the corners in seconds, for each range."""
+    found = {}
+    for name, setting in ranges().items():
+        periods = max(settling_periods(step_response(setting.caps, r * setting.resistance, c, setting.fs,
+                                                     setting.horizon()))
+                      for r, c in CORNERS.values())
+        found[name] = periods / setting.fs
+    return found
 
 
-def model_settling(fs=biquad.FS):
-    """The model's worst settling over the corners in clock periods, for each range."""
-    return {name: max(settling_periods(step_response(caps, *scales)) for scales in CORNERS.values())
-            for name, caps in ranges().items()}
+def margins_us(count, crossings, setting):
+    """Margins in us of a count against crossings in s, both from the release of int_rst."""
+    ready = setting.ready_reading(count)
+    return [1e6 * (ready - crossing) for crossing in crossings]
 
 
-def centred_count(crossings, fs=biquad.FS, window=WINDOW, lag=READY_LAG):
-    """The count whose margins, ready less settling, straddle the middle of the window."""
+def centred_count(crossings, setting, window=WINDOW):
+    """The count whose margins straddle the middle of the window most closely; of two equally
+    close, the later one."""
     if not crossings:
         raise ValueError("no crossings to centre on")
-    middle = (min(crossings) + max(crossings)) / 2
-    return int(round((middle + window / 2 - lag) * fs))
+    middle = (min(crossings) + max(crossings)) / 2 + window / 2
+    first = max(1, int((middle - 2 / setting.fs) * CLOCK))
+    candidates = range(first, first + 4 * setting.divide + 2)
+    return min(candidates, key=lambda count: (abs(setting.ready_reading(count) - middle), -count))
 
 
-def margins_us(count, crossings, fs=biquad.FS, lag=READY_LAG):
-    """Margins in us of a count against crossings in s."""
-    return [1e6 * (count / fs + lag - crossing) for crossing in crossings]
-
-
-def counts(crossings=None, fs=biquad.FS):
-    """The count in clock periods for each range, centred on the transistors' crossings."""
+def counts(crossings=None):
+    """The count in periods of clk for each range, centred on the transistors' crossings."""
     crossings = CROSSINGS_US if crossings is None else crossings
-    return {name: centred_count([1e-6 * value for value in values], fs)
+    settings = ranges()
+    return {name: centred_count([1e-6 * value for value in values], settings[name])
             for name, values in crossings.items()}
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.parse_args()
-    period = 1 / biquad.FS
     model = model_settling()
+    settings = ranges()
     for name, count in counts().items():
         crossings = CROSSINGS_US[name]
-        margins = margins_us(count, [1e-6 * value for value in crossings])
+        margins = margins_us(count, [1e-6 * value for value in crossings], settings[name])
         print("%-6s settles in %.3f to %.3f ms on transistors (model %.3f ms), ready count %d periods "
               "(%.3f ms), margins %.1f to %.1f us"
-              % (name, min(crossings) / 1e3, max(crossings) / 1e3, model[name] * period * 1e3, count,
-                 count * period * 1e3, min(margins), max(margins)))
+              % (name, min(crossings) / 1e3, max(crossings) / 1e3, model[name] * 1e3, count,
+                 count * PERIOD * 1e3, min(margins), max(margins)))
+    for name in settings:
+        if name not in CROSSINGS_US:
+            print("%-6s settles in %.3f ms in the model; no transistor crossings yet" % (name, model[name] * 1e3))
 
 
 if __name__ == "__main__":

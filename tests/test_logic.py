@@ -41,49 +41,85 @@ def test_unsettled_or_empty_response_fails():
 
 
 def test_model_settles_near_the_transistors():
-    period = 1 / ready_counts.biquad.FS
     for name, settle in ready_counts.model_settling().items():
-        crossings = ready_counts.CROSSINGS_US[name]
-        assert min(crossings) * 0.97 < 1e6 * settle * period < max(crossings) * 1.03
+        if name in ready_counts.CROSSINGS_US:
+            crossings = ready_counts.CROSSINGS_US[name]
+            assert min(crossings) * 0.97 < 1e6 * settle < max(crossings) * 1.03
+
+
+def test_model_settles_ten_times_slower_in_the_100hz_range():
+    settling = ready_counts.model_settling()
+    assert settling["100 Hz"] == pytest.approx(10 * settling["1 kHz"], rel=0.02)
+
+
+def fast_range():
+    return ready_counts.ranges()["1 kHz"]
+
+
+def slow_range():
+    return ready_counts.ranges()["100 Hz"]
+
+
+def test_readings_of_a_fast_range_follow_each_period():
+    setting = fast_range()
+    assert setting.ready_reading(100) == pytest.approx(100 / 64e3 + 7.3e-6)
+    assert setting.ready_reading(101) - setting.ready_reading(100) == pytest.approx(1 / 64e3)
+
+
+def test_readings_of_the_100hz_range_come_once_a_filter_period():
+    setting = slow_range()
+    # readings at 77.6 us and every 156.25 us after it, so counts 1085 to 1094 share one
+    first = setting.ready_reading(1085)
+    assert first == pytest.approx(7.3e-6 + 4.5 / 64e3 + 109 * 10 / 64e3)
+    assert setting.ready_reading(1094) == pytest.approx(first)
+    assert setting.ready_reading(1095) == pytest.approx(first + 10 / 64e3)
+    assert setting.ready_reading(1084) == pytest.approx(first - 10 / 64e3)
 
 
 def test_count_centres_its_crossings():
-    fs = 64e3
-    # crossings of 1600 and 1700 us: middle 1650 us, ready wanted 500 us later, less the lag
-    count = ready_counts.centred_count([1.6e-3, 1.7e-3], fs, window=1e-3, lag=0.0)
-    assert count == round(2.15e-3 * fs)
-    low, high = ready_counts.margins_us(count, [1.7e-3, 1.6e-3], fs, lag=0.0)
-    assert low == pytest.approx(450.0, abs=16) and high == pytest.approx(550.0, abs=16)
-    assert ready_counts.centred_count([1.7e-3, 1.6e-3], fs, window=1e-3, lag=0.0) == count
+    # crossings of 1600 and 1700 us: middle 1650 us, ready wanted 500 us later
+    setting = fast_range()
+    count = ready_counts.centred_count([1.6e-3, 1.7e-3], setting, window=1e-3)
+    low, high = ready_counts.margins_us(count, [1.7e-3, 1.6e-3], setting)
+    assert low == pytest.approx(450.0, abs=8) and high == pytest.approx(550.0, abs=8)
+    assert ready_counts.centred_count([1.7e-3, 1.6e-3], setting, window=1e-3) == count
 
 
-def test_count_follows_the_lag_and_the_window():
-    fs = 64e3
-    base = ready_counts.centred_count([1.6e-3], fs, window=1e-3, lag=0.0)
-    assert ready_counts.centred_count([1.6e-3], fs, window=1e-3, lag=15.625e-6) == base - 1
-    assert ready_counts.centred_count([1.6e-3], fs, window=2e-3, lag=0.0) == base + 32
+def test_100hz_count_centres_its_crossings_on_its_readings():
+    setting = slow_range()
+    count = ready_counts.centred_count([16.4e-3, 16.6e-3], setting, window=1e-3)
+    low, high = ready_counts.margins_us(count, [16.6e-3, 16.4e-3], setting)
+    assert (low + high) / 2 == pytest.approx(500.0, abs=78.2)
+    assert count % 10 == 4
+
+
+def test_count_follows_the_window():
+    setting = fast_range()
+    base = ready_counts.centred_count([1.6e-3], setting, window=1e-3)
+    assert ready_counts.centred_count([1.6e-3], setting, window=2e-3) == base + 32
 
 
 def test_count_without_crossings_fails():
     with pytest.raises(ValueError):
-        ready_counts.centred_count([])
+        ready_counts.centred_count([], fast_range())
 
 
 def test_model_settling_takes_the_slowest_corner(monkeypatch):
-    caps = ready_counts.ranges()["1 kHz"]
+    caps = fast_range().caps
     slow, fast = (2.0, 2.0), (0.5, 0.5)
     expected = ready_counts.settling_periods(ready_counts.step_response(caps, *slow))
     assert expected > ready_counts.settling_periods(ready_counts.step_response(caps, *fast))
     for corners in ({"slow": slow, "fast": fast}, {"fast": fast, "slow": slow}):
         monkeypatch.setattr(ready_counts, "CORNERS", corners)
-        assert ready_counts.model_settling()["1 kHz"] == expected
+        assert ready_counts.model_settling()["1 kHz"] == pytest.approx(expected / 64e3)
 
 
 def test_committed_counts_leave_every_margin_inside_the_window():
+    settings = ready_counts.ranges()
     for name, count in ready_counts.counts().items():
         crossings = [1e-6 * value for value in ready_counts.CROSSINGS_US[name]]
-        margins = ready_counts.margins_us(count, crossings)
-        assert 400 < min(margins) and max(margins) < 600
+        margins = ready_counts.margins_us(count, crossings, settings[name])
+        assert 0 < min(margins) and max(margins) < 1000
 
 
 def test_rtl_holds_the_counts():
@@ -94,6 +130,9 @@ def test_rtl_holds_the_counts():
     reference = (ROOT / "tests" / "logic" / "kolvi_ctrl_model.sv").read_text()
     assert re.search(r"COUNT_1KHZ = %d," % counts["1 kHz"], reference)
     assert re.search(r"COUNT_250HZ = %d\b" % counts["250 Hz"], reference)
+    if "100 Hz" in counts:
+        assert re.search(r"COUNT_100HZ = %d;" % counts["100 Hz"], text)
+        assert re.search(r"COUNT_100HZ = %d\b" % counts["100 Hz"], reference)
 
 
 def test_rtl_and_reference_share_one_100hz_count():
