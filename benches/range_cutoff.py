@@ -50,8 +50,8 @@ def runs(setting, zero):
         levels["zero"] = (0.0, 0.0, setting.settle)
     sel1, sel0 = setting.code
     return {name: {"LEVEL": f"{level:g}", "AMPLITUDE": f"{amplitude:g}", "TONE": f"{setting.tone:g}",
-                   "STOP": f"{stop:g}", "MAXSTEP": f"{setting.max_step:g}", "SEL1": str(sel1),
-                   "SEL0": str(sel0)}
+                   "STOP": f"{stop:g}", "MAXSTEP": f"{setting.max_step:g}", "SEL_HIGH": str(sel1),
+                   "SEL_LOW": str(sel0)}
             for name, (level, amplitude, stop) in levels.items()}
 
 

@@ -12,8 +12,8 @@ Kolvi range run from the release of reset, one run of a cutoff figure
 Vdd vdd 0 pwl(0 0 10u {vdd})
 Vclock vclock vdd 0
 Vrst rst_n 0 pwl(0 0 200u 0 200.01u {vdd})
-Vrange1 range_sel1 0 {$SEL1*vdd}
-Vrange0 range_sel0 0 {$SEL0*vdd}
+Vrange1 range_sel1 0 {$SEL_HIGH*vdd}
+Vrange0 range_sel0 0 {$SEL_LOW*vdd}
 
 Vcm_in cm_in 0 pwl(0 0 10u {vdd/2})
 Vin_p drive_p cm_in sin({level/2} {amplitude/2} {tone})
