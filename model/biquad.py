@@ -23,6 +23,12 @@ UNIT_WIDTH = math.sqrt(UNIT / MIM_CA) - MIM_DW
 PREFILTER_R = 283.0e3
 PREFILTER_C = 57.3e-12
 
+# The 100 Hz range runs the 1 kHz capacitors from fs/10 behind ten times the prefilter's R, so
+# R C1 fs, and with it the loss of the prefilter, stays that of the 1 kHz range.
+SLOW_DIVIDER = 10
+SLOW_FS = FS / SLOW_DIVIDER
+SLOW_PREFILTER_R = SLOW_DIVIDER * PREFILTER_R
+
 TARGET_Q = 1 / math.sqrt(2)
 TARGET_GAIN_DB = -3.0
 TARGET_FREQUENCY = 1e3
@@ -239,10 +245,10 @@ def realized(caps):
     return Capacitors(*(build(getattr(caps, name)) for name in NAMES))
 
 
-def report(caps, label, frequency):
-    f0, q = pole_f0_q(caps)
-    f0_ct, q_ct = continuous_f0_q(caps)
-    peak_a, peak_b = peak_gains(caps)
+def report(caps, label, frequency, fs=FS, r=PREFILTER_R):
+    f0, q = pole_f0_q(caps, fs)
+    f0_ct, q_ct = continuous_f0_q(caps, fs)
+    peak_a, peak_b = peak_gains(caps, fs)
     print(label)
     for name in NAMES:
         value = getattr(caps, name)
@@ -251,7 +257,7 @@ def report(caps, label, frequency):
     print("  dc gain = %.4f" % dc_gain(caps))
     print("  pole f0 = %.1f Hz, Q = %.4f (continuous-time formula %.1f Hz, Q = %.4f)"
           % (f0, q, f0_ct, q_ct))
-    print("  chain gain at %g Hz = %.3f dB" % (frequency, chain_gain_db(caps, frequency)))
+    print("  chain gain at %g Hz = %.4f dB" % (frequency, chain_gain_db(caps, frequency, fs, r)))
     print("  peak |VA/vin| = %.4f, peak |VB/vin| = %.4f" % (peak_a, peak_b))
 
 
@@ -260,6 +266,8 @@ def main():
     low = TARGET_FREQUENCY / LOW_RANGE
     report(caps, "1 kHz range, exact", TARGET_FREQUENCY)
     report(caps.with_bank(), "250 Hz range, exact", low)
+    report(caps, "100 Hz range, exact, at fs/%d with R x %d" % (SLOW_DIVIDER, SLOW_DIVIDER),
+           TARGET_FREQUENCY / SLOW_DIVIDER, SLOW_FS, SLOW_PREFILTER_R)
     plain = replace(caps, ca_bank=PLAIN_BANK * caps.ca, cb_bank=PLAIN_BANK * caps.cb)
     report(plain.with_bank(), "250 Hz range with a plain bank of %g CA and %g CB"
            % (PLAIN_BANK, PLAIN_BANK), low)
@@ -272,6 +280,8 @@ def main():
     drawn = realized(caps)
     report(drawn, "1 kHz range, drawn", TARGET_FREQUENCY)
     report(drawn.with_bank(), "250 Hz range, drawn", low)
+    report(drawn, "100 Hz range, drawn, at fs/%d with R x %d" % (SLOW_DIVIDER, SLOW_DIVIDER),
+           TARGET_FREQUENCY / SLOW_DIVIDER, SLOW_FS, SLOW_PREFILTER_R)
 
 
 if __name__ == "__main__":

@@ -1,4 +1,4 @@
-"""Gain error, distortion, aliasing, clock feedthrough and noise of the Kolvi filter, 1 kHz range."""
+"""Gain error, distortion, aliasing, clock feedthrough and noise of the Kolvi filter in its three ranges."""
 
 import json
 import math
@@ -7,15 +7,18 @@ from pathlib import Path
 
 import numpy as np
 
-from biquad import FS
+from biquad import FS, LOW_RANGE, SLOW_DIVIDER, SLOW_FS, TARGET_FREQUENCY
 
 BOLTZMANN = 1.380649e-23
 FULL_SCALE_PEAK = 0.6
 FULL_SCALE_RMS = FULL_SCALE_PEAK / math.sqrt(2)
 BAND = (0.5, 1e3)
-# time that each phase leaves for settling, a half period less the gap and the lag
-PHASE_TIME = 0.5 / FS - 0.1e-6
 HARMONICS = range(2, 10)
+
+
+def phase_time(fs):
+    """Time that each phase leaves for settling, a half period less the gap and the lag."""
+    return 0.5 / fs - 0.1e-6
 
 
 class ModelError(Exception):
@@ -63,16 +66,20 @@ class SamplingBranch:
     """Prefilter with the C1 branch loading it, as C1 holds it at the end of ph1.
 
     stair_in and stair_out are the DC input and the held voltage at each step of the staircase,
-    tones maps an input frequency to the held amplitude over the input amplitude.
+    tones maps an input frequency to the held amplitude over the input amplitude, and fs is the
+    filter clock of the run.
     """
     stair_in: np.ndarray
     stair_out: np.ndarray
     tones: dict
     noise_frequency: np.ndarray
     noise_density: np.ndarray
+    fs: float
     coefficients: np.ndarray = field(init=False)
 
     def __post_init__(self):
+        if not self.fs > 0:
+            raise ModelError("the sampling branch's clock is not positive")
         if len(self.stair_in) < 4:
             raise ModelError("the staircase needs at least four levels")
         # offset, gain and the second and third order terms about zero
@@ -114,15 +121,35 @@ class SamplingBranch:
         gain, pole = self.pole()
         return gain / np.sqrt(1 + (np.asarray(frequency, dtype=float) / pole) ** 2)
 
-    def folded_density(self, frequency, images=40):
-        """Noise of the prefilter output as the held samples see it, every image folded in."""
+    def held_gain(self, frequency):
+        """Held gain of a tone where one was run, else of the one-pole fit."""
+        if frequency in self.tones:
+            return self.tones[frequency]
+        return float(self.smooth_gain(frequency))
+
+    def droop(self, frequency):
+        """Held gain over the DC gain, of a tone where one was run, else of the one-pole fit.
+
+        The fit's own shape is taken rather than its level, because its level lies up to 0.01 dB
+        off the staircase's.
+        """
+        if frequency == 0:
+            return 1.0
+        if frequency in self.tones:
+            return self.tones[frequency] / self.dc_gain
+        _, pole = self.pole()
+        return 1 / math.sqrt(1 + (frequency / pole) ** 2)
+
+    def folded_density(self, frequency, reach=40 * FS):
+        """Noise of the prefilter output as the held samples see it, every image up to reach folded in."""
         f = np.asarray(frequency, dtype=float)
         total = np.zeros_like(f)
         log_f = np.log(self.noise_frequency)
         log_s = np.log(self.noise_density ** 2)
         top = self.noise_frequency[-1]
+        images = round(reach / self.fs)
         for k in range(-images, images + 1):
-            image = np.abs(f + k * FS)
+            image = np.abs(f + k * self.fs)
             inside = image <= top
             image = np.clip(image, self.noise_frequency[0], top)
             total += np.where(inside, np.exp(np.interp(np.log(image), log_f, log_s)), 0.0)
@@ -145,13 +172,13 @@ class Switch:
     def on_resistance(self, level):
         return np.interp(level, self.levels, self.resistance)
 
-    def settling_error(self, signal, capacitor):
-        """Share of a sampled step still missing at the end of a phase, through two switches.
+    def settling_error(self, signal, capacitor, time):
+        """Share of a sampled step still missing after a phase of this time, through two switches.
 
         signal is the per-side excursion from vcm; the far plate switch sits at vcm.
         """
         tau = capacitor * (self.on_resistance(self.vcm + signal) + self.on_resistance(self.vcm))
-        return np.exp(-PHASE_TIME / tau)
+        return np.exp(-time / tau)
 
     def injected(self):
         return float(np.interp(self.vcm, self.charge_levels, self.charge))
@@ -178,7 +205,7 @@ class Parts:
 
 
 class Filter:
-    """Difference equations of the biquad in charge, with the fitted parts.
+    """Difference equations of the biquad in charge, with the fitted parts, in one range.
 
     At the end of ph2 of period n the charge at A's summing node x gives, with x = -e(VA),
 
@@ -188,27 +215,47 @@ class Filter:
                                                   + C3 VA(n-1) - C4 VB(n-1)
 
     where u is the held prefilter output. For e = 0 these are the equations of biquad.py.
+
+    The filter runs at the clock of its sampling branch, and the cutoff sets the noise band and
+    the alias tones of its range. slow_branch, where fitted, is the prefilter in its slow setting
+    at fs/10, which slowed() takes for the 100 Hz range.
     """
 
-    def __init__(self, parts, ota, branch, switch, temperature):
+    def __init__(self, parts, ota, branch, switch, temperature, slow_branch=None,
+                 cutoff=TARGET_FREQUENCY):
         self.parts = parts
         self.ota = ota
         self.branch = branch
         self.switch = switch
         self.temperature = temperature
+        self.slow_branch = slow_branch
+        self.cutoff = cutoff
         self.kelvin = temperature + 273.15
+        self.fs = branch.fs
+        self.phase_time = phase_time(self.fs)
         p = parts
         self.swing_a = p.ca + p.c1 + p.c2 + p.summing_a
         self.swing_b = p.cb + p.c3 + p.c4 + p.summing_b
         # incomplete transfer at the end of ph2, from the loop bandwidth of each integrator
-        self.transfer_a = 1 - math.exp(-2 * math.pi * self.bandwidth("a") * PHASE_TIME)
-        self.transfer_b = 1 - math.exp(-2 * math.pi * self.bandwidth("b") * PHASE_TIME)
+        self.transfer_a = 1 - math.exp(-2 * math.pi * self.bandwidth("a") * self.phase_time)
+        self.transfer_b = 1 - math.exp(-2 * math.pi * self.bandwidth("b") * self.phase_time)
 
     def with_bank(self):
         """The same fit in the 250 Hz range."""
         if self.parts.ca_bank <= 0 or self.parts.cb_bank <= 0:
             raise ModelError("the fitted parts hold no bank capacitors")
-        return Filter(self.parts.with_bank(), self.ota, self.branch, self.switch, self.temperature)
+        return Filter(self.parts.with_bank(), self.ota, self.branch, self.switch, self.temperature,
+                      cutoff=self.cutoff / LOW_RANGE)
+
+    def slowed(self):
+        """The 100 Hz range: the same capacitors, the slow sampling branch and its clock of fs/10."""
+        if self.slow_branch is None:
+            raise ModelError("the fit holds no sampling branch of the 100 Hz range")
+        if not math.isclose(self.slow_branch.fs * SLOW_DIVIDER, self.fs, rel_tol=1e-9):
+            raise ModelError(f"the slow sampling branch runs at {self.slow_branch.fs:g} Hz, "
+                             f"not fs/{SLOW_DIVIDER} of {self.fs:g} Hz")
+        return Filter(self.parts, self.ota, self.slow_branch, self.switch, self.temperature,
+                      cutoff=self.cutoff / SLOW_DIVIDER)
 
     def feedback(self, integrator):
         p = self.parts
@@ -235,13 +282,13 @@ class Filter:
 
     def response(self, frequency):
         """VB over the held input u at the sample instants."""
-        zi = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / FS)
+        zi = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / self.fs)
         _, determinant, c3 = self._determinant(zi)
         return -self.parts.c1 * self.transfer_a * c3 * zi / determinant
 
     def charge_response(self, frequency, integrator):
         """VB over a charge put on the summing node of integrator a or b."""
-        zi = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / FS)
+        zi = np.exp(-2j * np.pi * np.asarray(frequency, dtype=float) / self.fs)
         left, determinant, c3 = self._determinant(zi)
         return (c3 * zi if integrator == "a" else left) / determinant
 
@@ -251,8 +298,26 @@ class Filter:
 
     def alias_db(self, frequency):
         """Level of the in-band alias of a tone near the clock, relative to the tone."""
-        alias = abs(frequency - round(frequency / FS) * FS)
-        return 20 * math.log10(self.branch.gain(frequency) * abs(complex(self.response(alias))))
+        alias = self.response(self.alias(frequency))
+        return 20 * math.log10(self.branch.gain(frequency) * abs(complex(alias)))
+
+    def alias(self, frequency):
+        """Frequency at which a sampled tone lands in the band."""
+        return abs(frequency - round(frequency / self.fs) * self.fs)
+
+    def passband_db(self, frequency):
+        """Gain at frequency less the DC gain, both held output over input."""
+        shape = abs(complex(self.response(frequency)) / complex(self.response(0.0)))
+        return 20 * math.log10(self.branch.droop(frequency) * shape)
+
+    def alias_rejection_db(self):
+        """The higher in-band alias of the tones one cutoff either side of the clock, relative to
+        the tone. Both land at the cutoff."""
+        levels = []
+        for tone in (self.fs - self.cutoff, self.fs + self.cutoff):
+            held = self.branch.held_gain(tone)
+            levels.append(20 * math.log10(held * abs(complex(self.response(self.alias(tone))))))
+        return max(levels)
 
     def gain_line_db(self, frequency):
         """Held output over the input at any frequency in the band, through the prefilter's pole."""
@@ -263,19 +328,19 @@ class Filter:
         """Held gain and level of the in-band alias of tones anywhere, both relative to the tone."""
         f = np.asarray(frequency, dtype=float)
         held = self.branch.smooth_gain(f)
-        alias = np.abs(f - np.round(f / FS) * FS)
+        alias = np.abs(f - np.round(f / self.fs) * self.fs)
         return 20 * np.log10(held), 20 * np.log10(held * np.abs(self.response(alias)))
 
     # Distortion
 
     def record(self, amplitude, frequency, periods=20, settle=4000, iterations=4):
         """Output samples of a long run of the difference equations with every fitted nonlinearity."""
-        per_period = FS / frequency
+        per_period = self.fs / frequency
         if abs(per_period - round(per_period)) > 1e-9:
             raise ModelError(f"{frequency:g} Hz is not a whole number of clock periods")
         count = settle + periods * int(round(per_period))
         n = np.arange(count)
-        held = self.branch.held(amplitude * np.sin(2 * np.pi * frequency * n / FS))
+        held = self.branch.held(amplitude * np.sin(2 * np.pi * frequency * n / self.fs))
         p, e, slope = self.parts, self.ota.error, self.ota.error_slope
         c1 = p.c1 * self.transfer_a
         c2 = p.c2 * self.transfer_a
@@ -283,7 +348,7 @@ class Filter:
         c4 = p.c4 * self.transfer_b
 
         def sampled(level, capacitor):
-            return level * (1 - self.switch.settling_error(level / 2, capacitor))
+            return level * (1 - self.switch.settling_error(level / 2, capacitor, self.phase_time))
 
         def solve(rhs, capacitor, swing, guess):
             v = guess
@@ -310,8 +375,8 @@ class Filter:
     # Noise
 
     def output_noise(self, points=4000):
-        """Output noise in V rms from 0.5 Hz to 1 kHz, and the share of each source in V2."""
-        f = np.geomspace(*BAND, points)
+        """Output noise in V rms from 0.5 Hz to the cutoff, and the share of each source in V2."""
+        f = np.geomspace(BAND[0], self.cutoff, points)
         shares = self.noise_densities(f)
         powers = {name: float(np.trapezoid(value, f)) for name, value in shares.items()}
         return math.sqrt(sum(powers.values())), powers
@@ -323,11 +388,11 @@ class Filter:
         to_a = np.abs(self.charge_response(f, "a")) ** 2
         to_b = np.abs(self.charge_response(f, "b")) ** 2
         to_input = np.abs(self.response(f)) ** 2
-        zi = np.exp(-2j * np.pi * f / FS)
+        zi = np.exp(-2j * np.pi * f / self.fs)
 
         # two sides and two phases of kT/C a period, as a one-sided density of charge
         def ktc(capacitor):
-            return 8 * kt * capacitor / FS
+            return 8 * kt * capacitor / self.fs
 
         # the OTA's white noise folds down from its loop bandwidth, once in each phase
         white = self.ota.white_density() ** 2
@@ -335,7 +400,7 @@ class Filter:
         slow = np.maximum(density - white, 0.0)
 
         def ota(integrator, swing, summing, capacitor):
-            folded = white * math.pi * (self.bandwidth(integrator) + self.ota.gbw) / FS
+            folded = white * math.pi * (self.bandwidth(integrator) + self.ota.gbw) / self.fs
             weight = np.abs((capacitor + summing) * (1 - zi) + (swing - capacitor - summing)) ** 2
             return (slow + folded) * weight
 
@@ -400,7 +465,7 @@ def ktc_rms(capacitor, temperature):
 
 # Fitted model on file
 
-FIT_FORMAT = "kolvi model fit 1"
+FIT_FORMAT = "kolvi model fit 2"
 
 
 def fit_record(model, corner, vdd):
@@ -408,7 +473,16 @@ def fit_record(model, corner, vdd):
     def listed(values):
         return [float(value) for value in values]
 
-    ota, branch, switch = model.ota, model.branch, model.switch
+    def branch_record(branch):
+        return {"fs": float(branch.fs), "stair_in": listed(branch.stair_in),
+                "stair_out": listed(branch.stair_out),
+                "tones": [[float(f), float(g)] for f, g in branch.tones.items()],
+                "noise_frequency": listed(branch.noise_frequency),
+                "noise_density": listed(branch.noise_density)}
+
+    if model.slow_branch is None:
+        raise ModelError("the model holds no sampling branch of the 100 Hz range to write")
+    ota, switch = model.ota, model.switch
     return {
         "format": FIT_FORMAT,
         "corner": corner,
@@ -418,10 +492,8 @@ def fit_record(model, corner, vdd):
         "ota": {"levels": listed(ota.levels), "gains": listed(ota.gains), "gbw": float(ota.gbw),
                 "noise_frequency": listed(ota.noise_frequency),
                 "noise_density": listed(ota.noise_density)},
-        "branch": {"stair_in": listed(branch.stair_in), "stair_out": listed(branch.stair_out),
-                   "tones": [[float(f), float(g)] for f, g in branch.tones.items()],
-                   "noise_frequency": listed(branch.noise_frequency),
-                   "noise_density": listed(branch.noise_density)},
+        "branch": branch_record(model.branch),
+        "slow_branch": branch_record(model.slow_branch),
         "switch": {"levels": listed(switch.levels), "resistance": listed(switch.resistance),
                    "charge_levels": listed(switch.charge_levels), "charge": listed(switch.charge),
                    "vcm": float(switch.vcm)},
@@ -455,6 +527,12 @@ def read_fit(path):
             raise ModelError(f"{path}: {name} is not a finite number")
         return float(value)
 
+    def sampling_branch(group):
+        tones = {number(f, f"{group}.tones"): number(g, f"{group}.tones") for f, g in record[group]["tones"]}
+        return SamplingBranch(array(group, "stair_in"), array(group, "stair_out"), tones,
+                              array(group, "noise_frequency"), array(group, "noise_density"),
+                              number(record[group]["fs"], f"{group}.fs"))
+
     try:
         if not isinstance(record["corner"], str) or not record["corner"]:
             raise ModelError(f"{path}: corner is not a name")
@@ -463,9 +541,7 @@ def read_fit(path):
         parts = Parts(**{name: number(value, f"parts.{name}") for name, value in record["parts"].items()})
         ota = Ota(array("ota", "levels"), array("ota", "gains"), number(record["ota"]["gbw"], "ota.gbw"),
                   array("ota", "noise_frequency"), array("ota", "noise_density"))
-        tones = {number(f, "branch.tones"): number(g, "branch.tones") for f, g in record["branch"]["tones"]}
-        branch = SamplingBranch(array("branch", "stair_in"), array("branch", "stair_out"), tones,
-                                array("branch", "noise_frequency"), array("branch", "noise_density"))
+        branch, slow_branch = (sampling_branch(group) for group in ("branch", "slow_branch"))
         switch = Switch(array("switch", "levels"), array("switch", "resistance"),
                         array("switch", "charge_levels"), array("switch", "charge"),
                         number(record["switch"]["vcm"], "switch.vcm"))
@@ -473,4 +549,7 @@ def read_fit(path):
         raise ModelError(f"{path} lacks {missing.args[0]}") from None
     except (TypeError, ValueError) as error:
         raise ModelError(f"{path} holds a malformed entry: {error}") from None
-    return Filter(parts, ota, branch, switch, temperature), record
+    for group, sampled, clock in (("branch", branch, FS), ("slow_branch", slow_branch, SLOW_FS)):
+        if sampled.fs != clock:
+            raise ModelError(f"{path}: {group}.fs is {sampled.fs:g} Hz, not {clock:g} Hz")
+    return Filter(parts, ota, branch, switch, temperature, slow_branch), record

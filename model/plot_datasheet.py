@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the datasheet's noise, distortion and aliasing figures from one fitted model."""
+"""Plots the datasheet's noise, distortion and aliasing figures of the three ranges from one fitted model."""
 
 import argparse
 import math
@@ -13,7 +13,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from kolvi_model import (BAND, FS, FULL_SCALE_PEAK, ModelError, read_fit,  # noqa: E402
+from kolvi_model import (BAND, FULL_SCALE_PEAK, ModelError, read_fit,  # noqa: E402
                          spectrum_dbc, thd_dbc)
 
 SIZE = (6.4, 3.6)
@@ -28,7 +28,12 @@ SOURCES = {
 }
 THD_TONE = 200.0
 THD_PERIODS = 20
-ALIAS_MARKS = (63e3, 65e3)
+
+
+def ranges(model):
+    """Label, Filter and colour of each range."""
+    return [("1 kHz range", model, "C0"), ("250 Hz range", model.with_bank(), "C1"),
+            ("100 Hz range", model.slowed(), "C2")]
 
 
 def caption(record, run):
@@ -52,13 +57,20 @@ def noise(model, record, run, path):
         axis.loglog(frequency, 1e6 * np.sqrt(density[name]), linewidth=1,
                     label=f"{label}, {share:.1f} uV")
     total = 1e6 * np.sqrt(sum(density.values()))
-    axis.loglog(frequency, total, "k", linewidth=2, label=f"total, {1e6 * rms:.1f} uV rms")
+    axis.loglog(frequency, total, "k", linewidth=2, label=f"total, 1 kHz range, {1e6 * rms:.1f} uV rms")
+
+    # the other ranges' totals, each up to its own cutoff
+    for (label, ranged, _), style in zip(ranges(model)[1:], ("--", ":")):
+        band = np.geomspace(BAND[0], ranged.cutoff, 400)
+        ranged_rms, _ = ranged.output_noise()
+        axis.loglog(band, 1e6 * np.sqrt(sum(ranged.noise_densities(band).values())), "k" + style,
+                    linewidth=1.5, label=f"total, {label}, {1e6 * ranged_rms:.1f} uV rms")
     axis.set_xlim(*BAND)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("output noise (uV/rtHz)")
     axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="lower left", fontsize=7, ncol=2)
-    axis.set_title(f"Output noise, 1 kHz range, 0.5 Hz to 1 kHz: {1e6 * rms:.1f} uV rms\n"
+    axis.legend(loc="lower left", fontsize=6, ncol=2)
+    axis.set_title(f"Output noise from 0.5 Hz to each range's cutoff, sources of the 1 kHz range\n"
                    f"{caption(record, run)}", fontsize=9)
     save(figure, path)
 
@@ -73,7 +85,7 @@ def distortion(model, record, run, path):
     marks = np.arange(2, 10) * THD_PERIODS
     axis.plot(frequency[marks], level[marks], "o", markersize=3, color="C3", label="2nd to 9th harmonics")
     axis.set_xscale("log")
-    axis.set_xlim(THD_TONE / 2, FS / 2)
+    axis.set_xlim(THD_TONE / 2, model.fs / 2)
     axis.set_ylim(floor, 10)
     axis.set_xlabel("frequency (Hz)")
     axis.set_ylabel("level (dBc)")
@@ -85,26 +97,33 @@ def distortion(model, record, run, path):
 
 
 def aliasing(model, record, run, path):
-    frequency = np.linspace(FS / 2, 3 * FS / 2, 2001)
-    held, chain = model.alias_line_db(frequency)
-    figure, axis = plt.subplots(figsize=SIZE, dpi=100)
-    axis.plot(frequency / 1e3, held, label="prefilter (held gain, one-pole fit)")
-    axis.plot(frequency / 1e3, chain, label="whole chain (in-band alias)")
-    for tone in ALIAS_MARKS:
-        axis.axvline(tone / 1e3, color="0.6", linewidth=0.8, linestyle="--")
-        axis.plot(tone / 1e3, 20 * math.log10(model.branch.gain(tone)), "o", color="C0", markersize=4)
-        axis.plot(tone / 1e3, model.alias_db(tone), "o", color="C1", markersize=4)
-        axis.annotate(f"{model.alias_db(tone):.1f} dB", (tone / 1e3, model.alias_db(tone)),
-                      textcoords="offset points", xytext=(4 if tone > FS else -4, -12),
-                      ha="left" if tone > FS else "right", fontsize=7)
-    axis.plot([], [], "o", color="0.3", markersize=4, label="simulated tones, 63 and 65 kHz")
-    axis.set_xlim(frequency[0] / 1e3, frequency[-1] / 1e3)
-    axis.set_xlabel("input tone (kHz)")
-    axis.set_ylabel("gain into the band (dB)")
-    axis.grid(True, alpha=0.3)
-    axis.legend(loc="lower center", fontsize=7)
-    axis.set_title(f"Tones around the 64 kHz clock folded into the band\n{caption(record, run)}",
-                   fontsize=9)
+    figure, axes = plt.subplots(1, 2, figsize=SIZE, dpi=100, sharey=True)
+    panels = ((axes[0], ranges(model)[:2]), (axes[1], ranges(model)[2:]))
+    for axis, shown in panels:
+        fs = shown[0][1].fs
+        frequency = np.linspace(fs / 2, 3 * fs / 2, 2001)
+        held, _ = shown[0][1].alias_line_db(frequency)
+        axis.plot(frequency / 1e3, held, color="0.4", linewidth=0.8, linestyle="--",
+                  label="prefilter, held gain")
+        for label, ranged, color in shown:
+            _, chain = ranged.alias_line_db(frequency)
+
+            # the tones one cutoff either side of the clock fold onto the cutoff
+            tones = np.array([fs - ranged.cutoff, fs + ranged.cutoff])
+            levels = [20 * math.log10(ranged.branch.held_gain(tone)
+                                      * abs(complex(ranged.response(ranged.alias(tone)))))
+                      for tone in tones]
+            worst = tones[int(np.argmax(levels))]
+            axis.plot(frequency / 1e3, chain, color=color,
+                      label=f"{label}, {ranged.alias_rejection_db():.1f} dB at {worst / 1e3:g} kHz")
+            axis.plot(tones / 1e3, levels, "o", color=color, markersize=3)
+        axis.set_xlim(frequency[0] / 1e3, frequency[-1] / 1e3)
+        axis.set_xlabel(f"input tone (kHz), {fs / 1e3:g} kHz clock")
+        axis.grid(True, alpha=0.3)
+        axis.legend(loc="lower center", fontsize=6)
+    axes[0].set_ylabel("gain into the band (dB)")
+    figure.suptitle(f"Tones around each range's clock folded into its band\n{caption(record, run)}",
+                    fontsize=9)
     save(figure, path)
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plots the filter's response in both ranges: the fitted model's lines and the transistor points."""
+"""Plots the filter's response in its three ranges: the fitted model's lines and the transistor points."""
 
 import argparse
 import math
@@ -21,10 +21,11 @@ from kolvi_model import ModelError, read_fit  # noqa: E402
 
 CORNER = "tt_1v80_27c"
 # lowest tone of each response bench, as its post script is given it in signoff/kolvi.toml
-RECORDS = {"response_1k": 125.0, "response_250": 62.5}
-RANGES = {"response_1k": "1 kHz range", "response_250": "250 Hz range"}
+RECORDS = {"response_1k": 125.0, "response_250": 62.5, "response_100": 25.0}
+RANGES = {"response_1k": "1 kHz range", "response_250": "250 Hz range", "response_100": "100 Hz range"}
 MODEL_LINES = {"response_1k": "1 kHz range, fitted model",
-               "response_250": "250 Hz range, fitted model with the bank on CA and CB"}
+               "response_250": "250 Hz range, fitted model with the bank on CA and CB",
+               "response_100": "100 Hz range, fitted model at 6.4 kHz with the slow prefilter"}
 PRINTED = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -61,11 +62,12 @@ def read_points(folder, bench, corner=CORNER):
 def plot(model, corner, points, run, out):
     frequency = np.geomspace(10, 10e3, 600)
     figure, axis = plt.subplots(figsize=(6.4, 3.6), dpi=100)
-    lines = {"response_1k": model, "response_250": model.with_bank()}
+    lines = {"response_1k": model, "response_250": model.with_bank(), "response_100": model.slowed()}
 
-    for (bench, ranged), color in zip(lines.items(), ("C0", "C1")):
-        axis.semilogx(frequency, ranged.gain_line_db(frequency), color=color,
-                      label=MODEL_LINES[bench])
+    for (bench, ranged), color in zip(lines.items(), ("C0", "C1", "C2")):
+        # a held output above half the clock is an alias, not the response
+        below = frequency[frequency <= ranged.fs / 2]
+        axis.semilogx(below, ranged.gain_line_db(below), color=color, label=MODEL_LINES[bench])
         if bench in points:
             f, gain = zip(*sorted(points[bench].items()))
             axis.semilogx(f, gain, "o", color=color, markersize=4,

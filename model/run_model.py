@@ -11,16 +11,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import netlist  # noqa: E402
 import spice  # noqa: E402
 from kolvi_model import (Filter, ModelError, Ota, Parts, SamplingBranch, Switch,  # noqa: E402
-                         FS, write_fit)
+                         FS, SLOW_FS, write_fit)
 
 DECKS = spice.ROOT / "model" / "decks"
 BIQUAD = spice.ROOT / "spice" / "kolvi_biquad.spice"
 OTA_LEVELS = 9
 SWITCH_LEVELS = 7
 STAIR_STEPS = 7
-STAIR_DWELL = 13 / FS
+STAIR_PERIODS = 13
 TONE_AMPLITUDE = 0.1
-TONES = (1e3, 63e3, 65e3)
+# tones in clock periods: one in the band and the two that fold onto it
+TONES = {"tone_band": 1 / 64, "tone_below": 63 / 64, "tone_above": 65 / 64}
+# times of the 64 kHz run, stretched with the clock
+STAIR_SETTLE = 0.14e-3
+STAIR_MARGIN = 5e-6
 TONE_WINDOW = (0.3e-3, 1.3e-3)
 # C1 is read 50 ns before ph1d falls, before the top-plate switch opens on ph1
 HOLD_EARLY = 50e-9
@@ -103,36 +107,49 @@ def switch(run, unit):
 
 # Prefilter and C1 branch
 
-def sampling_branch(run, lines):
+def sampling_branch(run, lines, slow=False):
+    """The prefilter and C1 at 64 kHz, or with slow at 6.4 kHz with the slow section in."""
     include = run.write("branch.inc", netlist.sampling_branch(lines, "c1"))
-    run.simulate(DECKS / "prefilter.sp", ["prefilter.dat", "prefilter_noise.dat"],
-                 {"BRANCH": str(include)})
-    names = ["ph1d", "stair_in", "stair", "tone_1k", "tone_63k", "tone_65k"]
-    time, columns = spice.read_columns(run.folder / "prefilter.dat", names)
+    fs, name = (SLOW_FS, "prefilter_100hz") if slow else (FS, "prefilter")
+    waves, noise = f"{name}.dat", f"{name}_noise.dat"
+    run.simulate(DECKS / "prefilter.sp", [waves, noise],
+                 {"BRANCH": str(include), "CLOCK": f"{fs:.6g}", "SLOW": "1" if slow else "0",
+                  "WAVES": waves, "NOISE": noise}, name=name)
+    return read_branch(run.folder / waves, run.folder / noise, fs)
+
+
+def read_branch(waves, noise, fs):
+    """Staircase, tones and noise of a run of prefilter.sp at the filter clock fs."""
+    names = ["ph1d", "stair_in", "stair", *TONES]
+    time, columns = spice.read_columns(waves, names)
     edges = spice.falling_edges(time, columns["ph1d"])
     held = {name: spice.held(time, columns[name], edges, HOLD_EARLY) for name in names[1:]}
+    stretch = FS / fs
 
     stair_in, stair_out = [], []
+    dwell = STAIR_PERIODS / fs
     for step in range(1, STAIR_STEPS + 1):
-        start, stop = step * STAIR_DWELL + 0.14e-3, (step + 1) * STAIR_DWELL - 5e-6
+        start, stop = step * dwell + STAIR_SETTLE * stretch, (step + 1) * dwell - STAIR_MARGIN * stretch
         inside = (edges > start) & (edges < stop)
         if np.count_nonzero(inside) < 3:
             raise ModelError(f"staircase step {step} holds fewer than three samples")
         stair_in.append(np.mean(held["stair_in"][inside]))
         stair_out.append(np.mean(held["stair"][inside]))
 
-    inside = (edges >= TONE_WINDOW[0]) & (edges < TONE_WINDOW[1])
-    expected = round((TONE_WINDOW[1] - TONE_WINDOW[0]) * FS)
+    first, last = (stretch * limit for limit in TONE_WINDOW)
+    inside = (edges >= first) & (edges < last)
+    expected = round((last - first) * fs)
     if abs(np.count_nonzero(inside) - expected) > 1:
         raise ModelError(f"the tone window holds {np.count_nonzero(inside)} samples, not {expected}")
     tones = {}
-    for frequency, name in zip(TONES, ("tone_1k", "tone_63k", "tone_65k")):
-        alias = abs(frequency - round(frequency / FS) * FS)
+    for name, periods in TONES.items():
+        frequency = periods * fs
+        alias = abs(frequency - round(frequency / fs) * fs)
         tones[frequency] = sine_amplitude(edges[inside], held[name][inside], alias) / TONE_AMPLITUDE
 
-    frequency, columns = spice.read_columns(run.folder / "prefilter_noise.dat", ["density"])
+    frequency, columns = spice.read_columns(noise, ["density"])
     return SamplingBranch(np.array(stair_in), np.array(stair_out), tones, frequency,
-                          columns["density"])
+                          columns["density"], fs)
 
 
 def sine_amplitude(time, value, frequency):
@@ -145,12 +162,14 @@ def sine_amplitude(time, value, frequency):
 
 # Whole model
 
-def build(run):
+def build(run, slow=False):
+    """The fitted Filter of the 1 kHz range; with slow, also the branch of the 100 Hz range."""
     lines = biquad_lines()
     values = capacitors(run, lines)
     units = sum(1 for group, side, *_ in netlist.mim_instances(lines) if (group, side) == ("c1", "p"))
+    slow_branch = sampling_branch(run, lines, slow=True) if slow else None
     return Filter(parts(values, netlist.fixed_loads(lines)), ota(run), sampling_branch(run, lines),
-                  switch(run, values[("c1", "p")] / units), run.temperature)
+                  switch(run, values[("c1", "p")] / units), run.temperature, slow_branch)
 
 
 def figures(model):
@@ -171,13 +190,25 @@ def figures(model):
     }
     for name, power in powers.items():
         result[f"noise_{name}_uv"] = 1e6 * math.sqrt(power)
+    result["prefilter_pole_khz"] = model.branch.pole()[1] / 1e3
+
+    # the 250 Hz and 100 Hz ranges
+    slow = model.slowed()
+    for name, ranged in (("250hz", model.with_bank()), ("100hz", slow)):
+        result[f"gain_{name}_db"] = ranged.passband_db(ranged.cutoff)
+        result[f"noise_{name}_uv"] = 1e6 * ranged.output_noise()[0]
+        result[f"dr_{name}_db"] = ranged.dynamic_range_db()
+        result[f"alias_{name}_db"] = ranged.alias_rejection_db()
+    result["gain_dc_100hz_db"] = slow.gain_db(0)
+    result["prefilter_gain_100hz_db"] = 20 * math.log10(slow.branch.dc_gain)
+    result["prefilter_pole_100hz_khz"] = slow.branch.pole()[1] / 1e3
     return result
 
 
 def main():
     try:
         run = spice.Run()
-        model = build(run)
+        model = build(run, slow=True)
         result = figures(model)
         write_fit(run.folder / FIT_FILE, model, run.corner, run.vdd)
     except (ModelError, netlist.NetlistError) as error:

@@ -75,16 +75,18 @@ class Run:
 
         return expand(Path(deck), frozenset())
 
-    def simulate(self, deck, outputs, extra=None):
+    def simulate(self, deck, outputs, extra=None, name=None):
         """Runs one deck with ngspice in the run folder and returns the figures it printed.
 
+        The filled-in deck and its log take the deck's name, or name where a deck is run twice.
         A non-zero exit, an error line in the log or a missing output file fails the run.
         """
         deck = Path(deck)
-        for name in outputs:
-            (self.folder / name).unlink(missing_ok=True)
-        path = self.write(deck.stem + ".sp", self.render(deck, extra))
-        log = self.folder / (deck.stem + ".log")
+        name = name or deck.stem
+        for output in outputs:
+            (self.folder / output).unlink(missing_ok=True)
+        path = self.write(name + ".sp", self.render(deck, extra))
+        log = self.folder / (name + ".log")
         with open(log, "w") as handle:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder,
                                     stdout=handle, stderr=subprocess.STDOUT)
@@ -93,7 +95,7 @@ class Run:
         if result.returncode != 0 or failures:
             detail = failures[0] if failures else f"exit status {result.returncode}"
             raise ModelError(f"{deck.name} failed: {detail.strip()} (see {log})")
-        missing = [name for name in outputs if not (self.folder / name).is_file()]
+        missing = [output for output in outputs if not (self.folder / output).is_file()]
         if missing:
             raise ModelError(f"{deck.name} wrote no {', '.join(missing)}")
         return printed(text)

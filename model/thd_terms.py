@@ -25,7 +25,7 @@ def linear_ota(ota):
 def linear_branch(branch):
     _, gain, _, _ = branch.coefficients
     return km.SamplingBranch(branch.stair_in, gain * branch.stair_in, branch.tones,
-                             branch.noise_frequency, branch.noise_density)
+                             branch.noise_frequency, branch.noise_density, branch.fs)
 
 
 def linear_switch(switch):

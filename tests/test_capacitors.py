@@ -82,24 +82,55 @@ def netlist_capacitors():
 
 # Netlist against the discrete-time equations
 
-@pytest.mark.parametrize("bank", [False, True], ids=["1k", "250"])
-def test_integrator_a_stays_within_output_swing(bank):
+@pytest.mark.parametrize("bank, fs", [(False, biquad.FS), (True, biquad.FS), (False, biquad.SLOW_FS)],
+                         ids=["1k", "250", "100"])
+def test_integrator_a_stays_within_output_swing(bank, fs):
     caps = netlist_capacitors()
     if bank:
         caps = caps.with_bank()
-    peak_a, peak_b = biquad.peak_gains(caps)
+    peak_a, peak_b = biquad.peak_gains(caps, fs)
     assert peak_b > 0.99
     assert peak_a <= peak_b, f"integrator A peaks at {peak_a / peak_b:.4f} of the output's swing"
 
 
-@pytest.mark.parametrize("bank, frequency", [(False, 1e3), (True, 250.0)], ids=["1k", "250"])
-def test_netlist_response(bank, frequency):
+@pytest.mark.parametrize("bank, frequency, fs, r", [
+    (False, 1e3, biquad.FS, biquad.PREFILTER_R),
+    (True, 250.0, biquad.FS, biquad.PREFILTER_R),
+    (False, 100.0, biquad.SLOW_FS, biquad.SLOW_PREFILTER_R),
+], ids=["1k", "250", "100"])
+def test_netlist_response(bank, frequency, fs, r):
     caps = netlist_capacitors()
     if bank:
         caps = caps.with_bank()
     assert biquad.dc_gain(caps) == pytest.approx(-1.0, abs=1e-6)
-    assert biquad.pole_f0_q(caps)[1] == pytest.approx(biquad.TARGET_Q, abs=0.005)
-    assert biquad.chain_gain_db(caps, frequency) == pytest.approx(-3.0, abs=0.02)
+    assert biquad.pole_f0_q(caps, fs)[1] == pytest.approx(biquad.TARGET_Q, abs=0.005)
+    assert biquad.chain_gain_db(caps, frequency, fs, r) == pytest.approx(-3.0, abs=0.02)
+
+
+def test_100hz_range_is_the_1k_range_slowed_ten_times():
+    # the chain depends on f/fs, R C1 fs and f R C only, so all three scale away
+    caps = netlist_capacitors()
+    slow = dict(fs=biquad.SLOW_FS, r=biquad.SLOW_PREFILTER_R)
+    assert biquad.SLOW_FS == 6.4e3 and biquad.SLOW_PREFILTER_R == pytest.approx(2.83e6)
+    for f in (0.0, 30.0, 100.0, 250.0, 1e3):
+        assert biquad.chain_gain_db(caps, f, **slow) == pytest.approx(biquad.chain_gain_db(caps, 10 * f),
+                                                                    abs=1e-9)
+    assert biquad.pole_f0_q(caps, biquad.SLOW_FS)[0] == pytest.approx(
+        biquad.pole_f0_q(caps)[0] / 10, rel=1e-9)
+    assert biquad.chain_gain_db(caps, 100.0, **slow) == pytest.approx(-3.0007, abs=5e-4)
+
+
+def test_100hz_range_needs_the_slow_prefilter():
+    # the fast R at fs/10 leaves out the prefilter's droop at 100 Hz, 10 log(1 + (100 / 990)^2)
+    caps = netlist_capacitors()
+    slow = biquad.chain_gain_db(caps, 100.0, biquad.SLOW_FS, biquad.SLOW_PREFILTER_R)
+    fast = biquad.chain_gain_db(caps, 100.0, biquad.SLOW_FS, biquad.PREFILTER_R)
+    assert fast - slow == pytest.approx(0.0437, abs=0.002)
+    # and R C1 fs, the prefilter's loss at DC, is that of the 1 kHz range only with the slow R
+    loss = abs(complex(biquad.prefilter_response(0.0, caps.c1)))
+    assert abs(complex(biquad.prefilter_response(0.0, caps.c1, biquad.SLOW_PREFILTER_R,
+                                                 fs=biquad.SLOW_FS))) == pytest.approx(loss, rel=1e-12)
+    assert abs(complex(biquad.prefilter_response(0.0, caps.c1, fs=biquad.SLOW_FS))) > loss + 0.007
 
 
 def test_netlist_matches_model():

@@ -7,9 +7,6 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = sorted((ROOT / "benches").glob("*.sp"))
-# decks that include the event view, or a view that their script names at run time
-EVENT_DECKS = [deck for deck in BENCHES + sorted((ROOT / "model" / "decks").glob("*.sp"))
-               if "logic_events.inc" in deck.read_text() or "$VIEW.inc" in deck.read_text()]
 
 
 def expanded(deck, root=None):
@@ -25,6 +22,12 @@ def expanded(deck, root=None):
         else:
             lines.append(line)
     return "\n".join(lines) + "\n"
+
+
+# decks that include the event view, or a view that their script names at run time
+EVENT_VIEW = re.compile(r"^\.include\s+\S*(kolvi_ctrl_events\.spice|\$VIEW\.inc)\s*$", re.M)
+EVENT_DECKS = [deck for deck in BENCHES + sorted((ROOT / "model" / "decks").glob("*.sp"))
+               if EVENT_VIEW.search(expanded(deck, ROOT))]
 
 
 def one_thread(text):

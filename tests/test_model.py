@@ -14,6 +14,7 @@ import run_model  # noqa: E402
 import spice  # noqa: E402
 
 FS = biquad.FS
+SLOW_FS = biquad.SLOW_FS
 
 
 # Parts with a known answer
@@ -25,11 +26,11 @@ def ideal_ota(gain=1e9, curvature=0.0):
     return km.Ota(levels, 1 / inverse, 1e6, frequency, np.full_like(frequency, 1e-12))
 
 
-def ideal_branch(gain=1.0, third=0.0, density=1e-12, tones=None):
+def ideal_branch(gain=1.0, third=0.0, density=1e-12, tones=None, fs=FS):
     stair = np.linspace(-0.6, 0.6, 7)
     frequency = np.geomspace(0.5, 5e6, 400)
-    return km.SamplingBranch(stair, gain * stair + third * stair ** 3, tones or {1e3: gain},
-                             frequency, np.full_like(frequency, density))
+    return km.SamplingBranch(stair, gain * stair + third * stair ** 3, tones or {fs / 64: gain},
+                             frequency, np.full_like(frequency, density), fs)
 
 
 def ideal_switch():
@@ -43,8 +44,9 @@ def design_parts():
                     summing_a=0.0, summing_b=0.0)
 
 
-def ideal_filter(**branch):
-    return km.Filter(design_parts(), ideal_ota(), ideal_branch(**branch), ideal_switch(), 27.0)
+def ideal_filter(slow_branch=None, **branch):
+    return km.Filter(design_parts(), ideal_ota(), ideal_branch(**branch), ideal_switch(), 27.0,
+                     slow_branch)
 
 
 # kT/C
@@ -415,9 +417,9 @@ def test_spectrum_without_fundamental_fails():
 
 # Prefilter pole
 
-def one_pole_branch(gain, pole):
-    tones = {f: gain / math.sqrt(1 + (f / pole) ** 2) for f in (1e3, 63e3, 65e3)}
-    return ideal_branch(gain=gain, tones=tones)
+def one_pole_branch(gain, pole, fs=FS):
+    tones = {f: gain / math.sqrt(1 + (f / pole) ** 2) for f in (fs / 64, fs * 63 / 64, fs * 65 / 64)}
+    return ideal_branch(gain=gain, tones=tones, fs=fs)
 
 
 def test_pole_of_a_known_branch():
@@ -469,7 +471,9 @@ def fitted_filter():
     switch = km.Switch(np.linspace(0.6, 1.2, 7), np.linspace(900, 1500, 7), np.array([0.6, 0.9, 1.2]),
                        np.array([1e-15, 2e-15, 4e-15]), 0.9)
     tones = {f: 0.99 / math.sqrt(1 + (f / 9.6e3) ** 2) for f in (1e3, 63e3, 65e3)}
-    return km.Filter(parts, ideal_ota(1e4, 5e-5), ideal_branch(0.99, 0.01, 3e-8, tones), switch, 27.0)
+    slow_tones = {f: 0.98 / math.sqrt(1 + (f / 0.96e3) ** 2) for f in (100.0, 6300.0, 6500.0)}
+    return km.Filter(parts, ideal_ota(1e4, 5e-5), ideal_branch(0.99, 0.01, 3e-8, tones), switch, 27.0,
+                     ideal_branch(0.98, 0.02, 1e-7, slow_tones, SLOW_FS))
 
 
 def test_fit_file_rebuilds_the_same_figures(tmp_path):
@@ -490,14 +494,20 @@ def test_missing_fit_file_fails(tmp_path):
 
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],
-    lambda text: text.replace('"kolvi model fit 1"', '"kolvi model fit 0"'),
+    lambda text: text.replace('"kolvi model fit 2"', '"kolvi model fit 1"'),
     lambda text: text.replace('"gbw"', '"bandwidth"'),
     lambda text: text.replace('"corner": "tt_1v80_27c"', '"corner": ""'),
     lambda text: text.replace('"vcm": 0.9', '"vcm": "0.9"'),
     lambda text: text.replace('"temperature": 27.0', '"temperature": NaN'),
     lambda text: text.replace('"c4":', '"c5":'),
     lambda text: text.replace('"stair_in": [', '"stair_in": ["low", '),
-], ids=["cut", "format", "key", "corner", "string", "nan", "part", "array"])
+    lambda text: text.replace('"slow_branch"', '"slow"'),
+    lambda text: text.replace('"fs": 6400.0', '"fs": 64000.0'),
+    lambda text: text.replace('"fs": 64000.0', '"fs": 6400.0'),
+    lambda text: text.replace('"fs": 6400.0', '"fs": "6400"'),
+    lambda text: text.replace('"fs": 6400.0,', ''),
+], ids=["cut", "format", "key", "corner", "string", "nan", "part", "array", "no-slow-branch",
+        "slow-clock", "fast-clock", "clock-string", "no-clock"])
 def test_garbled_fit_file_fails(tmp_path, garble):
     path = tmp_path / "model_fit.json"
     km.write_fit(path, fitted_filter(), "tt_1v80_27c", 1.8)
@@ -538,3 +548,208 @@ def test_term_harmonics_of_a_known_cubic():
 
 def test_term_table_of_a_missing_fit_fails(tmp_path):
     assert thd_terms.main([str(tmp_path / "model_fit.json")]) == 1
+
+
+# The 250 Hz and 100 Hz ranges
+
+def slow_filter(below=0.15, above=0.14, pole=None):
+    """The ideal filter with a slow branch whose tones fold onto 100 Hz with known held gains."""
+    tones = {100.0: 1.0, 6300.0: below, 6500.0: above}
+    slow = one_pole_branch(1.0, pole, SLOW_FS) if pole else ideal_branch(tones=tones, fs=SLOW_FS)
+    return ideal_filter(slow_branch=slow)
+
+
+def test_ranges_have_their_clock_and_cutoff():
+    model = fitted_filter()
+    assert (model.fs, model.cutoff) == (64e3, 1e3)
+    assert (model.with_bank().fs, model.with_bank().cutoff) == (64e3, 250.0)
+    slow = model.slowed()
+    assert (slow.fs, slow.cutoff) == (6400.0, 100.0)
+    assert slow.phase_time == pytest.approx(0.5 / 6400 - 0.1e-6)
+    assert slow.parts == model.parts
+
+
+def test_slowed_filter_is_the_1k_filter_ten_times_slower():
+    model = slow_filter()
+    slow = model.slowed()
+    for f in (0.0, 20.0, 100.0, 300.0, 3e3):
+        assert complex(slow.response(f)) == pytest.approx(complex(model.response(10 * f)), rel=1e-9)
+    caps = biquad.solve()
+    assert complex(slow.response(100.0)) == pytest.approx(
+        complex(biquad.output_response(caps, 100.0, SLOW_FS)), rel=1e-6)
+
+
+def test_passband_of_the_100hz_range():
+    # a slow branch with its pole at 1 kHz passes 100 Hz at 1/sqrt(1.01) of DC, on top of the biquad
+    slow = slow_filter(pole=1e3).slowed()
+    caps = biquad.solve()
+    shape = abs(complex(biquad.output_response(caps, 100.0, SLOW_FS)))
+    expected = 20 * math.log10(shape / math.sqrt(1.01))
+    assert slow.passband_db(100.0) == pytest.approx(expected, abs=1e-6)
+    # the biquad alone at its cutoff, without the prefilter's droop and the hold
+    assert -3.1 < slow.passband_db(100.0) + 10 * math.log10(1.01) < -2.7
+
+
+def test_passband_between_tones_comes_from_the_one_pole_fit():
+    model = km.Filter(design_parts(), ideal_ota(), one_pole_branch(0.99, 10e3), ideal_switch(), 27.0)
+    caps = biquad.solve()
+    expected = 20 * math.log10(abs(complex(biquad.output_response(caps, 250.0))) / math.sqrt(1 + 0.025 ** 2))
+    assert model.passband_db(250.0) == pytest.approx(expected, abs=1e-6)
+
+
+def test_held_gain_and_droop_of_a_tone_and_the_fit():
+    branch = one_pole_branch(0.99, 10e3)
+    branch.tones[1e3] = 0.5
+    assert branch.held_gain(1e3) == 0.5
+    assert branch.droop(1e3) == pytest.approx(0.5 / 0.99, rel=1e-12)
+    assert branch.droop(0.0) == 1.0
+    _, pole = branch.pole()
+    assert branch.held_gain(20e3) == pytest.approx(float(branch.smooth_gain(20e3)), rel=1e-12)
+    assert branch.droop(250.0) == pytest.approx(1 / math.sqrt(1 + (250 / pole) ** 2), rel=1e-12)
+
+
+def test_droop_between_tones_ignores_the_level_of_the_fit():
+    # a staircase 1% below the tones' one-pole line moves the fit's level, not the droop at 250 Hz
+    tones = {f: 1 / math.sqrt(1 + (f / 10e3) ** 2) for f in (1e3, 63e3, 65e3)}
+    level = ideal_branch(gain=0.99, tones=tones)
+    assert level.smooth_gain(0.0) / level.dc_gain > 1.002
+    assert 20 * math.log10(level.droop(250.0)) == pytest.approx(-10 * math.log10(1 + 0.025 ** 2), abs=2e-4)
+
+
+def test_alias_of_a_tone_at_the_slow_clock_plus_100hz_lands_at_100hz():
+    slow = slow_filter().slowed()
+    assert slow.alias(6500.0) == pytest.approx(100.0)
+    assert slow.alias(6300.0) == pytest.approx(100.0)
+    assert slow.alias(6400.0) == pytest.approx(0.0)
+    assert slow_filter().alias(6500.0) == pytest.approx(6500.0)
+
+
+@pytest.mark.parametrize("below, above", [(0.15, 0.10), (0.10, 0.15)], ids=["below-worse", "above-worse"])
+def test_alias_rejection_takes_the_higher_alias(below, above):
+    slow = slow_filter(below, above).slowed()
+    expected = 20 * math.log10(0.15 * abs(complex(slow.response(100.0))))
+    assert slow.alias_rejection_db() == pytest.approx(expected, abs=1e-9)
+
+
+def test_alias_rejection_of_the_250hz_range_folds_onto_250hz():
+    caps = biquad.solve()
+    parts = km.Parts(c1=caps.c1, c2=caps.c2, c3=caps.c3, c4=caps.c4, ca=caps.ca, cb=caps.cb,
+                     summing_a=0.0, summing_b=0.0, ca_bank=caps.ca_bank, cb_bank=caps.cb_bank)
+    branch = one_pole_branch(1.0, 10e3)
+    low = km.Filter(parts, ideal_ota(), branch, ideal_switch(), 27.0).with_bank()
+    held = 1 / math.sqrt(1 + (63.75e3 / 10e3) ** 2)
+    expected = 20 * math.log10(held * abs(complex(biquad.output_response(caps.with_bank(), 250.0))))
+    assert low.alias_rejection_db() == pytest.approx(expected, abs=1e-6)
+
+
+def test_noise_of_the_100hz_range():
+    # kT/C of C1 a period at a tenth of the clock is ten times as dense, over a tenth of the band
+    model = slow_filter()
+    slow = model.slowed()
+    kt = km.BOLTZMANN * (27.0 + 273.15)
+    caps = model.parts
+    density = slow.noise_densities(np.array([1.0]))["ktc_c1"][0]
+    assert density == pytest.approx(8 * kt * caps.c1 / SLOW_FS / caps.c2 ** 2, rel=1e-3)
+    assert density == pytest.approx(10 * model.noise_densities(np.array([1.0]))["ktc_c1"][0], rel=1e-3)
+    rms, powers = slow.output_noise()
+    f = np.geomspace(0.5, 100.0, 4000)
+    assert powers["ktc_c1"] == pytest.approx(np.trapezoid(slow.noise_densities(f)["ktc_c1"], f), rel=1e-12)
+    assert 0.5 * density * 100 < powers["ktc_c1"] < density * 100
+    # the same share of the 1 kHz range, ten times the band at a tenth of the density
+    assert powers["ktc_c1"] == pytest.approx(model.output_noise()[1]["ktc_c1"], rel=0.02)
+    assert slow.dynamic_range_db() == pytest.approx(20 * math.log10(0.6 / math.sqrt(2) / rms))
+
+
+def test_prefilter_noise_folds_about_its_own_clock():
+    # white noise up to 5 MHz folds in from every image within 2.56 MHz: 81 at 64 kHz and 801 at
+    # 6.4 kHz
+    fast = ideal_branch(density=1e-8)
+    slow = ideal_branch(density=1e-8, fs=SLOW_FS)
+    assert fast.folded_density(np.array([50.0]))[0] == pytest.approx(81e-16, rel=1e-9)
+    assert slow.folded_density(np.array([50.0]))[0] == pytest.approx(801e-16, rel=1e-9)
+
+
+def test_100hz_range_without_its_branch_fails():
+    with pytest.raises(km.ModelError):
+        ideal_filter().slowed()
+    with pytest.raises(km.ModelError):
+        ideal_filter(slow_branch=ideal_branch(fs=FS)).slowed()
+    with pytest.raises(km.ModelError):
+        km.write_fit(Path("unused.json"), ideal_filter(), "tt_1v80_27c", 1.8)
+
+
+def test_branch_clock_must_be_positive():
+    with pytest.raises(km.ModelError):
+        ideal_branch(fs=0.0)
+
+
+def test_figures_of_every_range():
+    model = fitted_filter()
+    result = run_model.figures(model)
+    slow = model.slowed()
+    low = model.with_bank()
+    assert result["gain_100hz_db"] == pytest.approx(slow.gain_db(100.0) - slow.gain_db(0.0), abs=1e-12)
+    assert result["gain_dc_100hz_db"] == pytest.approx(slow.gain_db(0.0))
+    assert result["alias_100hz_db"] == pytest.approx(slow.alias_db(6300.0), abs=1e-12)
+    assert result["noise_100hz_uv"] == pytest.approx(1e6 * slow.output_noise()[0])
+    assert result["dr_250hz_db"] == pytest.approx(low.dynamic_range_db())
+    assert result["prefilter_pole_100hz_khz"] == pytest.approx(0.96, rel=1e-6)
+    assert result["prefilter_pole_khz"] == pytest.approx(9.6, rel=1e-6)
+    assert result["prefilter_gain_100hz_db"] == pytest.approx(20 * math.log10(0.98))
+    # the 1 kHz figures keep their meaning
+    assert result["noise_uv"] == pytest.approx(1e6 * model.output_noise()[0])
+    assert result["alias_63k_db"] == pytest.approx(model.alias_db(63e3))
+    assert result["fc_error_db"] == pytest.approx(model.gain_db(1e3) - model.gain_db(0) + 3)
+    assert list(result)[:12] == ["thd_dbc", "dr_db", "noise_uv", "gain_dc_db", "gain_1k_db",
+                                 "fc_error_db", "alias_63k_db", "alias_65k_db", "feedthrough_mv",
+                                 "ota_gain_db", "ota_gbw_hz", "prefilter_gain_db"]
+
+
+def test_fit_file_keeps_the_slow_branch(tmp_path):
+    model = fitted_filter()
+    path = tmp_path / "model_fit.json"
+    km.write_fit(path, model, "tt_1v80_27c", 1.8)
+    again, _ = km.read_fit(path)
+    assert again.slowed().fs == SLOW_FS
+    assert again.slow_branch.tones == model.slow_branch.tones
+    assert again.slowed().output_noise()[0] == model.slowed().output_noise()[0]
+
+
+def test_simulated_deck_takes_the_name_given(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    run = spice.Run({"SIGNOFF_DIR": str(tmp_path / "run"), "SIGNOFF_HEADER": str(header),
+                     "SIGNOFF_NETLIST": str(header), "SIGNOFF_TEMP": "27", "SIGNOFF_VDD": "1.8",
+                     "SIGNOFF_CORNER": "tt_1v80_27c"})
+    deck = tmp_path / "level.sp"
+    deck.write_text("level deck\n.include $SIGNOFF_HEADER\nv1 a 0 $LEVEL\nr1 a 0 1k\n.control\n"
+                    "set num_threads=1\nop\nlet level = v(a)\nprint level\n.endc\n.end\n")
+    assert run.simulate(deck, [], {"LEVEL": "2"}, name="level_slow")["level"] == pytest.approx(2.0)
+    assert run.simulate(deck, [], {"LEVEL": "1"})["level"] == pytest.approx(1.0)
+    assert "v1 a 0 2" in (run.folder / "level_slow.sp").read_text()
+    assert "v1 a 0 1" in (run.folder / "level.sp").read_text()
+    assert (run.folder / "level_slow.log").is_file()
+
+
+def test_prefilter_deck_takes_the_clock_and_setting():
+    text = (ROOT / "model" / "decks" / "prefilter.sp").read_text()
+    assert ".param clock=$CLOCK slow=$SLOW" in text
+    assert "kolvi_prefilter" in text and "slow slow_b vdd 0 kolvi_prefilter" in text
+    assert "wrdata $WAVES" in text and "wrdata $NOISE" in text
+
+
+# Response records of the 100 Hz range
+
+import plot_response  # noqa: E402
+
+
+def test_points_of_the_100hz_record(tmp_path):
+    names = ("25", "50", "100", "150", "200", "300", "400")
+    path = tmp_path / "spec" / "response_100" / "tt_1v80_27c" / "post.log"
+    path.parent.mkdir(parents=True)
+    path.write_text("".join(f"gain_{name}hz_db = {-k}\n" for k, name in enumerate(names)))
+    points = plot_response.read_points(tmp_path, "response_100")
+    assert points[25.0] == 0 and points[100.0] == -2 and points[400.0] == -6
+    path.write_text("".join(f"gain_{name}hz_db = {-k}\n" for k, name in enumerate(names[:-1])))
+    with pytest.raises(km.ModelError, match="gain_400hz_db"):
+        plot_response.read_points(tmp_path, "response_100")

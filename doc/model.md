@@ -1,11 +1,11 @@
 # Kolvi model
 
 The model predicts the filter's gain error, distortion, aliasing, clock feedthrough and noise in the
-1 kHz range from block simulations at the corner being judged. It is built on the discrete-time
-transfer function of `model/biquad.py`, written in charge so that the OTA's finite and
-level-dependent gain enters where it acts. `model/run_model.py` runs the block decks, fits the parts
-and prints the figures. signoff runs it as the command bench `model` at every corner, and again at
-70 C for the dynamic range row.
+1 kHz range, and the response, noise and aliasing of the 250 Hz and 100 Hz ranges, from block
+simulations at the corner being judged. It is built on the discrete-time transfer function of
+`model/biquad.py`, written in charge so that the OTA's finite and level-dependent gain enters where
+it acts. `model/run_model.py` runs the block decks, fits the parts and prints the figures. signoff
+runs it as the command bench `model` at every corner, and again at 70 C for the dynamic range row.
 
 ## Difference equations
 
@@ -30,12 +30,14 @@ the extracted one.
 | OTA | `ota.sp` | gain at nine differential output levels up to 0.9 V, GBW with 3.5 pF a side, input-referred noise (`.noise`) |
 | Switch | `switch.sp` | on-resistance from vcm - 0.3 V to vcm + 0.3 V, charge left on a C1 unit when a ph1 switch opens |
 | Prefilter and C1 | `prefilter.sp` | held value of C1 over a DC staircase of +-0.6 V, held gain at 1, 63 and 65 kHz, output noise with C1 connected |
+| Same, 100 Hz range | `prefilter.sp` at 6.4 kHz, slow section in | the same at 0.1, 6.3 and 6.5 kHz |
 
 The OTA's 1/A(V) is fitted by a quartic and integrated to give e(V). The prefilter deck takes the C1
 branch (capacitors, four switches a side and bottom plates) from `spice/kolvi_biquad.spice` line by
 line, so a slip in that branch reaches the model. Its staircase is fitted by a cubic, which carries
 the gain loss from C1's loading (R C1 fs) and any level dependence of the prefilter and the switches
-into the long record.
+into the long record. The prefilter's bypass gate is in place and on (slow = 0, slow_b = vdd), as in
+the 1 kHz and 250 Hz ranges.
 
 ## Figures
 
@@ -55,6 +57,74 @@ clock. Each source is shaped by its own discrete-time transfer to VB. The noise 
 bias currents reaches both sides alike, so it is left out of the differential output. Clock
 feedthrough is common mode for the same reason, and the differential output keeps only the
 mismatch of the two sides.
+
+## The 250 Hz and 100 Hz ranges
+
+The 250 Hz range is the same fit with the bank capacitors added to CA and CB, at the same 64 kHz
+clock and with the same sampling branch. The 100 Hz range keeps the 1 kHz capacitors and runs from
+a filter clock of 6.4 kHz, with the prefilter's slow section in series (ten times the resistance),
+so R C1 fs and with it the prefilter's loss stay those of the 1 kHz range. In discrete time it is
+the 1 kHz range slowed ten times, and `model/biquad.py` gives the same chain gain at 100 Hz as at
+1 kHz (-3.0007 dB for the drawn capacitors).
+
+The 100 Hz range needs its own sampling branch, so `model/run_model.py` runs `prefilter.sp` a second
+time with the clock at 6.4 kHz and slow = vdd, slow_b = 0. Every time and tone in the deck is a
+number of clock periods, so the second run is the first one slowed ten times: staircase steps of 13
+periods, tones at clock/64 and at the clock plus and minus clock/64 (100 Hz, 6.3 kHz and 6.5 kHz),
+and 104 periods in all. It is the full transient of the prefilter, the C1 branch and `kolvi_clkgen`,
+driven by a 6.4 kHz clock of 50% duty, which is what the divided filter clock gives. Its files keep
+their own names in the run folder (`prefilter_100hz.sp`, `.log`, `.dat`, `_noise.dat`).
+
+Each `Filter` takes its clock from its sampling branch. The kT/C charge of each capacitor (8 kT C / fs
+per Hz), the folded floor of the OTA, the settling time of each phase and the clock images of the
+prefilter's noise follow that clock. The prefilter's noise is folded from every image up to
+2.56 MHz, 40 images each side at 64 kHz and 400 at 6.4 kHz. The noise band runs from 0.5 Hz to the
+range's cutoff.
+
+| Figure | How it is found |
+|---|---|
+| `gain_250hz_db`, `gain_100hz_db` | gain at the range's cutoff less its DC gain, both as held output over input (note that `gain_1k_db` is not taken relative to DC) |
+| `noise_250hz_uv`, `noise_100hz_uv` | output noise from 0.5 Hz to the range's cutoff |
+| `dr_250hz_db`, `dr_100hz_db` | 0.424 V rms over that noise |
+| `alias_250hz_db`, `alias_100hz_db` | the higher in-band alias of the two tones one cutoff below and above the range's clock (63.75 and 64.25 kHz, 6.3 and 6.5 kHz), relative to the tone; both land at the cutoff |
+| `gain_dc_100hz_db` | DC gain of the 100 Hz range |
+| `prefilter_gain_100hz_db`, `prefilter_pole_100hz_khz` | DC gain of the slow sampling branch, and the pole of its one-pole fit |
+| `prefilter_pole_khz` | pole of the one-pole fit of the 64 kHz sampling branch |
+
+The 100 Hz range has simulated tones at every frequency that its figures need. The 250 Hz figures
+need the 64 kHz branch at 250 Hz and at 63.75 and 64.25 kHz, where no tone was run, so they take its
+one-pole fit. For the droop at 250 Hz we use the fit's shape and not its level, because the level
+lies up to 0.01 dB off the staircase's DC gain.
+
+From `signoff sim signoff/kolvi.toml model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c -j 2` on the
+working tree at commit 986ba0e with uncommitted changes to the model, extracted OTA, other blocks
+schematic. Its 1 kHz figures are those of the results below to every digit shown there, except
+`thd_dbc` (-86.8, -91.2, -105.7, -87.0 and -103.8 dBc at tt, ss, ff, tt at 70 C and ss at 70 C). A tt run of
+`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c -j 1` on the working tree at commit 446db09,
+with only the new prefilter ports in `prefilter.sp`, gave the same 1 kHz figures as this run to six
+digits, `thd_dbc` included, so the new ranges leave the 1 kHz figures as they were.
+
+| Figure | tt | ss | ff (70 C) | tt at 70 C | ss at 70 C |
+|---|---|---|---|---|---|
+| gain_250hz_db | -3.001 | -2.969 | -3.034 | -3.001 | -2.969 |
+| noise_250hz_uv | 35.6 | 32.8 | 39.8 | 38.1 | 36.7 |
+| dr_250hz_db | 81.5 | 82.2 | 80.6 | 80.9 | 81.3 |
+| alias_250hz_db | -19.6 | -21.3 | -17.8 | -19.8 | -21.6 |
+| gain_100hz_db | -2.999 | -2.978 | -3.018 | -3.001 | -2.988 |
+| gain_dc_100hz_db | -0.083 | -0.102 | -0.061 | -0.085 | -0.107 |
+| noise_100hz_uv | 64.4 | 58.4 | 73.0 | 69.1 | 65.6 |
+| dr_100hz_db | 76.4 | 77.2 | 75.3 | 75.8 | 76.2 |
+| alias_100hz_db | -19.4 | -21.1 | -17.6 | -19.7 | -21.4 |
+| prefilter_pole_khz | 9.58 | 7.87 | 11.94 | 9.36 | 7.60 |
+| prefilter_pole_100hz_khz | 0.961 | 0.791 | 1.198 | 0.939 | 0.763 |
+
+The 100 Hz range follows the 1 kHz range closely, as it should. Its alias rejection lies within
+0.05 dB of `alias_63k_db`, and its noise is 0.7 uV below the 1 kHz figure at tt. The slow branch's
+pole is ten times lower than the fast one's to within 1%. The 6.4 kHz run costs 44 s of CPU at tt and
+ff and 51 s at ss on one ngspice thread, measured by running the filled-in decks of this run again
+under `/usr/bin/time` (the 64 kHz deck took 40 s at tt beside it). signoff runs the bench twice at
+each corner, the second time at 70 C for the dynamic range row, so the 100 Hz range adds about 90 to
+100 s of CPU to each corner.
 
 ## Results
 
@@ -158,8 +228,8 @@ specification's -66 dBc. The row `thd` stays the model's. Against the transistor
 
 Every run of `model/run_model.py` also writes `model_fit.json` into its run folder. It holds the
 fitted parts (capacitors with the CA and CB bank, the OTA's gain levels, GBW and noise spectrum, the
-sampling branch's staircase, tones and noise spectrum, the switch figures) with the corner name,
-temperature and supply, about 13 kB, and `read_fit` in `model/kolvi_model.py` rebuilds the same
+staircase, tones, noise spectrum and clock of both sampling branches, the switch figures) with the
+corner name, temperature and supply, about 18 kB, and `read_fit` in `model/kolvi_model.py` rebuilds the same
 `Filter` and figures from it. A missing or malformed file fails.
 
 `make datasheet-plots RUN="..."` draws the datasheet's figures from the fit at tt and the response
@@ -167,14 +237,15 @@ records of `make response` (`MODEL_FIT` and `RESPONSE_RECORDS` override the path
 
 | Plot | Content |
 |---|---|
-| `doc/noise.png` | output noise density of each source and the total, 1 kHz range, with the rms from 0.5 Hz to 1 kHz |
+| `doc/noise.png` | output noise density of each source and the total in the 1 kHz range, and the total of the other two ranges, each with its rms from 0.5 Hz to its cutoff |
 | `doc/thd.png` | spectrum of the 20-period record at 1.2 Vpp differential and 200 Hz, with its THD |
-| `doc/aliasing.png` | held gain of tones from 32 to 96 kHz and the level of their alias in the band |
-| `doc/response.png` | both ranges' gain as the held output over the input, with the transistor points |
+| `doc/aliasing.png` | held gain of tones from half to one and a half times the clock and the level of their alias in the band, 64 kHz (1 kHz and 250 Hz ranges) and 6.4 kHz (100 Hz range), with each range's rejection |
+| `doc/response.png` | the three ranges' gain as the held output over the input, with the transistor points of `make response` |
 
-The model knows the sampling branch's held gain only at DC, 1 kHz, 63 kHz and 65 kHz. The aliasing
-and response lines take it from a one-pole fit through those four points, which lies within 0.01 dB
-of each of them at tt. The 250 Hz line is the same fit with the bank capacitors added to CA and CB,
+The model knows the sampling branch's held gain only at DC, 1 kHz, 63 kHz and 65 kHz (DC, 100 Hz,
+6.3 kHz and 6.5 kHz for the slow branch). The aliasing and response lines take it from a one-pole fit
+through those four points, which lies within 0.01 dB of each of them at tt. The 100 Hz line stops at
+3.2 kHz, half its clock, because a held output above that is an alias. The 250 Hz line is the same fit with the bank capacitors added to CA and CB,
 so it carries the bank's fitted values but no wire load of the bank's switches.
 
 The first `noise.png`, `thd.png` and `aliasing.png` come from
