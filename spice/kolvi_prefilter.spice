@@ -78,9 +78,9 @@ XRSN35 rsn34 rsn35 vss sky130_fd_pr__res_high_po_0p35 l=70.15
 XRSN36 rsn35 midn vss sky130_fd_pr__res_high_po_0p35 l=70.15
 
 * bypass of the slow section, shorted except in the 100 Hz range
-* The gate carries the signal in the 1 kHz and 250 Hz ranges. Its on-resistance moves by 72 Ohm over
-* vcm +- 0.3 V at ss 1.62 V 0 C, which puts its HD3 near -118 dBc at 200 Hz and full scale; a minimum
-* gate moves by about 20 kOhm (-69 dBc). The pfet is four times the nfet because it is the weaker
+* The gate carries the signal in the 1 kHz and 250 Hz ranges. Its on-resistance moves by 73 Ohm over
+* vcm +- 0.3 V at ss 1.62 V 0 C (bench bypass_gate), which puts its HD3 near -118 dBc at 200 Hz and
+* full scale; a minimum gate moves by about 20 kOhm (-69 dBc). The pfet is four times the nfet because it is the weaker
 * side at the top of the swing, where the resistance peaks.
 XBNP1 inp slow_b midp vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58
 XBNP2 inp slow_b midp vss sky130_fd_pr__nfet_01v8_lvt w=12.5 l=0.15 ad=3.625 as=3.625 pd=25.58 ps=25.58
