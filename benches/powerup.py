@@ -23,21 +23,26 @@ TEMPLATE = ROOT / "benches" / "powerup_part.sp"
 HOLD = 4 / figures.CLOCK_HZ
 VIEWS = {"events": "logic_events", "gates": "logic_gates"}
 
-# name: supply ramp, stop time
+# name: supply ramp, stop time, largest time step
+# The fast ramp's common mode is still recovering from the power-up at the end of its run, and with
+# steps of 1 us its value moved by 0.5 mV with the logic's transistors; 0.1 us resolves it.
 RAMPS = {
-    "fast": (10e-6, 210e-6),
-    "slow": (1e-3, 1.2e-3),
+    "fast": (10e-6, 210e-6, 0.1e-6),
+    "slow": (1e-3, 1.2e-3, 1e-6),
 }
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--view", choices=sorted(VIEWS), default="events")
+    parser.add_argument("--step-scale", type=float, default=1.0,
+                        help="scale of every largest time step, for the numerical error")
     args = parser.parse_args(argv)
     view = VIEWS[args.view]
     names = figures.VECTORS_PER_BENCH["powerup"]
-    runs = {f"ramp_{ramp}": {"TRAMP": f"{rise:g}", "STOP": f"{stop:g}", "VIEW": view}
-            for ramp, (rise, stop) in RAMPS.items()}
+    runs = {f"ramp_{ramp}": {"TRAMP": f"{rise:g}", "STOP": f"{stop:g}", "VIEW": view,
+                             "MAXSTEP": f"{step * args.step_scale:g}"}
+            for ramp, (rise, stop, step) in RAMPS.items()}
     try:
         run = spice.Run()
         waves = side_by_side.simulate(run, TEMPLATE, runs, names, [ROOT / "benches" / f"{view}.inc"])

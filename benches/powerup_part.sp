@@ -18,7 +18,7 @@ Vrst rst_n 0 0
 .control
 set num_threads=1
 set xtrtol=7
-tran 1u $STOP
+tran 1u $STOP 0 $MAXSTEP
 let cm_a = (v(xdut.xbiquad.oap) + v(xdut.xbiquad.oan)) / 2
 let cm_b = (v(outp) + v(outn)) / 2
 let supply = v(vdd)

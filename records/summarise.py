@@ -432,7 +432,7 @@ def printed(folder, name):
     """The last finite value that a run's logs print as 'name = number', or None."""
     pattern = re.compile(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", re.M)
     value = None
-    for log in ("run.log", "post.log"):
+    for log in ("run.log", "post.log", "command.log"):
         path = Path(folder) / log
         if path.is_file():
             for match in pattern.finditer(path.read_text(errors="replace")):

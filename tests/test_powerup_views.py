@@ -51,3 +51,11 @@ def test_figures_are_read_from_each_run(tmp_path):
     found = powerup_views.read_figures(tmp_path)
     assert found[("tt_1v80_27c", "events", "fast")]["cm_error"] == 1.5
     assert found[("ff_1v98_70c", "gates", "slow")]["ready"] == 2.5
+
+
+def test_step_moves_are_each_view_less_its_fine_run():
+    found = figures(cm_events=3.0, cm_gates=2.5)
+    fine = figures(cm_events=3.2, cm_gates=2.4)
+    moves = powerup_views.step_moves(found, fine)
+    assert moves[("events", "fast")] == pytest.approx(-0.2)
+    assert moves[("gates", "slow")] == pytest.approx(0.1)

@@ -37,7 +37,7 @@ def test_range_runs_set_their_own_code():
 
 
 def test_every_placeholder_of_a_powerup_run_is_filled():
-    values = {"TRAMP", "STOP", "VIEW"}
+    values = {"TRAMP", "STOP", "VIEW", "MAXSTEP"}
     assert placeholders(powerup.TEMPLATE) == COMMON | values
 
 
