@@ -59,3 +59,11 @@ def test_step_moves_are_each_view_less_its_fine_run():
     moves = powerup_views.step_moves(found, fine)
     assert moves[("events", "fast")] == pytest.approx(-0.2)
     assert moves[("gates", "slow")] == pytest.approx(0.1)
+
+
+def test_a_figure_that_moves_with_the_step_leaves_the_agreement_undecided():
+    moves = {("events", "fast"): 0.01, ("events", "slow"): 0.0, ("gates", "fast"): -0.51,
+             ("gates", "slow"): 0.02}
+    assert powerup_views.undecided(moves) == [
+        "at tt_1v80_27c, the gates view's fast ramp moved -0.51 mV at half the time step"]
+    assert powerup_views.undecided({key: 0.04 for key in moves}) == []
