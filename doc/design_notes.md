@@ -323,3 +323,56 @@ fault is the C4 length slip instead (`tests/faults/c4_length_decimal_slip.patch`
 **Transistor THD at twice full scale.** The fixture's `step` is the differential peak, so `step=1.2` drove
 2.4 Vpp and the first transistor record read -73 to -79 dBc with strong odd harmonics. The deck now uses
 `step=0.6`, and the record script fails a tone more than 10% off 0.6 V peak.
+
+## The 100 Hz range
+
+The 100 Hz range runs the 1 kHz capacitors from `clk_filter`, the bench clock divided by ten in
+`kolvi_ctrl`, and puts a second prefilter section of nine times the resistance in series. These
+failures and findings were met on the way.
+
+**A minimum bypass gate would set the distortion.** The gate that shorts the slow section carries the
+signal in the 1 kHz and 250 Hz ranges, and HD3 of the prefilter is about 2 pi f C dR / 4 for a
+resistance that moves by dR over the swing. A minimum LVT gate moves by some 20 kOhm over vcm +- 0.3 V at ss (-69 dBc at
+200 Hz). The gate is four 12.5/0.15 nfets and eight 25/0.35 pfets a side. The `bypass_gate` bench
+(`signoff sim signoff/kolvi.toml bypass_gate --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c` at commit
+5a72b02, schematic) read 24 to 40 Ohm at tt, 30 to 103 Ohm at ss and 19 to 27 Ohm at ff over the swing,
+so 73 Ohm of spread at ss, which puts HD3 near -118 dBc.
+
+**A placeholder read short.** The first `range250` and `range100` runs with the two range pins
+stopped at once: `$SEL1` in `benches/range_part.sp` was read as `$SEL` followed by a 1, because the
+deck filler takes names of capitals and underscores only. The placeholders are now `$SEL_HIGH` and
+`$SEL_LOW`, and `tests/test_range_cutoff.py` checks that every placeholder of each run is filled.
+
+**The 0 V level from the tone window.** The 0 V run or segment of each cutoff bench was replaced by the
+mean of the tone window, which holds whole periods of the tone. The record configuration
+`records/zero_level.toml` ran once beside `passband` (`signoff sim
+records/zero_level.toml ... --corner tt_1v80_27c`, the passband runs on the tree of commit 9c0a131
+and the range runs on that of commit 13a85fb, which mends only the placeholders). The window's mean
+less the level of a separate 0 V run was -0.0247 mV at 1 kHz, -0.0082 mV at 250 Hz and -0.0047 mV at
+100 Hz. Against the full-scale step of 0.6 V that is 0.004% at most, inside the 0.01% that the change
+was held to. Against the benches' own 100 mV step the 1 kHz figure is 0.025%, which moves the DC gain,
+and the cutoff error with it, by 0.002 dB. The cutoff errors of that run were 0.0194, 0.0175 and 0.0181
+dB.
+
+**The event view and the transistors at power-up.** `powerup` was meant to move to the event view once
+both views gave the same reset common mode within 0.5 mV at every corner and ramp. With steps of at most
+1 us the two differed by 0.84 mV after the fast ramp at tt (3.08 mV with events, 2.24 mV with
+transistors, `records/powerup_views.py` at commit 9a6e5df). The common mode after the 10 us ramp is still
+recovering from the power-up, with a time constant of about 50 us, when the 200 us of reset end, and
+where it starts depends on the first filter clock edges. The event view's bridges switch at half the
+nominal supply, so its first `clk_filter` edge came at 5.09 us (0.92 V of supply), and the transistor
+logic's at 4.21 us (0.76 V). With steps of at most 0.1 us on the fast ramp the two read 3.19 and 2.71 mV
+at tt, 1.05 and 0.56 mV at ss and 3.91 and 4.17 mV at ff, each pair within 0.5 mV, and the slow ramp
+within 0.2 mV (commit e694399). But at half that step the transistor figure at tt moved to 2.20 mV, so
+the difference rose to 0.99 mV, while the event view moved by 0.005 mV. The transistor logic powers up
+its clock gate's latch and its flops from undefined states, and which of the first clock pulses pass
+depends on the numerics. Agreement within 0.5 mV can't be shown, so `powerup` keeps the transistor
+netlist. In every run `int_rst` stayed within 5.4 mV of the supply and `int_rst_b` and `ready` within
+3.5 mV of 0 V from the moment the supply passed 0.9 V, in both views.
+
+**A sine bench clock left the filter clock jittering.** Each edge of the 64 kHz bench clock is a cluster
+of small time steps, because the pulse source's corners are breakpoints. In the 100 Hz range those
+clusters are most of the work. A 64 kHz sine into the same kit buffer halved the time points of a 3 ms
+run into the 100 Hz range (5,306 against 11,129), but ngspice crossed the buffer's edges in 4 us steps,
+so the logic saw each clock edge up to 2 us late and `clk_filter` edges lagged `clk` by 0.26 to 2.0 us
+from one period to the next. The bench clock stays a pulse with 2 ns edges.
