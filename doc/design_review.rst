@@ -249,3 +249,91 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - ``make`` builds the OTA's layout, the flow and the event view before it simulates, and runs
        every bench of the rows at tt.
      - the README's two commands, each run on a fresh clone
+   * - R24
+     - A second bank of plain multiples of CA and CB misses the 100 Hz cutoff by 0.34 dB before any
+       other error.
+     - serious
+     - No longer arises. The 100 Hz range has no bank of its own (R32).
+     - none needed
+   * - R25
+     - No 100 Hz count may fit the 0 to 1000 us window, because the output crosses the 0.1% band
+       moving only 0.039% per ms and reads once every 156 us.
+     - serious
+     - The numerics are shown first (``make convergence`` with a 100 Hz bench), the 100 Hz count is
+       its own in periods of ``clk``, centred on the transistor crossings at tt, ss and ff on the
+       grid of the 100 Hz readings, and the 100 Hz events are judged by their own row.
+     - row ``ready_margin_100`` (``sequence100``); ``doc/convergence.md``; ``tests/test_logic.py``
+   * - R26
+     - The 100 Hz runs do not fit CI's aim.
+     - serious
+     - The 100 Hz events run in ``sequence100``, one run a corner, and the CPU time of each 100 Hz
+       run was measured before its limit was set. CI's time stands in ``signoff/pending`` while it is
+       over its aims (R30, R36).
+     - CI's CPU time in the README
+   * - R27
+     - ``ota_loop`` runs two capacitor sets, and a third bank at the full clock would be the worst case.
+     - moderate
+     - No longer arises. The 100 Hz range uses the 1 kHz capacitors, which ``ota_loop`` already runs.
+     - none needed
+   * - R30
+     - CI was over its CPU budget before the 100 Hz range, about 55 of its 196 minutes in ``powerup``
+       with the logic's transistors and that row's planted fault.
+     - serious
+     - ``powerup`` ran with each view at tt, ss and ff. The event view's reset common mode after the
+       10 us ramp did not agree with the transistors' within 0.5 mV at every time step (the
+       transistors' own figure moves 0.5 mV with the step), so ``powerup`` keeps the transistors. The
+       0 V level is read from the tone window's mean in ``passband``, ``range250`` and ``range100``.
+       CI's time stands in ``signoff/pending`` with its figures.
+     - ``doc/powerup_views.md``; ``doc/design_notes.md``; CI's CPU time in the README
+   * - R31
+     - The transistor THD record is set by the time step, and the model's THD by its fit's resolution.
+     - moderate
+     - Not covered yet. It stands in ``signoff/pending``.
+     - none yet
+   * - R32
+     - A third capacitor bank at the full clock cannot fit CI or the area budget.
+     - serious
+     - The 100 Hz range is the 1 kHz range slowed ten times: the 1 kHz capacitors at a 6.4 kHz
+       ``clk_filter`` from ``kolvi_ctrl``, and a prefilter section of nine times the resistance
+       shorted by a gate in the other ranges, which moves the prefilter's pole to about 1 kHz.
+     - rows ``range100_tt`` and ``ready_margin_100``; the model's 100 Hz figures
+   * - R33
+     - The prefilter cannot be drawn or pass LVS as its schematic stands (59 um MIM squares).
+     - serious
+     - Not covered yet. The resistors are named ``sky130_fd_pr__res_high_po_0p35`` already; the
+       drawing stands in ``signoff/pending``.
+     - none yet
+   * - R34
+     - The planted start-up fault stops failing once the bias is drawn.
+     - serious
+     - Not covered yet. The bias is not drawn, and its row stands in ``signoff/pending``.
+     - none yet
+   * - R35
+     - The clock generator's row of kit cells has no well tap.
+     - serious
+     - Not covered yet. The clock generator is not drawn, and its row stands in ``signoff/pending``.
+     - none yet
+   * - R36
+     - The 100 Hz benches still see every edge of the 64 kHz bench clock, so a 100 Hz ms costs about
+       0.3 of a 1 kHz ms, not 0.1.
+     - serious
+     - The 100 Hz runs were timed before their limits were set, and the CPU comes from the tone
+       window's mean. A sine bench clock was tried and halved the time points, but the logic then saw
+       its edges up to 2 us late. CI's time stands in ``signoff/pending``.
+     - CI's CPU time in the README; ``doc/design_notes.md``
+   * - R37
+     - The prefilter's bypass gate is in the signal path of the two signed-off ranges, and a minimum gate
+       gives -69 dBc of HD3 at full scale.
+     - serious
+     - Four 12.5/0.15 LVT nfets and eight 25/0.35 LVT pfets a side, 73 Ohm of spread over vcm +- 0.3 V
+       at ss (HD3 near -118 dBc). The model's sampling branch is fitted with the gate in place.
+     - ``bypass_gate`` bench; row ``thd``; planted fault ``prefilter_bypass_gates_swapped`` (row
+       ``passband_tt``)
+   * - R38
+     - The 100 Hz count cannot be the 1 kHz count in filter periods, and a clock select clocked by
+       clk/10 would leave a flop untimed.
+     - serious
+     - The 100 Hz count is its own in periods of ``clk``, with an 11-bit timer. Every flop, the
+       divider and the clock select included, runs on ``clk``, the passed clock goes through the kit's
+       clock gate, and the constraints name both range pins.
+     - rows ``ready_margin_100``, ``logic_bench`` and the ``logic_*`` slack rows
