@@ -28,7 +28,7 @@ module kolvi_ctrl (
     localparam int HALF_DIVIDE = 5;
     localparam int COUNT_1KHZ = 137;
     localparam int COUNT_250HZ = 453;
-    localparam int COUNT_100HZ = 1087;
+    localparam int COUNT_100HZ = 1084;
     localparam int TIMER_BITS = $clog2(COUNT_100HZ);
 
     typedef enum logic [1:0] {

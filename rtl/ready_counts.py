@@ -20,10 +20,12 @@ CLOCK = biquad.FS
 PERIOD = 1 / CLOCK
 
 # Settling to 0.1% after the release of int_rst in the whole filter with the event view of the logic,
-# each event of the sequence benches at tt, ss and ff (runs named in doc/design_notes.md).
+# each event of the sequence benches at tt, ss and ff (runs named in doc/design_notes.md): the 1 kHz
+# events of sequence, then the change out of 100 Hz of sequence100, and its two 100 Hz events.
 CROSSINGS_US = {
-    "1 kHz": [1647.93, 1647.93, 1647.93, 1632.31, 1647.93, 1647.93],
+    "1 kHz": [1647.93, 1647.93, 1647.93, 1632.31, 1647.93, 1647.93, 1647.94, 1647.94, 1663.56],
     "250 Hz": [6601.06, 6569.81, 6585.43],
+    "100 Hz": [16484.27, 16483.88, 16484.27, 16483.88, 16484.27, 16483.88],
 }
 
 # Prefilter resistance and MIM density against tt: 308 kOhm for 283 kOhm at ss (the prefilter's

@@ -5,7 +5,7 @@ module kolvi_ctrl_model #(
     parameter int HALF_DIVIDE = 5,
     parameter int COUNT_1KHZ = 137,
     parameter int COUNT_250HZ = 453,
-    parameter int COUNT_100HZ = 1087
+    parameter int COUNT_100HZ = 1084
 ) (
     input  logic clk,
     input  logic rst_n,
