@@ -376,3 +376,19 @@ clusters are most of the work. A 64 kHz sine into the same kit buffer halved the
 run into the 100 Hz range (5,306 against 11,129), but ngspice crossed the buffer's edges in 4 us steps,
 so the logic saw each clock edge up to 2 us late and `clk_filter` edges lagged `clk` by 0.26 to 2.0 us
 from one period to the next. The bench clock stays a pulse with 2 ns edges.
+
+### The 100 Hz ready count
+
+The count is centred on the output's settling in `sequence100` at tt, ss and ff with the event view,
+as the other two are, but the 100 Hz output is read only once a filter period, so every margin is a
+multiple of 156.25 us and a count moves `ready` in the same steps. `rtl/ready_counts.py` takes the count
+whose first reading with `ready` lies nearest 500 us after the middle of the crossings.
+
+| Attempt | Count | Settling after release into 100 Hz, us (tt / ss / ff) | Settling after change back, us | Margins of the 100 Hz events, us | Margin of the change to 1 kHz, us | Run |
+|---|---|---|---|---|---|---|
+| 1 | 1087, from the plan | 16484.3 / 16484.3 / 16484.3 | 16483.9 / 16483.9 / 16483.9 | 624.6 to 625.0 | 500.0 / 500.0 / 484.4 | `signoff sim signoff/kolvi.toml sequence100` at tt on the tree of commit 9c0a131 and at ss and ff at commit c987db1 |
+| 2 | 1084, centred | the same crossings | | 468.4 to 468.8, from the crossings | unchanged | the clean-clone run of CI (README) |
+
+The model settles in 16.56 ms at its slowest corner, 0.5% after the transistors. Every crossing sat on
+the same reading at all three corners, so the spread that the architecture feared (R25) did not arise
+here; `make convergence` holds the numerical error of these crossings.
