@@ -132,8 +132,8 @@ thd-transistors:
 	-signoff sim records/thd.toml thd_transistors --corner $(shell echo $(THD_CORNERS) | tr ' ' ',') -j $(THD_JOBS) --out build/thd
 	$(PYTHON) model/thd_transistors.py --record build/thd --corners $(THD_CORNERS) --command "make thd-transistors"
 
-# passband, range100, sequence and sequence100 at tt under CI's solver options beside tight ones
-# (reltol 1e-4 and ngspice's trtol of 1 for XSPICE decks), written to doc/convergence.md
+# passband, range100, sequence and sequence100 at tt under CI's solver options beside reltol 1e-4,
+# written to doc/convergence.md
 convergence: $(LAYOUT_GDS) $(EVENTS)
 	$(PYTHON) records/convergence.py --command "make convergence"
 

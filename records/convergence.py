@@ -21,8 +21,8 @@ TIGHT = """* Tight solver options of the convergence record, written by records/
 .options klu
 .options reltol=1e-4
 """
-# ngspice's own trtol for XSPICE decks, which the tight copy's decks keep in place of 7
-TIGHT_TRTOL = "set xtrtol=1"
+# The tight copy's decks keep trtol 7: with ngspice's trtol of 1 for XSPICE decks the Icarus shim of
+# d_cosim reported time reversals when ngspice took back a time point, and the runs were voided.
 CORNER = "tt_1v80_27c"
 CUTOFF_BENCHES = ("passband", "range100")
 SEQUENCE_BENCHES = ("sequence", "sequence100")
@@ -58,10 +58,6 @@ def tight_tree(root, dest):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target)
     (dest / SOLVER).write_text(TIGHT)
-    for deck in sorted((dest / "benches").glob("*.sp")):
-        text = deck.read_text()
-        if "set xtrtol=7" in text:
-            deck.write_text(text.replace("set xtrtol=7", TIGHT_TRTOL))
     (dest / "build").mkdir(exist_ok=True)
     for name in BUILT:
         if not (root / "build" / name).exists():
@@ -146,9 +142,11 @@ def markdown(stamp, ci, tight, moves, beyond):
 # Numerical error of the cutoff and settling figures
 
 `passband`, `range100`, `sequence` and `sequence100` ran at {CORNER} with the event view of the logic,
-once under the solver options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13, and
-trtol 7 restored by `xtrtol`) and once under tight ones (reltol 1e-4, default abstol and chgtol, and
-the trtol of 1 that ngspice sets for XSPICE devices). The event view turns device bypass off in both.
+once under the solver options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13) and once
+under tight ones (reltol 1e-4, default abstol and chgtol). Both keep trtol at 7 through `xtrtol`:
+with the trtol of 1 that ngspice sets for XSPICE devices, the Icarus shim of `d_cosim` reported time
+reversals when ngspice took back a time point, and those runs were voided (`doc/design_notes.md`).
+The event view turns device bypass off in both.
 CI's options may move a cutoff error by {FC_ERROR_TOLERANCE_DB} dB and each event's settling by half
 a period of its filter clock (7.8 us at 64 kHz, 78.1 us at 6.4 kHz). The settling runs from the
 release of `int_rst` to the last entry into the 0.1% band, read once a filter clock period.

@@ -71,20 +71,6 @@ def test_a_run_without_its_figures_fails(tmp_path):
         convergence.read_run(tmp_path)
 
 
-def test_the_tight_copy_runs_at_the_tight_trtol(tmp_path):
-    (tmp_path / "build").mkdir()
-    for name in convergence.BUILT:
-        (tmp_path / "build" / name).mkdir()
-    (tmp_path / "benches").mkdir()
-    (tmp_path / "benches" / "solver.inc").write_text(".options klu\n")
-    (tmp_path / "benches" / "deck.sp").write_text("title\n.control\nset xtrtol=7\ntran 1u 1m\n.endc\n")
-    import subprocess
-    subprocess.run(["git", "init", "-q"], cwd=tmp_path, check=True)
-    tree = convergence.tight_tree(tmp_path, tmp_path / "build" / "tight")
-    assert "set xtrtol=1" in (tree / "benches" / "deck.sp").read_text()
-    assert "reltol=1e-4" in (tree / "benches" / "solver.inc").read_text()
-
-
 def test_signed_differences_keep_their_sign_and_drop_it_on_zero():
     assert convergence.signed(-15.6, 1) == "-15.6"
     assert convergence.signed(15.6, 1) == "+15.6"

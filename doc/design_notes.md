@@ -392,3 +392,11 @@ whose first reading with `ready` lies nearest 500 us after the middle of the cro
 The model settles in 16.56 ms at its slowest corner, 0.5% after the transistors. Every crossing sat on
 the same reading at all three corners, so the spread that the architecture feared (R25) did not arise
 here; `make convergence` holds the numerical error of these crossings.
+
+**The event view can't run at trtol 1.** `make convergence` was to compare CI's options with reltol
+1e-4 and ngspice's own trtol of 1 for XSPICE decks (`xtrtol=1`). At commit d61faf0 the tight runs of
+`passband` and both `range100` runs stopped on 'time reversal ... in Icarus Shim VPI' errors, 4, 5 and
+12 of them, each where ngspice took back a time point by about 1 ns after the logic had been told of
+it, and `sequence100` logged 825 such errors. `sequence` ran past its 60-minute limit. The tight
+setting keeps trtol at 7 with reltol 1e-4, as the record at commit ffa5edf did, and the trtol of 1
+stands open in `signoff/pending`. CI's own runs showed no such error.
