@@ -1,10 +1,10 @@
 # Kolvi
 
 Kolvi is the anti-alias low-pass filter of a wearable ECG and EMG recording chip on SKY130. It takes the
-differential signal of the front-end amplifier, removes what lies above the cutoff that the pin `range_sel`
-selects (1 kHz when low, 250 Hz when high), and hands a differential output to the ADC. It runs from one
-supply of 1.62 to 1.98 V over 0 to 70 C, from a 64 kHz clock, and is specified for 68 dB of dynamic range
-and at most 50 uA.
+differential signal of the front-end amplifier, removes what lies above the cutoff that the pins
+`range_sel1` and `range_sel0` select (1 kHz, 250 Hz or 100 Hz), and hands a differential output to the
+ADC. It runs from one supply of 1.62 to 1.98 V over 0 to 70 C, from a 64 kHz clock, and is specified
+for 68 dB of dynamic range and at most 50 uA.
 
 The signal passes a passive differential RC prefilter (res_high_po and cap_mim_m3_1, pole near 10 kHz),
 which keeps tones near the clock from folding into the band, and then a fully differential
@@ -14,6 +14,11 @@ ratios and the clock. Both integrators use the same two-stage Miller OTA. Its cu
 self-cascode composites (nfet_01v8 at the rail, nfet_01v8_lvt above it), which give cascode output
 impedance in the little headroom that 1.62 V leaves, slow and cold.
 
+The 250 Hz range switches a capacitor bank in parallel with both integrating capacitors. The 100 Hz
+range is the 1 kHz range slowed ten times: the biquad keeps the 1 kHz capacitors and runs from the
+clock divided by ten (6.4 kHz), and a second prefilter section of nine times the resistance, shorted by
+a wide transmission gate in the other two ranges, moves the prefilter's pole to about 1 kHz.
+
 ```
             kolvi_prefilter                kolvi_biquad
 inp ──R──┬──────────────┐   C1  ┌───────────┐  C3  ┌───────────┐
@@ -22,10 +27,22 @@ inn ──R──┴──────────────┘       │ CA (
                             ┌──►└───────────┘      └───────────┘  │
                             └──────────── C2 (//) ◄───────────────┘
                                          C4 damping around B
-clk ──► kolvi_clkgen ──► ph1 ph1d ph2 ph2d and complements ──► switches, CMFB
-rst_n, range_sel ──► kolvi_ctrl ──► range, int_rst, ready
+clk_filter ──► kolvi_clkgen ──► ph1 ph1d ph2 ph2d and complements ──► switches, CMFB
+clk, rst_n, range_sel1:0 ──► kolvi_ctrl ──► clk_filter (clk or clk/10), bank1, slow, int_rst, ready
 kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 ```
+
+## Pins
+
+| Pin | Direction | Function |
+|---|---|---|
+| `inp`, `inn` | analog in | differential input, common mode VDD/2 |
+| `outp`, `outn` | analog out | differential output, common mode VDD/2, to the ADC's sampling capacitors |
+| `clk` | digital in | 64 kHz clock |
+| `rst_n` | digital in | asynchronous reset, active low |
+| `range_sel1`, `range_sel0` | digital in | range code, asynchronous to `clk`: 00 selects 1 kHz, 01 selects 250 Hz, 10 and 11 select 100 Hz |
+| `ready` | digital out | high once the output has settled after a reset release or a range change |
+| `vdd`, `vss` | supply | 1.62 to 1.98 V |
 
 ## Results
 
@@ -40,13 +57,10 @@ tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C, and mismatch rows ran 8 samples
 (passband) at tt.
 
 The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-26 at
-commit f447e44 (run "CI f447e44"). It took 30.2 minutes of wall time and 169 minutes
-of CPU on 8 cores and ended green: SIGNOFF PASS for `signoff/kolvi_ota.toml` (2 of 2 layout faults
-caught by LVS) and SIGNOFF OPEN for `signoff/kolvi.toml`, with 22 of 24 rows met, the two rows of
-the 100 Hz range not built yet (`signoff/pending`) and 5 of 5 planted faults caught, and 288
-tests passed. The commits after it change run limits, comments and documents, and undo a power-up
-bench that had run its two supply ramps side by side (a clean-clone run at commit 62c05d7 with it
-took 34.1 minutes and 207 minutes of CPU, `doc/design_notes.md`).
+commit a68cada (run "CI a68cada"), under `/usr/bin/time -v` on 8 cores. It ended green: SIGNOFF
+PASS for `signoff/kolvi_ota.toml` (2 of 2 layout faults caught by LVS) and SIGNOFF PASS for
+`signoff/kolvi.toml`, with all 24 rows met and 6 of 6 planted faults caught, and 375 tests passed.
+The commits after it change documents and records only.
 
 | Row | Limit | Worst | Where | Logic | Status |
 |---|---|---|---|---|---|
@@ -55,62 +69,109 @@ took 34.1 minutes and 207 minutes of CPU, `doc/design_notes.md`).
 | cm_pm | at least 55 deg | 83.7 deg | ff | | met |
 | startup | at most 50 us | 0.575 us | ss | | met |
 | startup_mismatch | at most 50 us | 0 us | 8 samples | | met |
-| passband | -0.5 to 0.5 dB | 0.035 dB (-0.001 to 0.035) | ss | events | met |
+| passband | -0.5 to 0.5 dB | 0.037 dB (-0.001 to 0.037) | ss | events | met |
 | passband_tt | -0.5 to 0.5 dB | 0.019 dB | tt | events | met |
-| passband_mismatch | -0.5 to 0.5 dB | 0.023 dB (0.017 to 0.023) | sample 4 | events | met |
-| range250_tt | -0.5 to 0.5 dB | 0.017 dB | tt | events | met |
-| supply_current | at most 50 uA | 25.2 uA | tt | transistors | met |
-| powerup_cm | at most 50 mV | 3.7 mV | ff | transistors | met |
-| ready_margin | 0 to 1000 us | 484.4 us (484.4 to 515.6, 9 events) | tt, change to 250 Hz | events | met |
-| thd | at most -66 dBc | -86.9 dBc | tt, model | | met |
-| thd_stretch | at most -72 dBc | -86.9 dBc | tt, model | | met |
+| passband_mismatch | -0.5 to 0.5 dB | 0.028 dB (0.021 to 0.028) | sample 4 | events | met |
+| range250_tt | -0.5 to 0.5 dB | 0.018 dB | tt | events | met |
+| range100_tt | -0.5 to 0.5 dB | 0.018 dB | tt | events | met |
+| supply_current | at most 50 uA | 25.3 uA | tt | transistors | met |
+| powerup_cm | at most 50 mV | 4.3 mV (0.58 to 4.27) | ff | transistors | met |
+| ready_margin | 0 to 1000 us | 500.0 us, every event at every corner | | events | met |
+| ready_margin_100 | 0 to 1000 us | 468.4 us (468.4 to 500.0, 9 events) | release into 100 Hz | events | met |
+| thd | at most -66 dBc | -86.8 dBc | tt, model | | met |
+| thd_stretch | at most -72 dBc | -86.8 dBc | tt, model | | met |
 | dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff, model | | met |
 | agreement | -0.3 to 0.3 dB | -0.008 dB (-0.008 to -0.002) | tt | events | met |
 | logic_bench | 0 failures | 0, RTL and flow netlist | | | met |
 | logic_reset | 0 unknown outputs | 0, RTL and flow netlist | | | met |
-| logic_setup_slow, logic_setup_fast | at least 0 ns | 15,619.7 and 15,623.4 ns | | | met |
-| logic_hold_slow, logic_hold_fast | at least 0 ns | 0.852 and 0.109 ns | | | met |
+| logic_setup_slow, logic_setup_fast | at least 0 ns | 7,810.1 and 7,811.6 ns | | | met |
+| logic_hold_slow, logic_hold_fast | at least 0 ns | 0.888 and 0.097 ns | | | met |
 | logic_route | 0 violations | 0 | | | met |
-| range100_tt | -0.5 to 0.5 dB | not built | | | pending |
-| ready_margin_100 | 0 to 1000 us | not built | | | pending |
-| output_offset (stretch) | no limit | sigma 4.29 mV over 4 samples (-4.07, 2.16, -1.22, 5.86 mV) | | events | measured |
+| output_offset (stretch) | no limit | sigma 2.43 mV over 4 samples (2.40, 0.53, -1.51, -3.20 mV) | | events | measured |
 
-The `ready_margin` values by corner and event (release, change to 250 Hz, change back with the
-step): tt 500.0, 484.4, 500.0 us; ss 500.0, 515.6, 515.6 us; ff 500.0, 500.0, 500.0 us. The counts
-are centred on the transistors' settling at the three corners (`rtl/ready_counts.py`), and
-`doc/convergence.md` shows that the solver options of CI move those settling times by at most one
-clock period against reltol 1e-4 (`make convergence` at commit ffa5edf).
+The `ready_margin` values were 500.0 us for every event (release, change to 250 Hz, change back with
+the step) at every corner. The `ready_margin_100` values by corner and event (release into 100 Hz,
+change to 1 kHz, change back into 100 Hz with the step) were tt 468.4, 500.0, 468.8 us; ss 468.4,
+500.0, 468.8 us; ff 468.4, 484.4, 468.8 us. The counts are centred on the transistors' settling at the
+three corners (`rtl/ready_counts.py`), and `doc/convergence.md` holds the numerical error of those
+settling times.
 
-The planted faults all failed their rows: a cut start-up leg (`startup`), a reset that shorts CA and
-CB (`powerup_cm`), the lower row of the input pair wired to vss in the layout (`ota_gain`), the C4
-length slip (`dynamic_range`, the model) and the range request taken from the first synchroniser flop
-(`logic_bench`), and in `signoff/kolvi_ota.toml` the input pair's lower row on vss and the sink
-cascodes' gates on the ibias track (LVS).
+The planted faults all failed their rows: a cut start-up leg (`startup`, 100 us at every corner), a
+reset that shorts CA and CB (`powerup_cm`, 167 to 783 mV), the lower row of the input pair wired to vss
+in the layout (`ota_gain`, -94.2 to -82.6 dB), the C4 length slip (`dynamic_range`, the model, 60.4 to
+62.4 dB), the range request taken from the first synchroniser flop (`logic_bench`, 33,855 failures)
+and the prefilter's bypass gate driven with `slow` and `slow_b` swapped (`passband_tt`, -2.68 dB), and
+in `signoff/kolvi_ota.toml` the input pair's lower row on vss and the sink cascodes' gates on the ibias
+track (LVS).
+
+### The three ranges
+
+| Range | Code | Filter clock | Cutoff error, transistors at tt | Gain at the cutoff less DC, plus 3 dB, model tt / ss / ff | Output noise to the cutoff, model tt / ss / ff | Dynamic range at 70 C, model tt / ss / ff | Alias of a tone next to the clock, model tt / ss / ff | Prefilter pole, model tt / ss / ff | Ready count |
+|---|---|---|---|---|---|---|---|---|---|
+| 1 kHz | 00 | 64 kHz | 0.019 dB (passband) | 0.001 / 0.022 / -0.018 dB | 65.1 / 59.1 / 73.7 uV | 75.7 / 76.1 / 75.2 dB | -19.5 / -21.1 / -17.6 dB | 9.58 / 7.87 / 11.94 kHz | 137 (2.14 ms) |
+| 250 Hz | 01 | 64 kHz | 0.018 dB (range250) | -0.001 / 0.031 / -0.034 dB | 35.6 / 32.8 / 39.8 uV | 80.9 / 81.3 / 80.6 dB | -19.6 / -21.3 / -17.8 dB | 9.58 / 7.87 / 11.94 kHz | 453 (7.08 ms) |
+| 100 Hz | 1x | 6.4 kHz | 0.018 dB (range100) | 0.001 / 0.022 / -0.018 dB | 64.4 / 58.4 / 73.0 uV | 75.8 / 76.2 / 75.3 dB | -19.4 / -21.1 / -17.6 dB | 0.96 / 0.79 / 1.20 kHz | 1084 (16.94 ms) |
+
+All figures are from run CI a68cada: the transistor figures extracted OTA and events, the model's from
+its fit at each corner (`doc/model.md`), the noise at the corner's own temperature and the dynamic
+range at 70 C (1.2 Vpp differential over the noise from 0.5 Hz to the cutoff). The alias is the
+larger of the two tones one cutoff below and above the range's clock, relative to the tone, and the
+prefilter pole is that of the sampling branch's one-pole fit. The 100 Hz range follows the 1 kHz range
+in every figure, as a copy slowed ten times should. Its pole sits a little below a tenth of the fast
+one because C1 loads the slow prefilter once per 6.4 kHz period.
+
+Capacitors (from `model/biquad.py`, 1 kHz range): C1 = C2 = 0.5 pF, C3 = 0.753 pF, C4 = 0.731 pF,
+CA = 7.898 pF, CB = 5.243 pF; the 250 Hz range adds 22.26 pF to CA and 15.79 pF to CB, and the 100 Hz
+range adds no capacitor. The MIM plates of the biquad, prefilter, vcm and clock generator cover 72,700
+um2 (w times l in the netlists) and the Miller capacitors of both OTAs 8,600 um2. The prefilter has
+283 kOhm of res_high_po_0p35 a side in its fast section and 2.55 MOhm in its slow section, 4 and 36
+segments of 70.15 um; the resistor bodies of the whole filter cover 2,512 um2, of which the slow
+sections take 1,768 um2.
+
+### Power-up with each view of the logic
+
+`make powerup-views` ran `powerup` with the logic as events beside its transistors at tt, ss and ff
+(`doc/powerup_views.md`, commit d61faf0). With steps of at most 0.1 us on the fast ramp the two views
+gave reset common modes within 0.47 mV of each other at every corner and ramp, and `int_rst` stayed
+within 3.1 mV of the supply and `int_rst_b` and `ready` within 2.1 mV of 0 V in both from the moment
+the supply passed 0.9 V. But at half that step the transistors' figure after the fast ramp at tt moved
+by 0.56 mV, against 0.005 mV for the events, so agreement within 0.5 mV can't be shown. The transistor
+logic powers up its clock gate's latch and flops from undefined states, which first clock pulses
+pass depends on the numerics, and the fast ramp's common mode is still recovering when the 200 us of
+reset end. `powerup` therefore keeps the transistor netlist (`doc/design_notes.md`).
 
 ### CPU time
 
-A whole-filter run's cost is set by its view of the logic. `make cpu` runs the same 0.5 ms deck at
-tt (supply ramp, reset, clock running) with each view, one after the other on an otherwise idle
-machine; at commit f447e44 it read 45.5 s of CPU per ms of circuit with the logic as events and
-362.8 s with its transistors. Of the latter, about 80 s a run go to expanding and parsing the kit
-cells' subcircuits before the transient starts, and the transient itself takes about 230 s per ms
-with device bypass. The event view runs the analog blocks at about their own cost once `xtrtol`
-restores the trtol that ngspice lowers for XSPICE devices (`doc/design_notes.md`).
+A whole-filter run's cost is set by its view of the logic and by the edges of the 64 kHz bench clock,
+each of which is a cluster of small time steps. `make cpu` at commit f447e44 read 45.5 s of CPU per ms
+of circuit with the logic as events and 362.8 s with its transistors (1,356 transistors then; the
+logic now has 2,413). In the 100 Hz range the bench clock still runs, because the logic divides and
+counts it. Runs of 3 ms at tt into each range on an otherwise idle machine (scratch decks at commit
+9a6e5df) took 164 s of CPU into 1 kHz and 55 s into 100 Hz, 28,071 and 11,129 time points.
 
-The rows hold 127.5 ms of circuit with the events (`passband` 7 runs of 6.5 ms, `sequence` 3 of
-14.9 ms, `range250` 6, 6 and 14 ms, `agreement` 3 of 3.75 ms) and 4.7 ms with the transistors
-(`supply` 0.5 ms at tt, `powerup` 0.21 and 1.2 ms at three corners), and the planted fault of
-`powerup_cm` runs `powerup` again at every corner. `make signoff` runs `signoff/kolvi.toml` with two
-jobs a core (`SIGNOFF_JOBS`), because signoff starts runs in the order of the rows and the longest,
-`sequence`, would otherwise start last. In the run above the rows took 21 minutes and the planted
-faults 7 more. `.ci/run` took 30.2 minutes of wall time and 169 minutes of CPU (`/usr/bin/time`
-around it), so CI stays under 180 minutes of CPU and a 2-core machine would finish in about 90
-minutes. The aim of 30 minutes on 8 cores stands in `signoff/pending` while CI takes longer.
+Before the 100 Hz range, a clean clone's `.ci/run` at commit f450dbd with an empty HOME on 8 cores took
+34.3 minutes of wall time and 196 minutes of CPU (11,669 s user, 117 s system, `/usr/bin/time -v`).
+Run CI a68cada took 70.7 minutes of wall time and 342 minutes of CPU (20,361 s user, 155 s system).
+`ps` read every 20 s during that run gave the CPU of each bench's ngspice runs: `sequence100` 54
+minutes (three runs of 57 ms), `sequence` 51, `passband` 47 (seven runs of 5.2 ms), `powerup` 34 and
+its planted fault 42 (the logic's transistors), `range250` and `range100` together 43, the model about
+22, `agreement` 12, the fault of `passband_tt` 8 and `supply` 6. The rows took 40 minutes and the
+planted faults 28, most of them the three transistor runs of `powerup`. `make signoff` runs
+`signoff/kolvi.toml` with two jobs a core (`SIGNOFF_JOBS`), so that the longest runs start early.
+
+CI is over both its aims, 30 minutes on 8 cores and 180 minutes of CPU, and stands in
+`signoff/pending` with these figures. A 2-core machine would need about three hours. The CPU that
+the plan counted on did not come back: `powerup` keeps the transistors (above), and `sequence100`
+took 18 minutes of CPU a corner for a run that spends 52 of its 57 ms in the 100 Hz range, where the
+plan had counted 10.8 s per 100 Hz ms measured alone. Reading the 0 V level from the
+tone window's mean took 1.3 ms off each `passband` run and one run of 6 ms off `range250`. A sine
+bench clock, which halved the time points of the 100 Hz range, left the logic's clock edges up to 2 us
+late and was not taken (`doc/design_notes.md`).
 
 ### The drawn OTA
 
 `signoff/kolvi_ota.toml` holds the OTA alone to DRC (the kit's KLayout deck and Magic's full rules), LVS,
-extraction and its gain row. In the run above:
+extraction and its gain row. In run CI a68cada:
 
 | Figure | Value |
 |---|---|
@@ -123,7 +184,9 @@ extraction and its gain row. In the run above:
 The input pair is four 5/2 units a side in common centroid (ABBA over BAAB), the self-cascode sinks are
 interdigitated with their cascodes in the row above, the PMOS loads are interdigitated, and the CMFB
 and the Miller columns mirror about the pair's axis. Dummies close every row. `layout/plot_layout.py`
-draws the picture from the built GDS (`make plots`).
+draws the picture from the built GDS (`make plots`). The bias, the clock generator and the prefilter
+are still schematics; their rows (`bias_startup`, `clkgen_gap`, `prefilter_pole`) stand in
+`signoff/pending`.
 
 ### Records outside CI
 
@@ -131,10 +194,11 @@ These records are make targets, too long for CI, and each names its run.
 
 | Record | Command | Run | Content |
 |---|---|---|---|
-| `doc/convergence.md` | `make convergence` | commit ffa5edf | `passband` and `sequence` at tt under CI's solver options and under reltol 1e-4: fc_error_db moved 0.0004 dB and each settling time at most 15.6 us (one clock period) |
-| `doc/thd_transistors.md` | `make thd-transistors` | commit 2aca73a, logic as events | whole-filter THD at 1.2 Vpp and 200 Hz: -96.1, -83.8 and -93.3 dBc at tt, ss and ff, beside the model's -86.9, -91.1 and -105.7 dBc; `doc/model.md` sets the model's terms against it |
-| `doc/mismatch.md` | `make mismatch` | commit ffa5edf, logic as events | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband`: OTA gain 92.19 dB mean, 0.038 dB sigma; cutoff error 0.019 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.47 mV sigma, 7.89 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma; start-up 0 us in every sample |
-| `doc/response.png` | `make response`, `make datasheet-plots` | commit ffa5edf, logic as events | the response to a sum of tones in both ranges at tt, on the model's lines |
+| `doc/convergence.md` | `make convergence` | @@CONV | `passband`, `range100`, `sequence` and `sequence100` at tt under CI's solver options and under reltol 1e-4 |
+| `doc/powerup_views.md` | `make powerup-views` | commit d61faf0 | `powerup` with each view of the logic at three corners, and at half the time step at tt (above) |
+| `doc/thd_transistors.md` | `make thd-transistors` | commit 2aca73a, logic as events, two ranges | whole-filter THD at 1.2 Vpp and 200 Hz: -96.1, -83.8 and -93.3 dBc at tt, ss and ff, beside the model's -86.9, -91.1 and -105.7 dBc; the record runs with `xtrtol=7`, which sets a false floor, and stands in `signoff/pending` until it is renewed |
+| `doc/mismatch.md` | `make mismatch` | commit ffa5edf, logic as events, two ranges | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband`: OTA gain 92.19 dB mean, 0.038 dB sigma; cutoff error 0.019 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.47 mV sigma, 7.89 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma; start-up 0 us in every sample |
+| `doc/response.png` | `make response`, `make datasheet-plots` | transistor points at commit f5ff9d0, model lines from run CI a68cada | the response to a sum of tones in the three ranges at tt, on the model's lines |
 | `doc/crossings.md` | `make crossings` | commit 27786b4, before the control logic was in the top | block benches at the five crossings of supply, temperature and passive corners that the sign-off corners leave out; no row was missed, and the least headroom across the input pair was 0.236 V at ss 1.62 V 0 C with low resistors and capacitors |
 | CPU per ms of each view | `make cpu` | commit f447e44 | above |
 
@@ -143,39 +207,38 @@ The datasheet, `doc/datasheet.md`, collects these figures with the timing of res
 `model/plot_datasheet.py` and `model/plot_response.py` (`make datasheet-plots`) from the model's tt fit
 of the clean-clone run and the sum-of-tones record.
 
-Block figures, from `signoff sim` runs on 2026-12-25 at commit a53b9fc, schematic, at tt / ss / ff:
+Block figures, schematic, at tt / ss / ff:
 
-| Block | Figure | tt | ss | ff | Bench |
+| Block | Figure | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| kolvi_bias | ibias, each output | 1.003 uA | 0.813 uA | 1.303 uA | startup |
-| kolvi_bias | supply current of the bias | 2.51 uA | 2.03 uA | 3.26 uA | startup |
-| kolvi_clkgen | non-overlap gap | 16.3 ns | 22.5 ns | 12.3 ns | clkgen |
-| kolvi_clkgen | lag of the delayed phases | 7.5 ns | 10.7 ns | 5.6 ns | clkgen |
-| kolvi_clkgen | supply current at 64 kHz | 0.12 uA | 0.12 uA | 0.14 uA | clkgen |
+| kolvi_bias | ibias, each output | 1.003 uA | 0.813 uA | 1.303 uA | startup, CI a68cada |
+| kolvi_bias | supply current of the bias | 2.51 uA | 2.03 uA | 3.26 uA | startup, CI a68cada |
+| kolvi_clkgen | non-overlap gap | 16.3 ns | 22.5 ns | 12.3 ns | clkgen, commit a53b9fc |
+| kolvi_clkgen | lag of the delayed phases | 7.5 ns | 10.7 ns | 5.6 ns | clkgen, commit a53b9fc |
+| kolvi_clkgen | supply current at 64 kHz | 0.12 uA | 0.12 uA | 0.14 uA | clkgen, commit a53b9fc |
+| kolvi_prefilter | bypass gate resistance over vcm +- 0.3 V | 24 to 40 Ohm | 30 to 103 Ohm | 19 to 27 Ohm | bypass_gate, commit 5a72b02 |
 
 Full-scale tone (`make full-scale`, 2026-12-25 at commit a53b9fc, before the control logic was in the
 top, schematic, ss 1.62 V 0 C): 1.2 Vpp
 differential at 490 Hz, peak excursion per side over the last two periods: integrator A 306.9 mV, output
 (integrator B) 304.3 mV. At this frequency A runs 0.9% above the output, as the model predicts (1.9%);
 over all frequencies the model puts A's peak gain at 0.992 of the output's peak gain, which
-`tests/test_capacitors.py` checks in both ranges.
-
-Capacitors (from `model/biquad.py`, 1 kHz range): C1 = C2 = 0.5 pF, C3 = 0.753 pF, C4 = 0.731 pF,
-CA = 7.898 pF, CB = 5.243 pF; the 250 Hz range adds 22.26 pF to CA and 15.79 pF to CB.
+`tests/test_capacitors.py` checks in both capacitor sets.
 
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make` | draws the OTA, runs the flow and builds the event view where they are missing or older than their sources, then runs every bench of the rows at the typical corner and prints their table, in `build/typical`; on a fresh clone at commit 646a2d1 it took 14.6 minutes on 8 cores and 57 minutes of CPU, with a 2-job record running beside it |
+| `make` | draws the OTA, runs the flow and builds the event view where they are missing or older than their sources, then runs every bench of the rows at the typical corner and prints their table, in `build/typical`; on a fresh clone at commit 646a2d1, before the 100 Hz benches, it took 14.6 minutes on 8 cores and 57 minutes of CPU, with a 2-job record running beside it |
 | `make check` | prints `signoff/pending`, draws the OTA, runs the control logic through the OpenROAD flow, builds the event view, runs `signoff run` on `signoff/kolvi_ota.toml` and `signoff/kolvi.toml`, and the tests; this is the test command |
 | `make layout` | draws the OTA into `build/layout` with Magic |
 | `make flow` | `kolvi_ctrl` through the stock OpenROAD flow (sky130hd) into `build/flow` |
 | `make events` | compiles the event view of `kolvi_ctrl` (the flow's final netlist with the kit's cell models) with Icarus into `build/events` |
-| `make convergence` | `passband` and `sequence` at tt under CI's solver options and tight ones, written to `doc/convergence.md` |
+| `make convergence` | `passband`, `range100`, `sequence` and `sequence100` at tt under CI's solver options and under reltol 1e-4, written to `doc/convergence.md` |
+| `make powerup-views` | `powerup` with the logic as events beside its transistors at tt, ss and ff, and both again at half the time step at tt, written to `doc/powerup_views.md` |
 | `make cpu` | CPU per ms of circuit of a 0.5 ms run with each view of the logic |
 | `make full-scale` | the full-scale 490 Hz tone at ss 1.62 V 0 C, with both integrators' peak swing |
-| `make response` | the whole filter's response to a sum of tones in both ranges at tt, the transistor points of the response plot |
+| `make response` | the whole filter's response to a sum of tones in the three ranges at tt, the transistor points of the response plot |
 | `make thd-transistors` | the whole filter's THD at 200 Hz and 1.2 Vpp at tt, ss and ff beside the model's, written to `doc/thd_transistors.md` |
 | `make crossings` | block benches at the corner crossings, written to `doc/crossings.md` |
 | `make mismatch` | 30 mismatch samples at tt, written to `doc/mismatch.md` |
@@ -195,10 +258,10 @@ built with XSPICE and Icarus's `libvvp` (ngspice's `ivlng`), as on this machine.
 | `spice/` | one subcircuit a file: the leaves `kolvi_ota`, `kolvi_switch`, `kolvi_switch_wide`, `kolvi_bias`, `kolvi_vcm`, `kolvi_clkgen`, `kolvi_prefilter`, the parents `kolvi_biquad` and `kolvi`, and two views of `kolvi_ctrl`: its gate-level netlist typed out by `flow/write_spice.py`, and the event view `kolvi_ctrl_events.spice` with the wrapper `kolvi_ctrl_events.sv` that fixes its port order for `d_cosim` |
 | `rtl/` | `kolvi_ctrl.sv`, the control logic, and `ready_counts.py`, which centres its ready counts on the transistors' settling at three corners and checks them against the model's |
 | `flow/` | configuration, constraints and script of the OpenROAD flow, and the SPICE writer of its netlist |
-| `benches/` | ngspice decks and the scripts that read them: `figures.py` for the whole-filter decks, `logic.py` and `flow.py` for the control logic, `range250.py` and `powerup.py` for the benches of runs side by side; the whole-filter fixture `kolvi_top.inc` with `solver.inc`, and the two views of the logic with their clocks, `logic_events.inc` and `logic_gates.inc` |
+| `benches/` | ngspice decks and the scripts that read them: `figures.py` for the whole-filter decks, `logic.py` and `flow.py` for the control logic, `range_cutoff.py` (`range250`, `range100`) and `powerup.py` for runs side by side through `side_by_side.py`; the whole-filter fixture `kolvi_top.inc` with `solver.inc`, and the two views of the logic with their clocks, `logic_events.inc` and `logic_gates.inc` |
 | `model/` | the Python model (`kolvi_model.py`, `run_model.py`, block decks in `model/decks/`), the agreement bench, `biquad.py`, which sizes the capacitors, `write_biquad.py`, which types out the biquad netlist, and `thd_terms.py`, which runs the model's distortion terms one at a time |
 | `layout/` | `kolvi_ota.tcl`, the Magic script that draws the OTA from the kit's device generators, and `plot_layout.py` |
-| `signoff/` | `kolvi.toml` (the whole filter) and `kolvi_ota.toml` (the drawn OTA alone), their locked limits, and the pending list |
-| `records/` | configurations and scripts of the records kept outside CI: the summaries of crossings and mismatch, the convergence record and the CPU time of each view |
+| `signoff/` | `kolvi.toml` (the whole filter) and `kolvi_ota.toml` (the drawn OTA alone), their locked limits and those of the leaves still to be drawn, and the pending list |
+| `records/` | configurations and scripts of the records kept outside CI: the summaries of crossings and mismatch, the convergence record, the power-up record of both views, the 0 V level record and the CPU time of each view |
 | `tests/` | pytest tests, the control logic's testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `model.md`, `design_review.rst` (review cases and their cover), `design_notes.md` (failures met and their fixes), the records and the plots |

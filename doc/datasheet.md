@@ -2,9 +2,11 @@
 
 Kolvi is a fully differential switched-capacitor low-pass filter for the ADC of a wearable ECG and EMG
 recording chip on SKY130. A passive RC prefilter near 10 kHz keeps tones near the 64 kHz clock from
-folding into the band, and a two-integrator biquad sets a Butterworth cutoff of 1 kHz or, with
-`range_sel` high, 250 Hz. It runs from one supply of 1.62 to 1.98 V over 0 to 70 C and draws about
-25 uA. A small control block handles reset and range changes and raises `ready` when the output has
+folding into the band, and a two-integrator biquad sets a Butterworth cutoff of 1 kHz, 250 Hz or
+100 Hz, chosen by the pins `range_sel1` and `range_sel0`. In the 100 Hz range the biquad runs from
+the clock divided by ten with the 1 kHz capacitors, and the prefilter's resistance rises ten times. It
+runs from one supply of 1.62 to 1.98 V over 0 to 70 C and draws about 25 uA. A small control block
+handles reset and range changes, makes the filter clock, and raises `ready` when the output has
 settled.
 
 ```
@@ -15,8 +17,8 @@ inn ──R──┴──────────────┘       │ CA (
                             ┌──►└───────────┘      └───────────┘  │
                             └──────────── C2 (//) ◄───────────────┘
                                          C4 damping around B
-clk ──► kolvi_clkgen ──► ph1 ph1d ph2 ph2d and complements ──► switches, CMFB
-rst_n, range_sel ──► kolvi_ctrl ──► range, int_rst, ready
+clk_filter ──► kolvi_clkgen ──► ph1 ph1d ph2 ph2d and complements ──► switches, CMFB
+clk, rst_n, range_sel1:0 ──► kolvi_ctrl ──► clk_filter (clk or clk/10), bank1, slow, int_rst, ready
 kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 ```
 
@@ -28,9 +30,15 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 | `outp`, `outn` | analog out | differential output of integrator B, common mode VDD/2, to the ADC's sampling capacitors |
 | `clk` | digital in | 64 kHz clock, any duty cycle near 50% |
 | `rst_n` | digital in | asynchronous reset, active low; empties both integrators |
-| `range_sel` | digital in | 0 selects the 1 kHz range, 1 the 250 Hz range; asynchronous to `clk` |
+| `range_sel1`, `range_sel0` | digital in | range code, asynchronous to `clk` (table below) |
 | `ready` | digital out | high when the output has settled after a reset release or a range change |
 | `vdd`, `vss` | supply | 1.62 to 1.98 V |
+
+| `range_sel1` | `range_sel0` | Cutoff | Filter clock | Capacitors | Prefilter |
+|---|---|---|---|---|---|
+| 0 | 0 | 1 kHz | 64 kHz | C1 to C4, CA, CB | fast section, pole near 10 kHz |
+| 0 | 1 | 250 Hz | 64 kHz | bank 1 in parallel with CA and CB | fast section |
+| 1 | x | 100 Hz | 6.4 kHz | C1 to C4, CA, CB | both sections, pole near 1 kHz |
 
 ## Operating conditions
 
@@ -57,77 +65,118 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist, logic | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | clock running, inputs at rest | | 25.2 | | uA | extracted, transistors | F |
-| DC gain | 1 kHz range, slope from 0 to +100 mV | -0.114 | -0.095 | -0.076 | dB | extracted, events | F |
-| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | -0.001 | 0.019 | 0.035 | dB | extracted, events | F |
-| Same, 4 mismatch samples at tt | 1 kHz range | 0.017 | | 0.023 | dB | extracted, events | F |
-| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.017 | | dB | extracted, events | F |
+| Supply current | clock running, inputs at rest | | 25.3 | | uA | extracted, transistors | F |
+| DC gain | 1 kHz range, slope from the 0 V level to +100 mV | -0.116 | -0.095 | -0.077 | dB | extracted, events | F |
+| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | -0.001 | 0.019 | 0.037 | dB | extracted, events | F |
+| Same, 4 mismatch samples at tt | 1 kHz range | 0.021 | | 0.028 | dB | extracted, events | F |
+| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.018 | | dB | extracted, events | F |
+| Gain at 100 Hz less DC gain, plus 3 dB | 100 Hz range, tt only | | 0.018 | | dB | extracted, events | F |
+| Gain at the cutoff less DC gain, plus 3 dB | 1 kHz range | -0.018 | 0.001 | 0.022 | dB | model | F |
+| Same | 250 Hz range | -0.034 | -0.001 | 0.031 | dB | model | F |
+| Same | 100 Hz range | -0.018 | 0.001 | 0.022 | dB | model | F |
 | Output offset | untrimmed, 30 mismatch samples at tt | | 3.47 sigma | 7.89 worst | mV | extracted, events | C |
-| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.9 | -86.9 | dBc | model | F |
+| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.8 | -86.8 | dBc | model | F |
 | THD | same, output read once a clock period | -96.1 | -96.1 | -83.8 | dBc | extracted, events | D |
 | Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | F |
-| Output noise | same, at 70 C | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | F |
-| Dynamic range | 1.2 Vpp over the noise at 70 C | 75.2 | 75.7 | 76.1 | dB | model | F |
+| Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | F |
+| Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | F |
+| Same, at 70 C | 250 Hz range | 36.7 | 38.1 | 39.8 | uV rms | model, estimate | F |
+| Output noise | 0.5 Hz to 100 Hz, 100 Hz range | 58.4 | 64.4 | 73.0 | uV rms | model, estimate | F |
+| Same, at 70 C | 100 Hz range | 65.6 | 69.1 | 73.0 | uV rms | model, estimate | F |
+| Dynamic range | 1.2 Vpp over the noise at 70 C, 1 kHz range | 75.2 | 75.7 | 76.1 | dB | model | F |
+| Same | 250 Hz range | 80.6 | 80.9 | 81.3 | dB | model | F |
+| Same | 100 Hz range | 75.3 | 75.8 | 76.2 | dB | model | F |
 | Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.1 | -19.5 | -17.6 | dB | model | F |
 | Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.4 | -19.8 | -17.9 | dB | model | F |
+| Alias of a tone next to the clock | 250 Hz range, 63.75 and 64.25 kHz into 250 Hz, the larger | -21.3 | -19.6 | -17.8 | dB | model | F |
+| Same | 100 Hz range, 6.3 and 6.5 kHz into 100 Hz, the larger | -21.1 | -19.4 | -17.6 | dB | model | F |
+| Prefilter pole | 1 kHz and 250 Hz ranges, with C1's loading | 7.87 | 9.58 | 11.94 | kHz | model | F |
+| Same | 100 Hz range | 0.79 | 0.96 | 1.20 | kHz | model | F |
+| Prefilter bypass gate | resistance over vcm +- 0.3 V | 19 | | 103 | Ohm | schematic | B |
 | Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | F |
 | Model less transistors, gain at 1 kHz | 1 kHz range | -0.008 | -0.008 | -0.002 | dB | model and extracted, events | F |
 | OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | F |
 | OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | F |
-| OTA phase margin | worst of both phases, ranges and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | F |
+| OTA phase margin | worst of both phases, capacitor sets and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | F |
 | Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | F |
-| Output common mode at the end of reset | fast and slow supply ramps | 1.05 | 2.87 | 3.71 | mV from VDD/2 | extracted, transistors | F |
+| Output common mode at the end of reset | fast and slow supply ramps | 0.58 | 2.85 | 4.27 | mV from VDD/2 | extracted, transistors | F |
 | Bias current, each output | | 0.813 | 1.003 | 1.303 | uA | schematic | F |
 | Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.575 | us | schematic | F |
 
+The 100 Hz range shares every part with the 1 kHz range, so its figures repeat that range's at a
+tenth of the frequency. The prefilter's pole in it sits a little below a tenth of the fast pole,
+because C1 loads the slow prefilter ten times less often.
+
 Runs:
 
-- F: `.ci/run` on a clean clone at commit f447e44, 30.2 minutes, green (README, Results).
-- C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events (`doc/mismatch.md`).
-- D: `make thd-transistors` at commit 2aca73a (`doc/thd_transistors.md`), with the ready counts of
-  before commit ffa5edf, which the tone does not see.
+- F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green (README, Results).
+- C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events, before the 100 Hz range
+  (`doc/mismatch.md`).
+- D: `make thd-transistors` at commit 2aca73a (`doc/thd_transistors.md`), before the 100 Hz range,
+  with `xtrtol=7`, which sets a false floor near -84 dBc at ss; the record is to be renewed.
+- B: `signoff sim signoff/kolvi.toml bypass_gate` at the three corners, commit 5a72b02.
 
 ## Timing
 
 `kolvi_ctrl` runs on `clk` and keeps the integrators empty whenever they could hold charge that no
 longer belongs to the input. `rst_n` sets `int_rst` and clears `ready` at once, without a clock, and
-its release passes two flops. `range_sel` passes two flops of its own, and every change of the
-synchronised value starts a pulse of `int_rst` in which `range` switches. When `int_rst` releases,
-a count for the selected range starts, and `ready` rises at its end. Each count is centred in the
-1 ms that follows the output's settling to 0.1% on transistors at the three corners
+its release passes two flops. Each range pin passes two flops of its own, and every change of the
+synchronised code starts a pulse of `int_rst`. One period into the pulse the bank and the prefilter
+section take the new range, the filter clock moves to its new source where the range needs it, and
+the pulse then holds for four whole periods of the new filter clock, so that every switched
+capacitor is emptied in whole phases. A code that changes again during the pulse restarts it. When
+`int_rst` releases, a count for the selected range starts, and `ready` rises at its end. Each count
+is centred in the 1 ms that follows the output's settling to 0.1% on transistors at the three corners
 (`rtl/ready_counts.py`).
+
+The filter clock `clk_filter` is `clk` passed through the kit's clock gate in the 1 kHz and 250 Hz
+ranges, and `clk` divided by ten, five periods high and five low, in the 100 Hz range. The two
+sources are joined only while both are low, so no phase of `clk_filter` is cut short at a switch.
 
 | Event | Timing | Unit |
 |---|---|---|
 | `rst_n` low to `int_rst` high and `ready` low | asynchronous, gate delays | |
-| `rst_n` high to `int_rst` low | 6 | clock periods |
-| `range_sel` change to `int_rst` high | 2 to 3 | clock periods |
-| `int_rst` pulse at a range change, `range` switching at its second period | 4 | clock periods |
+| `rst_n` high to `int_rst` low, 1 kHz or 250 Hz range | 7 | clock periods |
+| `rst_n` high to `int_rst` low, 100 Hz range | 50 | clock periods |
+| range pin change to `int_rst` high | 2 to 3 | clock periods |
+| `int_rst` pulse, change between 1 kHz and 250 Hz | 5 | clock periods |
+| `int_rst` pulse, change into 100 Hz | 48 | clock periods |
+| `int_rst` pulse, change out of 100 Hz | 7 to 16, with the phase of the divided clock | clock periods |
 | `int_rst` low to `ready` high, 1 kHz range | 137 (2.14 ms) | clock periods |
 | `int_rst` low to `ready` high, 250 Hz range | 453 (7.08 ms) | clock periods |
+| `int_rst` low to `ready` high, 100 Hz range | 1084 (16.94 ms) | clock periods |
 
-The `sequence` bench judges these times in the whole filter with the logic as events, once per event
-(row `ready_margin`, 0 to 1000 us from the output settling within 0.1% to `ready`). In run F the
-output settled 1632 to 1648 us after the release of `int_rst` in the 1 kHz range and 6570 to 6601 us
-in the 250 Hz range, and the margins were:
+The release and pulse lengths were read from the `sequence` and `sequence100` runs at tt of run F,
+and the pulse out of the 100 Hz range from the logic bench, whose changes fall at every phase of the
+divided clock.
+
+The `sequence` and `sequence100` benches judge these times in the whole filter with the logic as
+events, once per event (rows `ready_margin` and `ready_margin_100`, 0 to 1000 us from the output
+settling within 0.1% to `ready`). The output is read as the ADC reads it, once a filter clock period
+0.5 us before ph1 ends, so in the 100 Hz range every margin moves in steps of 156.25 us. In run F the
+output settled 1648 to 1664 us after the release of `int_rst` in the 1 kHz range, 6585 us in the
+250 Hz range and 16484 us in the 100 Hz range, and the margins were:
 
 | Event | tt | ss | ff | Unit |
 |---|---|---|---|---|
-| release of `rst_n`, 1 kHz range, 100 mV DC | 500.0 | 500.0 | 500.0 | us |
-| change to 250 Hz | 484.4 | 515.6 | 500.0 | us |
-| change back to 1 kHz, 100 mV step one clock before | 500.0 | 515.6 | 500.0 | us |
+| `sequence`: release of `rst_n`, 1 kHz range, 100 mV DC | 500.0 | 500.0 | 500.0 | us |
+| `sequence`: change to 250 Hz | 500.0 | 500.0 | 500.0 | us |
+| `sequence`: change back to 1 kHz, 100 mV step one clock before | 500.0 | 500.0 | 500.0 | us |
+| `sequence100`: release of `rst_n`, 100 Hz range, 100 mV DC | 468.4 | 468.4 | 468.4 | us |
+| `sequence100`: change to 1 kHz | 500.0 | 500.0 | 484.4 | us |
+| `sequence100`: change back to 100 Hz, 100 mV step one clock before | 468.8 | 468.8 | 468.8 | us |
 
-Against reltol 1e-4 the solver options of these runs move each settling time by at most one clock
-period (`doc/convergence.md`).
+`doc/convergence.md` gives the numerical error of these settling times under tighter solver options.
 
-The output is held by integrator B and changes twice in each clock period. ph1 follows the high
-half of `clk` and ph2 the low half, each after a non-overlap gap of 12 to 23 ns. At the start of ph1
-C2 and C4 connect to the output and it steps, and at the start of ph2 integrator B takes its new
-charge. The ADC should sample late in either phase, in the last 6 us before the `clk` edge that ends
-it. At ss with 0.6 V of differential DC the output stepped 107.4 mV at
-the start of ph1 and settled within 0.1 mV in 1.60 us, and 14.1 mV in 1.01 us at the start of ph2,
-which leaves 6.17 us of each phase to sample in (bench `sampling`, `signoff sim` at commit 1fc3027,
-before the control logic was in the top, a record older than this issue's runs).
+The output is held by integrator B and changes twice in each filter clock period. ph1 follows the high
+half of `clk_filter` and ph2 the low half, each after a non-overlap gap of 12 to 23 ns. At the start of
+ph1 C2 and C4 connect to the output and it steps, and at the start of ph2 integrator B takes its new
+charge. The ADC should sample late in either phase, in the last 6 us before the `clk_filter` edge that
+ends it. At ss with 0.6 V of differential DC in the 1 kHz range the output stepped 107.4 mV at the
+start of ph1 and settled within 0.1 mV in 1.60 us, and 14.1 mV in 1.01 us at the start of ph2, which
+leaves 6.17 us of each phase to sample in (bench `sampling`, `signoff sim` at commit 1fc3027, before the
+control logic was in the top, a record older than the others here). In the 100 Hz range each phase
+lasts 78 us, and the same settling leaves about 76 us.
 
 ## Layout
 
@@ -136,17 +185,22 @@ Only the OTA is drawn so far (`layout/kolvi_ota.tcl`). Its extracted netlist sta
 | Part | Area | Source |
 |---|---|---|
 | `kolvi_ota`, drawn, each of two | 13,482 um2 (135.5 by 99.5 um) | Magic, `make layout` |
-| `kolvi_ctrl`, placed and routed | 4,900 um2 (70 by 70 um die, 967 um2 of cells) | OpenROAD, `make flow` |
+| `kolvi_ctrl`, placed and routed | 4,900 um2 (70 by 70 um die, 2,185 um2 of cells) | OpenROAD, `make flow`, run F |
 | MIM plates of the biquad, prefilter, vcm and clock generator | 72,700 um2 | sum of w times l in the netlists |
+| MIM plates of the Miller capacitors, both OTAs | 8,600 um2 | same |
+| res_high_po_0p35 bodies, the prefilter's slow sections | 1,768 um2 (2 times 36 segments of 0.35 by 70.15 um) | same |
+| res_high_po_0p35 bodies, all other resistors | 744 um2 | same |
+
+The 100 Hz range adds the prefilter's two slow sections and their bypass gates, and no capacitor.
 
 ![kolvi_ota layout](kolvi_ota_layout.png)
 
 ## Curves
 
-![Response of both ranges at tt](response.png)
+![Response of the three ranges at tt](response.png)
 
 The lines are the fitted model at tt of run F in each range, and the points the whole filter's
-response to a sum of tones at tt with the logic as events (`make response` at commit ffa5edf).
+response to a sum of tones at tt with the logic as events (`make response` at commit f5ff9d0).
 
 The output noise, the THD spectrum and the aliasing below come from the same fit of run F.
 
@@ -161,6 +215,7 @@ OTA A's folded white noise set the floor.
 
 ![Aliasing](aliasing.png)
 
-A tone near the clock folds into the band with the prefilter's attenuation only, about 17 to 21 dB at
-63 and 65 kHz. The system must keep such tones out ahead of the filter, or accept them at that level.
-
+A tone near the filter clock folds into the band with the prefilter's attenuation only, about 17 to
+21 dB at the corners: tones near 64 kHz in the 1 kHz and 250 Hz ranges, and near 6.4 kHz in the 100 Hz
+range, where the slow prefilter's pole near 1 kHz takes the place of the fast one near 10 kHz. The
+system must keep such tones out ahead of the filter, or accept them at that level.
