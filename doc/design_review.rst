@@ -283,7 +283,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        10 us ramp did not agree with the transistors' within 0.5 mV at every time step (the
        transistors' own figure moves 0.5 mV with the step), so ``powerup`` keeps the transistors. The
        0 V level is read from the tone window's mean in ``passband``, ``range250`` and ``range100``.
-       CI's time stands in ``signoff/pending`` with its figures.
+       The clean-clone CI at commit a68cada took 70.7 minutes and 342 minutes of CPU, and stands in
+       ``signoff/pending`` with its figures.
      - ``doc/powerup_views.md``; ``doc/design_notes.md``; CI's CPU time in the README
    * - R31
      - The transistor THD record is set by the time step, and the model's THD by its fit's resolution.
@@ -319,7 +320,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - serious
      - The 100 Hz runs were timed before their limits were set, and the CPU comes from the tone
        window's mean. A sine bench clock was tried and halved the time points, but the logic then saw
-       its edges up to 2 us late. CI's time stands in ``signoff/pending``.
+       its edges up to 2 us late. In the clean-clone CI at commit a68cada ``sequence100`` took 18
+       CPU-minutes a corner and ``range100`` about 29, and CI's time stands in ``signoff/pending``.
      - CI's CPU time in the README; ``doc/design_notes.md``
    * - R37
      - The prefilter's bypass gate is in the signal path of the two signed-off ranges, and a minimum gate

@@ -400,3 +400,13 @@ here; `make convergence` holds the numerical error of these crossings.
 it, and `sequence100` logged 825 such errors. `sequence` ran past its 60-minute limit. The tight
 setting keeps trtol at 7 with reltol 1e-4, as the record at commit ffa5edf did, and the trtol of 1
 stands open in `signoff/pending`. CI's own runs showed no such error.
+
+**CI doubled its CPU.** The clean-clone `.ci/run` at commit a68cada was green but took 70.7 minutes
+of wall time and 342 minutes of CPU on 8 cores, against 34.3 and 196 at commit f450dbd. `ps`, read
+every 20 s during the run, put 54 CPU-minutes in `sequence100`, 43 in `range250` and `range100`
+together and 76 in `powerup` and its planted fault, whose logic now has 2,413 transistors in place of
+1,356 (the divider, the clock gate and a second clock tree of `clkbuf_16` cells). Two findings on the
+way. An event-view run can take more CPU than wall time, because `d_cosim` runs Icarus in a thread of
+its own: the `range100` tone run took 1,135 s of CPU in 14 minutes. And a run's CPU grows when the
+cores are shared: a 3 ms run into the 1 kHz range took 164 s alone and 240 s beside eight other runs,
+with the same 28,071 time points. CI stands over its aims in `signoff/pending`.
