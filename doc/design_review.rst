@@ -321,7 +321,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - The 100 Hz runs were timed before their limits were set, and the CPU comes from the tone
        window's mean. A sine bench clock was tried and halved the time points, but the logic then saw
        its edges up to 2 us late. In the clean-clone CI at commit a68cada ``sequence100`` took 18
-       CPU-minutes a corner and ``range100`` about 29, and CI's time stands in ``signoff/pending``.
+       CPU-minutes a corner, and ``range250`` and ``range100`` 43 together, and CI's time stands in
+       ``signoff/pending``.
      - CI's CPU time in the README; ``doc/design_notes.md``
    * - R37
      - The prefilter's bypass gate is in the signal path of the two signed-off ranges, and a minimum gate
