@@ -146,8 +146,9 @@ A whole-filter run's cost is set by its view of the logic and by the edges of th
 each of which is a cluster of small time steps. `make cpu` at commit f447e44 read 45.5 s of CPU per ms
 of circuit with the logic as events and 362.8 s with its transistors (1,356 transistors then; the
 logic now has 2,413). In the 100 Hz range the bench clock still runs, because the logic divides and
-counts it. Runs of 3 ms at tt into each range on an otherwise idle machine (scratch decks at commit
-9a6e5df) took 164 s of CPU into 1 kHz and 55 s into 100 Hz, 28,071 and 11,129 time points.
+counts it. Runs of 3 ms at tt into each range, side by side with at most two other short runs on the
+machine (scratch copies of `benches/range_part.sp` on the tree of commit 5a72b02), took 164 s of CPU
+into 1 kHz and 55 s into 100 Hz, 28,071 and 11,129 time points.
 
 Before the 100 Hz range, a clean clone's `.ci/run` at commit f450dbd with an empty HOME on 8 cores took
 34.3 minutes of wall time and 196 minutes of CPU (11,669 s user, 117 s system, `/usr/bin/time -v`).

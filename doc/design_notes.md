@@ -408,5 +408,5 @@ together and 76 in `powerup` and its planted fault, whose logic now has 2,413 tr
 1,356 (the divider, the clock gate and a second clock tree of `clkbuf_16` cells). Two findings on the
 way. An event-view run can take more CPU than wall time, because `d_cosim` runs Icarus in a thread of
 its own: the `range100` tone run took 1,135 s of CPU in 14 minutes. And a run's CPU grows when the
-cores are shared: a 3 ms run into the 1 kHz range took 164 s alone and 240 s beside eight other runs,
-with the same 28,071 time points. CI stands over its aims in `signoff/pending`.
+cores are shared: a 3 ms run into the 1 kHz range took 164 s with at most two other short runs on the
+machine and 240 s beside eight other runs, with the same 28,071 time points. CI stands over its aims in `signoff/pending`.
