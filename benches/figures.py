@@ -427,6 +427,12 @@ def sequence(time, columns, lead=0.5e-6, **options):
     return [event["margin_us"] for event in sequence_events(time, columns, lead, **options)]
 
 
+def print_figures(result):
+    """Each figure as the 'name = number' line that signoff reads."""
+    for name, value in result.items():
+        print(f"{name} = {value:.6g}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("bench", choices=sorted(VECTORS_PER_BENCH))
@@ -496,8 +502,7 @@ def main(argv=None):
     except BadWaveform as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(result)
     return 0
 
 

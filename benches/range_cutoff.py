@@ -85,8 +85,7 @@ def main(argv=None):
     except (ModelError, netlist.NetlistError, figures.BadWaveform) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    for name, value in result.items():
-        print(f"{name} = {value:.6g}")
+    figures.print_figures(result)
     return 0
 
 

@@ -66,3 +66,53 @@ def test_range_figures_read_gain_offset_and_zero(name, divide):
     assert result["zero_mv"] == pytest.approx(1.2, rel=1e-6)
     hold = 1.0 if setting.sampled else math.sin(math.pi * tone / 64e3) / (math.pi * tone / 64e3)
     assert result["fc_error_db"] == pytest.approx(20 * math.log10(0.5 * hold) + 3, abs=0.01)
+
+
+class FakeRun:
+    folder = Path(".")
+
+
+def test_range_main_prints_its_figures(monkeypatch, capsys):
+    setting = range_cutoff.RANGES["100"]
+    stop = setting.settle + 2 / setting.tone + 0.5e-3
+    waves = {
+        "step": held(stop, lambda t: -0.1 + 0 * t, 10),
+        "tone": held(stop, lambda t: 0.05 * np.sin(2 * math.pi * 100 * t), 10),
+    }
+    monkeypatch.setattr(range_cutoff.spice, "Run", FakeRun)
+    monkeypatch.setattr(range_cutoff.side_by_side, "simulate", lambda *args: waves)
+    assert range_cutoff.main(["100"]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert {line.split(" = ")[0] for line in lines} == {"dc_gain", "tone_gain", "fc_error_db", "offset_mv"}
+
+
+def test_range_main_fails_on_a_short_run(monkeypatch, capsys):
+    setting = range_cutoff.RANGES["100"]
+    waves = {
+        "step": held(setting.settle + 0.5e-3, lambda t: -0.1 + 0 * t, 10),
+        "tone": held(setting.settle + 5e-3, lambda t: 0.05 * np.sin(2 * math.pi * 100 * t), 10),
+    }
+    monkeypatch.setattr(range_cutoff.spice, "Run", FakeRun)
+    monkeypatch.setattr(range_cutoff.side_by_side, "simulate", lambda *args: waves)
+    assert range_cutoff.main(["100"]) == 1
+    assert capsys.readouterr().out == ""
+
+
+def ramp_waves(cm):
+    time = np.linspace(0, 1.2e-3, 1201)
+    supply = np.minimum(time / 1e-3, 1.0) * 1.8
+    columns = {"cm_a": np.full_like(time, 0.9 + cm), "cm_b": np.full_like(time, 0.9), "supply": supply,
+               "int_rst": supply.copy(), "int_rst_b": np.zeros_like(time), "ready": np.zeros_like(time)}
+    return time, columns
+
+
+def test_powerup_main_prints_each_ramp_and_the_worse(monkeypatch, capsys):
+    waves = {"ramp_fast": ramp_waves(0.003), "ramp_slow": ramp_waves(-0.001)}
+    monkeypatch.setattr(powerup.spice, "Run", FakeRun)
+    monkeypatch.setattr(powerup.side_by_side, "simulate", lambda *args: waves)
+    assert powerup.main([]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["cm_error_fast_mv"]) == pytest.approx(3.0, rel=1e-3)
+    assert float(printed["cm_error_slow_mv"]) == pytest.approx(1.0, rel=1e-3)
+    assert float(printed["cm_error_mv"]) == pytest.approx(3.0, rel=1e-3)
+    assert "int_rst_droop_fast_mv" in printed and "ready_slow_mv" in printed

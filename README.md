@@ -60,7 +60,9 @@ The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true 
 commit a68cada (run "CI a68cada"), under `/usr/bin/time -v` on 8 cores. It ended green: SIGNOFF
 PASS for `signoff/kolvi_ota.toml` (2 of 2 layout faults caught by LVS) and SIGNOFF PASS for
 `signoff/kolvi.toml`, with all 24 rows met and 6 of 6 planted faults caught, and 375 tests passed.
-The commits after it change documents and records only.
+The commits after it change documents and records, and move the printing of the figures of three
+bench scripts into one function of `benches/figures.py`, with tests of two scripts' output; the
+tests at the last commit were run with pytest alone (378 passed), not with a second CI run.
 
 | Row | Limit | Worst | Where | Logic | Status |
 |---|---|---|---|---|---|
