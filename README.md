@@ -130,6 +130,28 @@ um2 (w times l in the netlists) and the Miller capacitors of both OTAs 8,600 um2
 segments of 70.15 um; the resistor bodies of the whole filter cover 2,512 um2, of which the slow
 sections take 1,768 um2.
 
+![Response of the three ranges at tt](doc/response.png)
+
+The lines are the model's tt fit of run CI a68cada and the points the whole filter's response to a
+sum of tones at tt with the logic as events (`make response` at commit f5ff9d0).
+
+### Timing
+
+`kolvi_ctrl` synchronises `rst_n` and each range pin through two flops. At a reset release or a change
+of the synchronised code it raises `int_rst`, switches the bank, the prefilter section and the filter
+clock one period later, and holds `int_rst` for four whole periods of the new filter clock. The filter
+clock is `clk` through the kit's clock gate in the 1 kHz and 250 Hz ranges and `clk` divided by ten,
+five periods high and five low, in the 100 Hz range, and the two sources are joined only while both
+are low. `ready` rises when the count of the range, started at the release of `int_rst`, ends.
+
+| Range | Filter clock | `int_rst` after a change into the range | Count from the release of `int_rst` to `ready` |
+|---|---|---|---|
+| 1 kHz | 64 kHz | 5 periods of `clk` (7 to 16 out of 100 Hz) | 137 periods (2.14 ms) |
+| 250 Hz | 64 kHz | 5 periods (7 to 16 out of 100 Hz) | 453 periods (7.08 ms) |
+| 100 Hz | 6.4 kHz | 48 periods | 1084 periods (16.94 ms) |
+
+The datasheet has the full timing table and the margins of each event.
+
 ### Power-up with each view of the logic
 
 `make powerup-views` ran `powerup` with the logic as events beside its transistors at tt, ss and ff
