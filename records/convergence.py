@@ -76,49 +76,71 @@ def simulate(tree, out, log):
         stream.write(f"exit {result.returncode}\n")
 
 
-def read_run(out):
-    """The cutoff errors and the sequence events of one signoff sim folder."""
+def voided_reason(log, bench):
+    """What the sim log says of a run that printed no figure, or a plain note where it says nothing."""
+    prefix = f"{bench} {CORNER}: "
+    if log is not None and Path(log).is_file():
+        for line in Path(log).read_text(errors="replace").splitlines():
+            if line.startswith(prefix) and "=" not in line:
+                return line[len(prefix):].strip()
+    return "no figure and no reason in the log"
+
+
+def read_run(out, log=None):
+    """The cutoff errors and the sequence events of one signoff sim folder. A bench that signoff voided
+    gives None in place of its figures, and its reason from the sim log under "voided"."""
     spec = Path(out) / "spec"
-    fc_errors = {}
+    fc_errors, voided, events = {}, {}, []
     for bench in CUTOFF_BENCHES:
-        value = summarise.printed(spec / bench / CORNER, "fc_error_db")
-        if value is None:
-            raise BadRecord(f"{spec / bench / CORNER} printed no fc_error_db")
-        fc_errors[bench] = value
-    events = []
+        fc_errors[bench] = summarise.printed(spec / bench / CORNER, "fc_error_db")
+        if fc_errors[bench] is None:
+            voided[bench] = voided_reason(log, bench)
     for bench in SEQUENCE_BENCHES:
-        try:
-            time, columns = figures.read_wrdata(spec / bench / CORNER / "sequence.dat",
-                                                figures.VECTORS_PER_BENCH["sequence"])
-            found = figures.sequence_events(time, columns)
-        except figures.BadWaveform as error:
-            raise BadRecord(f"{bench}: {error}") from None
-        if len(found) != len(EVENTS[bench]):
-            raise BadRecord(f"{bench} has {len(found)} events, not {len(EVENTS[bench])}")
+        path = spec / bench / CORNER / "sequence.dat"
+        if not path.is_file():
+            voided[bench] = voided_reason(log, bench)
+            found = [None] * len(EVENTS[bench])
+        else:
+            try:
+                time, columns = figures.read_wrdata(path, figures.VECTORS_PER_BENCH["sequence"])
+                found = figures.sequence_events(time, columns)
+            except figures.BadWaveform as error:
+                raise BadRecord(f"{bench}: {error}") from None
+            if len(found) != len(EVENTS[bench]):
+                raise BadRecord(f"{bench} has {len(found)} events, not {len(EVENTS[bench])}")
         for (name, ratio), event in zip(EVENTS[bench], found):
             events.append({"bench": bench, "name": name,
                            "tolerance_us": 0.5e6 * ratio / figures.CLOCK_HZ,
-                           "settling_us": 1e6 * (event["settled"] - event["release"]),
-                           "margin_us": event["margin_us"]})
-    return {"fc_error_db": fc_errors, "events": events}
+                           "settling_us": None if event is None else 1e6 * (event["settled"] - event["release"]),
+                           "margin_us": None if event is None else event["margin_us"]})
+    if not fc_errors and not events:
+        raise BadRecord(f"{out} holds no run")
+    return {"fc_error_db": fc_errors, "events": events, "voided": voided}
+
+
+def difference(a, b):
+    return None if a is None or b is None else a - b
 
 
 def compare(ci, tight):
-    """Moves of each figure under CI's options against the tight ones, and those beyond tolerance."""
+    """Moves of each figure under CI's options against the tight ones, those beyond tolerance, and the
+    benches that one of the two runs lost."""
     if [(e["bench"], e["name"]) for e in ci["events"]] != [(e["bench"], e["name"]) for e in tight["events"]]:
         raise BadRecord("CI's run and the tight run hold different events")
-    moves = {"fc_error_db": {bench: ci["fc_error_db"][bench] - tight["fc_error_db"][bench]
+    moves = {"fc_error_db": {bench: difference(ci["fc_error_db"][bench], tight["fc_error_db"][bench])
                              for bench in ci["fc_error_db"]},
-             "settling_us": [a["settling_us"] - b["settling_us"]
+             "settling_us": [difference(a["settling_us"], b["settling_us"])
                              for a, b in zip(ci["events"], tight["events"])]}
     beyond = []
     for bench, move in moves["fc_error_db"].items():
-        if abs(move) > FC_ERROR_TOLERANCE_DB:
+        if move is not None and abs(move) > FC_ERROR_TOLERANCE_DB:
             beyond.append(f"fc_error_db of {bench} moved {move:+.4f} dB")
     for event, move in zip(ci["events"], moves["settling_us"]):
-        if abs(move) > event["tolerance_us"]:
+        if move is not None and abs(move) > event["tolerance_us"]:
             beyond.append(f"the settling of {event['bench']}, {event['name']}, moved {move:+.1f} us")
-    return moves, beyond
+    lost = [f"{bench} was voided in the {setting} run ({reason})"
+            for setting, run in (("CI", ci), ("tight", tight)) for bench, reason in run["voided"].items()]
+    return moves, beyond, lost
 
 
 def signed(value, digits):
@@ -126,18 +148,32 @@ def signed(value, digits):
     return f"{round(value, digits) + 0.0:+.{digits}f}"
 
 
-def markdown(stamp, ci, tight, moves, beyond):
-    rows = [f"| fc_error_db ({bench}), dB | {ci['fc_error_db'][bench]:.4f} | "
-            f"{tight['fc_error_db'][bench]:.4f} | {signed(moves['fc_error_db'][bench], 4)} |"
+def cell(value, digits):
+    return "voided" if value is None else f"{value:.{digits}f}"
+
+
+def signed_cell(value, digits):
+    return "" if value is None else signed(value, digits)
+
+
+def markdown(stamp, ci, tight, moves, beyond, lost):
+    rows = [f"| fc_error_db ({bench}), dB | {cell(ci['fc_error_db'][bench], 4)} | "
+            f"{cell(tight['fc_error_db'][bench], 4)} | {signed_cell(moves['fc_error_db'][bench], 4)} |"
             for bench in CUTOFF_BENCHES]
     for a, b, move in zip(ci["events"], tight["events"], moves["settling_us"]):
-        rows.append(f"| settling after the {a['name']} ({a['bench']}), us | {a['settling_us']:.1f} | "
-                    f"{b['settling_us']:.1f} | {signed(move, 1)} |")
+        rows.append(f"| settling after the {a['name']} ({a['bench']}), us | {cell(a['settling_us'], 1)} | "
+                    f"{cell(b['settling_us'], 1)} | {signed_cell(move, 1)} |")
     for a, b in zip(ci["events"], tight["events"]):
-        rows.append(f"| ready margin after the {a['name']} ({a['bench']}), us | {a['margin_us']:.1f} | "
-                    f"{b['margin_us']:.1f} | {signed(a['margin_us'] - b['margin_us'], 1)} |")
-    verdict = ("Every figure moved less than its tolerance, so CI's options stand."
-               if not beyond else "Beyond tolerance: " + "; ".join(beyond) + ".")
+        rows.append(f"| ready margin after the {a['name']} ({a['bench']}), us | {cell(a['margin_us'], 1)} | "
+                    f"{cell(b['margin_us'], 1)} | {signed_cell(difference(a['margin_us'], b['margin_us']), 1)} |")
+    if beyond:
+        verdict = "Beyond tolerance: " + "; ".join(beyond) + "."
+    elif lost:
+        verdict = "Every figure that both runs read moved less than its tolerance."
+    else:
+        verdict = "Every figure moved less than its tolerance, so CI's options stand."
+    if lost:
+        verdict += " Not compared, because " + "; ".join(lost) + "."
     return f"""<!-- Generated by records/convergence.py from a run of make convergence. -->
 # Numerical error of the cutoff and settling figures
 
@@ -177,14 +213,15 @@ def main(argv=None):
             with ThreadPoolExecutor(max_workers=len(runs)) as pool:
                 list(pool.map(lambda run: simulate(*run), runs))
         stamp = summarise.read_stamp(folder / "stamp")
-        ci, tight = read_run(folder / "ci"), read_run(folder / "tight")
-        moves, beyond = compare(ci, tight)
+        ci = read_run(folder / "ci", folder / "ci.log")
+        tight = read_run(folder / "tight", folder / "tight.log")
+        moves, beyond, lost = compare(ci, tight)
     except (BadRecord, summarise.BadRecord, subprocess.CalledProcessError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    args.out.write_text(markdown(stamp, ci, tight, moves, beyond))
-    print(f"{args.out}: " + ("within tolerance" if not beyond else "; ".join(beyond)))
-    return 0 if not beyond else 1
+    args.out.write_text(markdown(stamp, ci, tight, moves, beyond, lost))
+    print(f"{args.out}: " + ("within tolerance" if not (beyond or lost) else "; ".join(beyond + lost)))
+    return 0 if not (beyond or lost) else 1
 
 
 if __name__ == "__main__":

@@ -14,11 +14,11 @@ def run(fc_errors, settling, margins=None):
     events = [{"bench": bench, "name": name, "tolerance_us": tolerance, "settling_us": value,
                "margin_us": margin}
               for (bench, name, tolerance), value, margin in zip(names, settling, margins)]
-    return {"fc_error_db": dict(zip(convergence.CUTOFF_BENCHES, fc_errors)), "events": events}
+    return {"fc_error_db": dict(zip(convergence.CUTOFF_BENCHES, fc_errors)), "events": events, "voided": {}}
 
 
 def test_moves_are_ci_less_tight():
-    moves, beyond = convergence.compare(run([0.0184, 0.02], [1650.0, 16500.0]),
+    moves, beyond, lost = convergence.compare(run([0.0184, 0.02], [1650.0, 16500.0]),
                                         run([0.0185, 0.021], [1650.0, 16450.0]))
     assert moves["fc_error_db"]["passband"] == pytest.approx(-0.0001)
     assert moves["fc_error_db"]["range100"] == pytest.approx(-0.001)
@@ -28,23 +28,23 @@ def test_moves_are_ci_less_tight():
 
 @pytest.mark.parametrize("ci, tight", [(0.024, 0.018), (0.018, 0.024)])
 def test_fc_error_beyond_tolerance_either_way_names_its_bench(ci, tight):
-    _, beyond = convergence.compare(run([0.02, ci], [1000.0]), run([0.02, tight], [1000.0]))
+    _, beyond, _ = convergence.compare(run([0.02, ci], [1000.0]), run([0.02, tight], [1000.0]))
     assert len(beyond) == 1 and "fc_error_db of range100" in beyond[0]
 
 
 @pytest.mark.parametrize("ci, tight", [([1650.0, 16600.0], [1650.0, 16500.0]),
                                        ([1650.0, 16500.0], [1650.0, 16600.0])])
 def test_settling_beyond_half_a_filter_period_names_its_event(ci, tight):
-    _, beyond = convergence.compare(run([0.02, 0.02], ci), run([0.02, 0.02], tight))
+    _, beyond, _ = convergence.compare(run([0.02, 0.02], ci), run([0.02, 0.02], tight))
     assert beyond == [f"the settling of sequence100, release into 100 Hz, moved {ci[1] - tight[1]:+.1f} us"]
 
 
 def test_one_period_at_64_khz_is_beyond_and_at_6k4_within():
-    _, beyond = convergence.compare(run([0.02, 0.02], [1665.6, 16656.25]),
+    _, beyond, _ = convergence.compare(run([0.02, 0.02], [1665.6, 16656.25]),
                                     run([0.02, 0.02], [1650.0, 16500.0]))
     assert beyond == ["the settling of sequence, release into 1 kHz, moved +15.6 us",
                       "the settling of sequence100, release into 100 Hz, moved +156.2 us"]
-    _, beyond = convergence.compare(run([0.02, 0.02], [1650.0, 16550.0]),
+    _, beyond, _ = convergence.compare(run([0.02, 0.02], [1650.0, 16550.0]),
                                     run([0.02, 0.02], [1650.0, 16500.0]))
     assert beyond == []
 
@@ -54,21 +54,41 @@ def test_unequal_events_fail():
         convergence.compare(run([0.02, 0.02], [1000.0, 2000.0]), run([0.02, 0.02], [1000.0]))
 
 
-def test_a_run_without_its_figures_fails(tmp_path):
-    with pytest.raises(convergence.BadRecord):
-        convergence.read_run(tmp_path)
-    for bench in convergence.CUTOFF_BENCHES:
-        folder = tmp_path / "spec" / bench / convergence.CORNER
-        folder.mkdir(parents=True)
-        (folder / "post.log").write_text("fc_error_db = 0.0185\n")
-    with pytest.raises(convergence.BadRecord):
-        convergence.read_run(tmp_path)
+def test_a_run_without_its_figures_reads_voided_with_the_log_s_reason(tmp_path):
+    log = tmp_path / "tight.log"
+    log.write_text("$ signoff sim ...\npassband tt_1v80_27c: ngspice: Error: time reversal\n"
+                   "range100 tt_1v80_27c: dc_gain=-0.99, fc_error_db=0.02\n")
+    run = convergence.read_run(tmp_path, log)
+    assert run["fc_error_db"] == {"passband": None, "range100": None}
+    assert run["voided"]["passband"] == "ngspice: Error: time reversal"
+    assert run["voided"]["range100"] == "no figure and no reason in the log"
+    assert set(run["voided"]) == set(convergence.BENCHES)
+    assert all(event["settling_us"] is None for event in run["events"])
+
+
+def test_a_garbled_sequence_run_fails(tmp_path):
     for bench in convergence.SEQUENCE_BENCHES:
         folder = tmp_path / "spec" / bench / convergence.CORNER
         folder.mkdir(parents=True)
         (folder / "sequence.dat").write_text("time vd\n0 0\n1 1\n")
     with pytest.raises(convergence.BadRecord):
         convergence.read_run(tmp_path)
+
+
+def test_a_voided_bench_is_listed_and_not_compared():
+    ci = run([0.02, 0.02], [1650.0, 16500.0])
+    tight = run([None, 0.021], [1650.0, None])
+    tight["voided"] = {"passband": "time reversal", "sequence100": "time reversal"}
+    moves, beyond, lost = convergence.compare(ci, tight)
+    assert moves["fc_error_db"]["passband"] is None
+    assert moves["settling_us"] == [0.0, None]
+    assert beyond == []
+    assert lost == ["passband was voided in the tight run (time reversal)",
+                    "sequence100 was voided in the tight run (time reversal)"]
+    text = convergence.markdown({"command": "c", "commit": "0" * 40, "date": "d", "changed": []},
+                                ci, tight, moves, beyond, lost)
+    assert "| fc_error_db (passband), dB | 0.0200 | voided |  |" in text
+    assert "Not compared, because passband was voided" in text
 
 
 def test_signed_differences_keep_their_sign_and_drop_it_on_zero():
