@@ -219,7 +219,7 @@ These records are make targets, too long for CI, and each names its run.
 
 | Record | Command | Run | Content |
 |---|---|---|---|
-| `doc/convergence.md` | `make convergence` | @@CONV | `passband`, `range100`, `sequence` and `sequence100` at tt under CI's solver options and under reltol 1e-4 |
+| `doc/convergence.md` | `make convergence` | commit ffa5edf (the run at commit a68cada: voided, see `signoff/pending`) | `passband` and `sequence` at tt under CI's solver options and under reltol 1e-4; the run at commit a68cada added `range100` and `sequence100`, and signoff voided its tight runs on the Icarus shim's time reversals |
 | `doc/powerup_views.md` | `make powerup-views` | commit d61faf0 | `powerup` with each view of the logic at three corners, and at half the time step at tt (above) |
 | `doc/thd_transistors.md` | `make thd-transistors` | commit 2aca73a, logic as events, two ranges | whole-filter THD at 1.2 Vpp and 200 Hz: -96.1, -83.8 and -93.3 dBc at tt, ss and ff, beside the model's -86.9, -91.1 and -105.7 dBc; the record runs with `xtrtol=7`, which sets a false floor, and stands in `signoff/pending` until it is renewed |
 | `doc/mismatch.md` | `make mismatch` | commit ffa5edf, logic as events, two ranges | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband`: OTA gain 92.19 dB mean, 0.038 dB sigma; cutoff error 0.019 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.47 mV sigma, 7.89 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma; start-up 0 us in every sample |

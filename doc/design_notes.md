@@ -393,13 +393,18 @@ The model settles in 16.56 ms at its slowest corner, 0.5% after the transistors.
 the same reading at all three corners, so the spread that the architecture feared (R25) did not arise
 here; `make convergence` holds the numerical error of these crossings.
 
-**The event view can't run at trtol 1.** `make convergence` was to compare CI's options with reltol
-1e-4 and ngspice's own trtol of 1 for XSPICE decks (`xtrtol=1`). At commit d61faf0 the tight runs of
-`passband` and both `range100` runs stopped on 'time reversal ... in Icarus Shim VPI' errors, 4, 5 and
-12 of them, each where ngspice took back a time point by about 1 ns after the logic had been told of
-it, and `sequence100` logged 825 such errors. `sequence` ran past its 60-minute limit. The tight
-setting keeps trtol at 7 with reltol 1e-4, as the record at commit ffa5edf did, and the trtol of 1
-stands open in `signoff/pending`. CI's own runs showed no such error.
+**The event view can't run under tighter tolerances.** `make convergence` was to compare CI's options
+with reltol 1e-4 and ngspice's own trtol of 1 for XSPICE decks (`xtrtol=1`). At commit d61faf0 the
+tight runs of `passband` and both `range100` runs stopped on 'time reversal ... in Icarus Shim VPI'
+errors, 4, 5 and 12 of them, each where ngspice took back a time point by about 1 ns after the logic
+had been told of it, and `sequence100` logged 825 such errors. `sequence` ran past its 60-minute
+limit. With trtol back at 7 and reltol 1e-4, as the record at commit ffa5edf ran, the tight runs at
+commit a68cada logged 4 such errors in `passband`, 9 and 342 in the two `range100` runs, 3 in
+`sequence` and 244 in `sequence100`, and signoff voided them. `d_cosim` can't take Icarus back in
+time, and since the logic now makes the filter clock it receives an event at every clock edge, each a
+chance for a rejected step to follow it; the record at commit ffa5edf, when the filter clock came
+from the bench, had none. CI's own runs showed no such error, but the numerical error of its cutoff
+and settling figures is not shown for this design, and stands open in `signoff/pending`.
 
 **CI doubled its CPU.** The clean-clone `.ci/run` at commit a68cada was green but took 70.7 minutes
 of wall time and 342 minutes of CPU on 8 cores, against 34.3 and 196 at commit f450dbd. `ps`, read
