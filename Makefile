@@ -15,7 +15,8 @@ JOBS ?= $(shell nproc)
 # about 0.3 GB and one with its transistors about 1.1 GB.
 SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
-LAYOUT_GDS := build/layout/kolvi_ota.gds
+LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/kolvi_*.tcl))
+LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
 FLOW_NETLIST := build/flow/results/sky130hd/kolvi_ctrl/base/6_final.v
 EVENTS := build/events/kolvi_ctrl.vvp
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -33,12 +34,21 @@ pending:
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 
-# OTA layout from the kit's device generators, written to build/layout
+# drawn leaves from the kit's generators and cells, each into build/layout/CELL.gds with its
+# Magic files in build/layout/CELL
 layout:
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/kolvi_ota.tcl < /dev/null
+	mkdir -p build/layout
+	for leaf in $(LEAVES); do \
+	  rm -f build/layout/$$leaf.gds; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$leaf.tcl < /dev/null || exit 1; \
+	  test -s build/layout/$$leaf.gds || { echo "error: layout/$$leaf.tcl wrote no GDS" >&2; exit 1; }; \
+	done
 
-$(LAYOUT_GDS): layout/kolvi_ota.tcl
-	$(MAKE) layout
+build/layout/%.gds: layout/%.tcl
+	mkdir -p build/layout
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
+	test -s $@
 
 # kolvi_ctrl through the stock OpenROAD flow into build/flow, read by the flow and logic benches, the
 # event view and the test of spice/kolvi_ctrl.spice
@@ -85,7 +95,9 @@ MODEL_FIT ?= build/signoff/kolvi/spec/model/$(TYPICAL)/model_fit.json
 RESPONSE_RECORDS ?= build/response
 
 plots: datasheet-plots
-	$(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/kolvi_ota.gds doc/kolvi_ota_layout.png
+	for leaf in $(LEAVES); do \
+	  $(KLAYOUT_PYTHON) layout/plot_layout.py build/layout/$$leaf.gds doc/$${leaf}_layout.png || exit 1; \
+	done
 
 datasheet-plots:
 	@test -n "$(RUN)" || { echo "error: RUN must name the runs for the captions" >&2; exit 1; }

@@ -1,5 +1,5 @@
 # kolvi_ota layout from the kit's device generators, run headless from the project root
-set out [file normalize build/layout]
+set out [file normalize build/layout/kolvi_ota]
 file delete -force $out
 file mkdir $out
 cd $out
@@ -379,7 +379,7 @@ foreach {label where} {ctrl sink.ctrl tail top.tail d1p lo.d1p d1n lo.d1n} {
 }
 
 select top cell
-gds write kolvi_ota.gds
+gds write ../kolvi_ota.gds
 cellname delete "(UNNAMED)"
 writeall force
 quit -noprompt
