@@ -134,14 +134,14 @@ mismatch:
 	{ echo "$$ $$command"; $$command 2>&1; echo "exit $$?"; } | tee build/mismatch/logs/sim.log
 	$(PYTHON) records/summarise.py mismatch records/mismatch.toml build/mismatch --out doc/mismatch.md
 
-# whole-filter THD at 1.2 Vpp and 200 Hz on transistors beside the model's, written to
-# doc/thd_transistors.md; about 12 minutes of CPU a corner, two corners side by side
+# whole-filter THD at 1.2 Vpp and 200 Hz on transistors under two time-step settings beside the
+# model's, written to doc/thd_transistors.md
 THD_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
-THD_JOBS ?= 2
+THD_JOBS ?= 3
 
 thd-transistors:
 	rm -rf build/thd
-	-signoff sim records/thd.toml thd_transistors --corner $(shell echo $(THD_CORNERS) | tr ' ' ',') -j $(THD_JOBS) --out build/thd
+	-signoff sim records/thd.toml thd_transistors thd_transistors_tight --corner $(shell echo $(THD_CORNERS) | tr ' ' ',') -j $(THD_JOBS) --out build/thd
 	$(PYTHON) model/thd_transistors.py --record build/thd --corners $(THD_CORNERS) --command "make thd-transistors"
 
 # passband, range100, sequence and sequence100 at tt under CI's solver options beside reltol 1e-4,

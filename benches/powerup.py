@@ -37,12 +37,13 @@ def main(argv=None):
     parser.add_argument("--view", choices=sorted(VIEWS), default="events")
     parser.add_argument("--step-scale", type=float, default=1.0,
                         help="scale of every largest time step, for the numerical error")
+    parser.add_argument("--ramps", nargs="+", choices=sorted(RAMPS), default=sorted(RAMPS))
     args = parser.parse_args(argv)
     view = VIEWS[args.view]
     names = figures.VECTORS_PER_BENCH["powerup"]
     runs = {f"ramp_{ramp}": {"TRAMP": f"{rise:g}", "STOP": f"{stop:g}", "VIEW": view,
                              "MAXSTEP": f"{step * args.step_scale:g}"}
-            for ramp, (rise, stop, step) in RAMPS.items()}
+            for ramp, (rise, stop, step) in RAMPS.items() if ramp in args.ramps}
     try:
         run = spice.Run()
         waves = side_by_side.simulate(run, TEMPLATE, runs, names, [ROOT / "benches" / f"{view}.inc"])
@@ -53,7 +54,7 @@ def main(argv=None):
             result[f"cm_error_{ramp}_mv"] = single["cm_error_mv"]
             for key, value in figures.reset_hold(time, columns).items():
                 result[key.replace("_mv", f"_{ramp}_mv")] = value
-        result["cm_error_mv"] = max(result[f"cm_error_{ramp}_mv"] for ramp in RAMPS)
+        result["cm_error_mv"] = max(result[f"cm_error_{ramp}_mv"] for ramp in args.ramps)
     except (ModelError, netlist.NetlistError, figures.BadWaveform) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
