@@ -86,8 +86,16 @@ def test_trtol_known_answers():
 def test_every_event_deck_is_found():
     names = {deck.name for deck in EVENT_DECKS}
     assert {"passband.sp", "sequence.sp", "sequence100.sp", "range_part.sp", "powerup_part.sp",
-            "agreement.sp", "thd.sp"} <= names
+            "agreement.sp"} <= names
     assert "supply.sp" not in names
+    # the THD record holds the logic in one range with sources, so that trtol 1 can run
+    assert "thd.sp" not in names
+
+
+def test_thd_record_takes_its_time_step_from_the_setting():
+    text = (ROOT / "model" / "decks" / "thd.sp").read_text()
+    assert re.search(r"^\.options \$TIME_STEP$", text, re.M)
+    assert "xtrtol" not in text
 
 
 @pytest.mark.parametrize("deck", EVENT_DECKS, ids=lambda p: p.name)
