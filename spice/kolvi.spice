@@ -34,6 +34,8 @@ Cw_rst_b int_rst_b vss 20f
 Cw_ibias_a ibias_a vss 30f
 Cw_ibias_b ibias_b vss 30f
 Cw_vcm vcm vss 100f
-Cw_filter_p filter_p vss 20f
-Cw_filter_n filter_n vss 20f
+* the prefilter's outputs to the biquad's C1 switches, with the 50 fF that the prefilter held
+* before it was drawn
+Cw_filter_p filter_p vss 70f
+Cw_filter_n filter_n vss 70f
 .ends kolvi

@@ -118,22 +118,28 @@ XRN2 rn1 rn2 vss sky130_fd_pr__res_high_po_0p35 l=70.15
 XRN3 rn2 rn3 vss sky130_fd_pr__res_high_po_0p35 l=70.15
 XRN4 rn3 outn vss sky130_fd_pr__res_high_po_0p35 l=70.15
 
-* differential capacitor, 28 pF as 4 x 7 pF
-* bottom plates alternate sides so that each side carries half the plate parasitic
-XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-XCD2 outn outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-XCD3 outp outn sky130_fd_pr__cap_mim_m3_1 w=59 l=59
-XCD4 outn outp sky130_fd_pr__cap_mim_m3_1 w=59 l=59
+* differential capacitor, 28 pF as sixteen 29.5 um units
+* The kit's generator clamps a side at 30 um, so the units are drawn and listed one by one. They sit
+* in a four by four array, row by row, with the top plate on outp where row and column add up even,
+* so each side carries half the bottom-plate parasitic.
+XCD1 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD2 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD3 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD4 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD5 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD6 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD7 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD8 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD9 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD10 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD11 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD12 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD13 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD14 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD15 outn outp sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
+XCD16 outp outn sky130_fd_pr__cap_mim_m3_1 w=29.5 l=29.5
 
 * common mode, bottom plate on vss
 XCCP outp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XCCN outn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-
-* estimated loads, not extracted
-* bottom plate of two 7 pF instances at 2% of their value
-CPBP outp vss 0.28p
-CPBN outn vss 0.28p
-* wire to the biquad's C1 switches
-CWP outp vss 50f
-CWN outn vss 50f
 .ends kolvi_prefilter
