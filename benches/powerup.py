@@ -35,18 +35,21 @@ RAMPS = {
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--view", choices=sorted(VIEWS), default="events")
+    parser.add_argument("--gates-on", nargs="+", choices=sorted(RAMPS), default=[], metavar="RAMP",
+                        help="ramps that run the logic's transistors whatever --view says")
     parser.add_argument("--step-scale", type=float, default=1.0,
                         help="scale of every largest time step, for the numerical error")
     parser.add_argument("--ramps", nargs="+", choices=sorted(RAMPS), default=sorted(RAMPS))
     args = parser.parse_args(argv)
-    view = VIEWS[args.view]
+    views = {ramp: VIEWS["gates" if ramp in args.gates_on else args.view] for ramp in args.ramps}
     names = figures.VECTORS_PER_BENCH["powerup"]
-    runs = {f"ramp_{ramp}": {"TRAMP": f"{rise:g}", "STOP": f"{stop:g}", "VIEW": view,
+    runs = {f"ramp_{ramp}": {"TRAMP": f"{rise:g}", "STOP": f"{stop:g}", "VIEW": views[ramp],
                              "MAXSTEP": f"{step * args.step_scale:g}"}
             for ramp, (rise, stop, step) in RAMPS.items() if ramp in args.ramps}
     try:
         run = spice.Run()
-        waves = side_by_side.simulate(run, TEMPLATE, runs, names, [ROOT / "benches" / f"{view}.inc"])
+        includes = [ROOT / "benches" / f"{view}.inc" for view in sorted(set(views.values()))]
+        waves = side_by_side.simulate(run, TEMPLATE, runs, names, includes)
         result = {}
         for name, (time, columns) in waves.items():
             ramp = name.removeprefix("ramp_")

@@ -1,4 +1,4 @@
-"""Plot of the kolvi_ota layout for the documents, drawn from the built GDS."""
+"""Plot of a drawn leaf's layout for the documents, drawn from the built GDS."""
 
 import argparse
 
