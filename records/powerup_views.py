@@ -14,8 +14,9 @@ import summarise  # noqa: E402
 CONFIG = "records/powerup_views.toml"
 CORNERS = ("tt_1v80_27c", "ss_1v62_0c", "ff_1v98_70c")
 VIEWS = {"events": "powerup_events", "gates": "powerup_gates"}
-# the same at half the time step, run at the first corner only
+# the same at half the time step, and the transistors' fast ramp at a quarter of it
 FINE = {"events": "powerup_fine", "gates": "powerup_gates_fine"}
+QUARTER = {"gates": "powerup_gates_quarter"}
 RAMPS = ("fast", "slow")
 FIGURES = ("cm_error", "int_rst_droop", "int_rst_b", "ready")
 # the views agree where the reset common mode differs by no more than this, and the reset holds where
@@ -24,13 +25,13 @@ AGREE_MV = 0.5
 HOLD_MV = 50.0
 
 
-def read_figures(out, benches=VIEWS, corners=CORNERS):
+def read_figures(out, benches=VIEWS, corners=CORNERS, ramps=RAMPS):
     """{(corner, view, ramp): {figure: value}} from one signoff sim folder; a missing figure fails."""
     found = {}
     for corner in corners:
         for view, bench in benches.items():
             folder = Path(out) / "spec" / bench / corner
-            for ramp in RAMPS:
+            for ramp in ramps:
                 entry = {}
                 for figure in FIGURES:
                     value = summarise.printed(folder, f"{figure}_{ramp}_mv")
@@ -41,37 +42,39 @@ def read_figures(out, benches=VIEWS, corners=CORNERS):
     return found
 
 
-def judge(found):
-    """Every disagreement of the views and every reset that did not hold."""
-    faults = []
+def judge(found, fine):
+    """Every disagreement of the views, at either time step, and every reset that did not hold, by ramp."""
+    faults = {ramp: [] for ramp in RAMPS}
     for corner in CORNERS:
         for ramp in RAMPS:
-            events, gates = found[(corner, "events", ramp)], found[(corner, "gates", ramp)]
-            difference = events["cm_error"] - gates["cm_error"]
-            if abs(difference) > AGREE_MV:
-                faults.append(f"{corner} {ramp} ramp: the reset common modes differ by {difference:+.2f} mV")
-            for view, entry in (("events", events), ("gates", gates)):
-                for figure in ("int_rst_droop", "int_rst_b", "ready"):
-                    if entry[figure] > HOLD_MV:
-                        faults.append(f"{corner} {ramp} ramp, {view}: {figure} reads {entry[figure]:.1f} mV")
+            for step, figures in (("", found), (" at half the time step", fine)):
+                events, gates = figures[(corner, "events", ramp)], figures[(corner, "gates", ramp)]
+                difference = events["cm_error"] - gates["cm_error"]
+                if abs(difference) > AGREE_MV:
+                    faults[ramp].append(f"at {corner} the reset common modes differ by {difference:+.2f} mV{step}")
+                for view, entry in (("events", events), ("gates", gates)):
+                    for figure in ("int_rst_droop", "int_rst_b", "ready"):
+                        if entry[figure] > HOLD_MV:
+                            faults[ramp].append(f"at {corner}{step}, {view}: {figure} reads {entry[figure]:.1f} mV")
     return faults
 
 
 def step_moves(found, fine):
-    """How far each view's reset common mode at the first corner moves at half the time step."""
-    corner = CORNERS[0]
-    return {(view, ramp): found[(corner, view, ramp)]["cm_error"] - fine[(corner, view, ramp)]["cm_error"]
-            for view in VIEWS for ramp in RAMPS}
+    """How far each view's reset common mode moves at half the time step, at every corner."""
+    return {key: fine[key]["cm_error"] - found[key]["cm_error"] for key in found}
 
 
 def undecided(moves):
-    """Each figure that half the time step moves by more than a tenth of the agreement, which leaves
-    the agreement undecided."""
-    return [f"at {CORNERS[0]}, the {view} view's {ramp} ramp moved {move:+.2f} mV at half the time step"
-            for (view, ramp), move in moves.items() if abs(move) > AGREE_MV / 10]
+    """By ramp, each figure that half the time step moves by more than a tenth of the agreement, which
+    leaves the agreement undecided."""
+    faults = {ramp: [] for ramp in RAMPS}
+    for (corner, view, ramp), move in moves.items():
+        if abs(move) > AGREE_MV / 10:
+            faults[ramp].append(f"at {corner} the {view} view moved {move:+.2f} mV at half the time step")
+    return faults
 
 
-def markdown(stamp, found, faults, moves):
+def markdown(stamp, found, fine, quarter, faults):
     rows = []
     for corner in CORNERS:
         for ramp in RAMPS:
@@ -81,9 +84,22 @@ def markdown(stamp, found, faults, moves):
                         f"{max(events['int_rst_droop'], gates['int_rst_droop']):.2f} | "
                         f"{max(events['int_rst_b'], gates['int_rst_b']):.2f} | "
                         f"{max(events['ready'], gates['ready']):.2f} |")
-    steps = "\n".join(f"| {view} | {ramp} | {move:+.3f} |" for (view, ramp), move in moves.items())
-    verdict = ("The views agree within 0.5 mV at every corner and ramp, and the reset holds in both."
-               if not faults else "Not agreed: " + "; ".join(faults) + ".")
+    steps = []
+    for corner in CORNERS:
+        for ramp in RAMPS:
+            key = (corner, "gates", ramp)
+            finest = f"{quarter[key]['cm_error']:.3f}" if key in quarter else ""
+            steps.append(f"| {corner} | {ramp} | {found[(corner, 'events', ramp)]['cm_error']:.3f} | "
+                         f"{fine[(corner, 'events', ramp)]['cm_error']:.3f} | {found[key]['cm_error']:.3f} | "
+                         f"{fine[key]['cm_error']:.3f} | {finest} |")
+    verdicts = []
+    for ramp in RAMPS:
+        if faults[ramp]:
+            verdicts.append(f"The {ramp} ramp is not agreed: " + "; ".join(faults[ramp]) + ".")
+        else:
+            verdicts.append(f"On the {ramp} ramp the views agree within {AGREE_MV:g} mV at every corner and "
+                            f"at both time steps, each figure moves less than {AGREE_MV / 10:g} mV between "
+                            "them, and the reset holds in both.")
     return f"""<!-- Generated by records/powerup_views.py from a run of make powerup-views. -->
 # Power-up with each view of the logic
 
@@ -99,16 +115,14 @@ This record was made by {summarise.stamp_text(stamp)}.
 
 | Corner | Ramp | Common mode, events, mV | Transistors, mV | Difference, mV | int_rst below the supply, mV | int_rst_b, mV | ready, mV |
 |---|---|---|---|---|---|---|---|
-""" + "\n".join(rows) + f"""
+""" + "\n".join(rows) + """
 
-At {CORNERS[0]} both views ran again at half those time steps, and the reset common mode moved by:
+Both views ran again at half those time steps at every corner, and the transistors' fast ramp at a
+quarter of them. The reset common mode, in mV:
 
-| View | Ramp | Move, mV |
-|---|---|---|
-{steps}
-
-{verdict}
-"""
+| Corner | Ramp | Events | Events, half step | Transistors | Transistors, half step | Transistors, quarter step |
+|---|---|---|---|---|---|---|
+""" + "\n".join(steps) + "\n\n" + "\n\n".join(verdicts) + "\n"
 
 
 def main(argv=None):
@@ -125,8 +139,10 @@ def main(argv=None):
         commands = [
             ["signoff", "sim", CONFIG, *VIEWS.values(), "--corner", ",".join(CORNERS), "--samples", "0",
              "-j", str(args.jobs), "--out", str(args.folder / "runs")],
-            ["signoff", "sim", CONFIG, *FINE.values(), "--corner", CORNERS[0], "--samples", "0",
-             "-j", "2", "--out", str(args.folder / "fine")],
+            ["signoff", "sim", CONFIG, *FINE.values(), "--corner", ",".join(CORNERS), "--samples", "0",
+             "-j", str(args.jobs), "--out", str(args.folder / "fine")],
+            ["signoff", "sim", CONFIG, *QUARTER.values(), "--corner", ",".join(CORNERS), "--samples", "0",
+             "-j", str(args.jobs), "--out", str(args.folder / "quarter")],
         ]
         with open(args.folder / "logs" / "sim.log", "w") as stream:
             for command in commands:
@@ -137,15 +153,17 @@ def main(argv=None):
     try:
         stamp = summarise.read_stamp(args.folder / "logs" / "stamp")
         found = read_figures(args.folder / "runs")
-        fine = read_figures(args.folder / "fine", FINE, CORNERS[:1])
+        fine = read_figures(args.folder / "fine", FINE)
+        quarter = read_figures(args.folder / "quarter", QUARTER, ramps=("fast",))
     except summarise.BadRecord as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    moves = step_moves(found, fine)
-    faults = judge(found) + undecided(moves)
-    args.out.write_text(markdown(stamp, found, faults, moves))
-    print(f"{args.out}: {len(faults)} disagreements")
-    return int(bool(faults))
+    agreement, moves = judge(found, fine), undecided(step_moves(found, fine))
+    faults = {ramp: agreement[ramp] + moves[ramp] for ramp in RAMPS}
+    args.out.write_text(markdown(stamp, found, fine, quarter, faults))
+    for ramp in RAMPS:
+        print(f"{args.out}: {ramp} ramp, {len(faults[ramp])} disagreements")
+    return int(any(faults.values()))
 
 
 if __name__ == "__main__":
