@@ -1,7 +1,8 @@
 # Kolvi benches, tests and sign-off
 
 CONFIG := signoff/kolvi.toml
-OTA_CONFIG := signoff/kolvi_ota.toml
+# every drawn leaf's own configuration, held alone to DRC, LVS, extraction and its row
+LEAF_CONFIGS := $(filter-out $(CONFIG) %.limits.toml,$(wildcard signoff/*.toml))
 TYPICAL := tt_1v80_27c
 BENCHES := ota_ac ota_loop startup powerup supply passband range250 range100 sequence sequence100 model \
   agreement logic flow
@@ -39,16 +40,18 @@ pending:
 layout:
 	mkdir -p build/layout
 	for leaf in $(LEAVES); do \
+	  echo "drawing $$leaf (log in build/layout/$$leaf.log)"; \
 	  rm -f build/layout/$$leaf.gds; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$leaf.tcl < /dev/null || exit 1; \
-	  test -s build/layout/$$leaf.gds || { echo "error: layout/$$leaf.tcl wrote no GDS" >&2; exit 1; }; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) layout/$$leaf.tcl < /dev/null > build/layout/$$leaf.log 2>&1 \
+	    || { tail -20 build/layout/$$leaf.log; exit 1; }; \
+	  test -s build/layout/$$leaf.gds || { tail -20 build/layout/$$leaf.log; echo "error: layout/$$leaf.tcl wrote no GDS" >&2; exit 1; }; \
 	done
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
 	rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null
-	test -s $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/layout/$*.log 2>&1 || { tail -20 build/layout/$*.log; exit 1; }
+	test -s $@ || { tail -20 build/layout/$*.log; echo "error: $< wrote no GDS" >&2; exit 1; }
 
 # kolvi_ctrl through the stock OpenROAD flow into build/flow, read by the flow and logic benches, the
 # event view and the test of spice/kolvi_ctrl.spice
@@ -69,10 +72,13 @@ events: $(FLOW_NETLIST)
 $(EVENTS): $(FLOW_NETLIST) spice/kolvi_ctrl_events.sv
 	$(MAKE) events
 
-# the drawn OTA alone, then the whole filter on its extracted netlist
+# each drawn leaf alone, then the whole filter on their extracted netlists; every configuration runs
+# even when one before it fails
 signoff:
-	signoff run $(OTA_CONFIG) -j $(JOBS)
-	signoff run $(CONFIG) -j $(SIGNOFF_JOBS)
+	status=0; \
+	for config in $(LEAF_CONFIGS); do signoff run $$config -j $(JOBS) || status=1; done; \
+	signoff run $(CONFIG) -j $(SIGNOFF_JOBS) || status=1; \
+	exit $$status
 
 test:
 	$(PYTHON) -m pytest -q tests
