@@ -21,8 +21,9 @@ TIGHT = """* Tight solver options of the convergence record, written by records/
 .options klu
 .options reltol=1e-4
 """
-# The tight copy's decks keep trtol 7: with ngspice's trtol of 1 for XSPICE decks the Icarus shim of
-# d_cosim reported time reversals when ngspice took back a time point, and the runs were voided.
+# the tight copy's decks take ngspice's own trtol of 1 for XSPICE decks in place of CI's 7
+CI_TRTOL = "set xtrtol=7"
+TIGHT_TRTOL = "set xtrtol=1"
 CORNER = "tt_1v80_27c"
 CUTOFF_BENCHES = ("passband", "range100")
 SEQUENCE_BENCHES = ("sequence", "sequence100")
@@ -58,6 +59,10 @@ def tight_tree(root, dest):
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target)
     (dest / SOLVER).write_text(TIGHT)
+    for deck in (dest / "benches").glob("*.sp"):
+        text = deck.read_text()
+        if CI_TRTOL in text:
+            deck.write_text(text.replace(CI_TRTOL, TIGHT_TRTOL))
     (dest / "build").mkdir(exist_ok=True)
     for name in BUILT:
         if not (root / "build" / name).exists():
@@ -179,10 +184,10 @@ def markdown(stamp, ci, tight, moves, beyond, lost):
 
 `passband`, `range100`, `sequence` and `sequence100` ran at {CORNER} with the event view of the logic,
 once under the solver options of CI (`benches/solver.inc`: KLU, abstol 1e-11, chgtol 1e-13) and once
-under tight ones (reltol 1e-4, default abstol and chgtol). Both keep trtol at 7 through `xtrtol`:
-with the trtol of 1 that ngspice sets for XSPICE devices, the Icarus shim of `d_cosim` reported time
-reversals when ngspice took back a time point, and those runs were voided (`doc/design_notes.md`).
-The event view turns device bypass off in both.
+under tight ones (reltol 1e-4, default abstol and chgtol, and ngspice's own trtol of 1 for XSPICE
+decks where CI's decks set `xtrtol=7`). The event view turns device bypass off in both. A run that
+signoff voided is listed below with its reason: the Icarus shim of `d_cosim` reports a time reversal
+whenever ngspice takes back a time point after the logic has seen it (`doc/design_notes.md`).
 CI's options may move a cutoff error by {FC_ERROR_TOLERANCE_DB} dB and each event's settling by half
 a period of its filter clock (7.8 us at 64 kHz, 78.1 us at 6.4 kHz). The settling runs from the
 release of `int_rst` to the last entry into the 0.1% band, read once a filter clock period.

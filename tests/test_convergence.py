@@ -95,3 +95,14 @@ def test_signed_differences_keep_their_sign_and_drop_it_on_zero():
     assert convergence.signed(-15.6, 1) == "-15.6"
     assert convergence.signed(15.6, 1) == "+15.6"
     assert convergence.signed(-0.00001, 1) == "+0.0"
+
+
+def test_tight_tree_takes_trtol_1_and_the_tight_options(tmp_path, monkeypatch):
+    monkeypatch.setattr(convergence, "BUILT", ())
+    tree = convergence.tight_tree(convergence.ROOT, tmp_path / "tight")
+    assert "reltol=1e-4" in (tree / convergence.SOLVER).read_text()
+    decks = {deck.name: deck.read_text() for deck in (tree / "benches").glob("*.sp")}
+    assert "set xtrtol=1" in decks["sequence100.sp"] and "set xtrtol=7" not in decks["sequence100.sp"]
+    assert all(convergence.CI_TRTOL not in text for text in decks.values())
+    original = (convergence.ROOT / "benches" / "sequence100.sp").read_text()
+    assert convergence.CI_TRTOL in original

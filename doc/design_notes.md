@@ -415,3 +415,40 @@ way. An event-view run can take more CPU than wall time, because `d_cosim` runs 
 its own: the `range100` tone run took 1,135 s of CPU in 14 minutes. And a run's CPU grows when the
 cores are shared: a 3 ms run into the 1 kHz range took 164 s with at most two other short runs on the
 machine and 240 s beside eight other runs, with the same 28,071 time points. CI stands over its aims in `signoff/pending`.
+
+## Drawn leaves
+
+The bias, the clock generator and the prefilter are each drawn by a Magic script of their own in
+`layout/`. These are the failures met on the way to a clean DRC and LVS; extraction failed on none.
+
+**A via under the kick capacitor.** In the bias, a vss strap on the degeneration resistors' guard ring
+put its via2 under the MIM plate of the start-up capacitor (Magic's `capm.8 - via2.4`). The strap moved
+4 um to the left.
+
+**Resistor rings misplaced by integer division.** The clock generator's first script lost the gap delay
+from its list of resistors, and Tcl's `$l / 2` on an integer length put the guard rings half a segment
+off. The list was completed and the division made floating point.
+
+**MIM plates too close in the clock generator.** The two delay capacitors' bottom plates stood 0.6 um
+apart where 1.2 um is needed (`capm.2b`), and one MIM sat 1.34 um from an unrelated metal3 bridge
+(`capm.11`). The 9 by 9 um capacitor moved up 0.6 um and the vss bridge narrowed to 0.3 um.
+
+**Contact enclosure at the ring ties.** The clock generator's nfet ring ties left the mcon with too little
+metal1 around it (`m1.4`). The tie reaches 0.03 um past the ring.
+
+**Via2 on narrow metal2 drops.** Every 0.2 um metal2 drop under a via2 in the clock generator was
+narrower than the via's enclosure rule (`via2.4a`, 416 places). Each via2 gets a 0.28 by 0.38 um pad.
+
+**Metal spacing and area at the prefilter's bypass gate.** The nfet gate runner inside its guard ring
+came too close to the outer strap's via (`m1.2`), and the pfets' single gate contacts were below the
+metal1 minimum area (`m1.6`). The runner moved outside the ring and each row of gate contacts is joined
+by a bar.
+
+**Via4 spacing at the capacitor array's spine.** Where the last column's strap of the sixteen MIM units is
+on `outn`, its via4 came too close to the spine's. That strap joins the spine on metal4.
+
+**The extracted prefilter's pole is 5% lower.** The drawn prefilter alone puts its pole at 9.20 kHz at
+tt against 9.68 kHz for its schematic. Magic extracts 76 fF between the top and bottom plate layers
+inside each 29.5 um unit, 1.22 pF of the 1.40 pF of wiring between `outp` and `outn`, and about 0.19
+pF from each side to vss. The capacitance is the generator's unit, so it stays, and the row's window of
+7 to 14 kHz holds 7.58 kHz at ss.
