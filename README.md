@@ -255,16 +255,16 @@ over all frequencies the model puts A's peak gain at 0.992 of the output's peak 
 | Command | What it does |
 |---|---|
 | `make` | draws the OTA, runs the flow and builds the event view where they are missing or older than their sources, then runs every bench of the rows at the typical corner and prints their table, in `build/typical`; on a fresh clone at commit 646a2d1, before the 100 Hz benches, it took 14.6 minutes on 8 cores and 57 minutes of CPU, with a 2-job record running beside it |
-| `make check` | prints `signoff/pending`, draws the OTA, runs the control logic through the OpenROAD flow, builds the event view, runs `signoff run` on `signoff/kolvi_ota.toml` and `signoff/kolvi.toml`, and the tests; this is the test command |
-| `make layout` | draws the OTA into `build/layout` with Magic |
+| `make check` | prints `signoff/pending`, draws the four leaves, runs the control logic through the OpenROAD flow, builds the event view, runs `signoff run` on each drawn leaf's configuration (`signoff/kolvi_bias.toml`, `kolvi_clkgen.toml`, `kolvi_ota.toml`, `kolvi_prefilter.toml`) and then on `signoff/kolvi.toml`, and the tests; this is the test command |
+| `make layout` | draws every leaf that has a script in `layout/` (the bias, the clock generator, the OTA and the prefilter) into `build/layout` with Magic, each with its log |
 | `make flow` | `kolvi_ctrl` through the stock OpenROAD flow (sky130hd) into `build/flow` |
 | `make events` | compiles the event view of `kolvi_ctrl` (the flow's final netlist with the kit's cell models) with Icarus into `build/events` |
 | `make convergence` | `passband`, `range100`, `sequence` and `sequence100` at tt under CI's solver options and under reltol 1e-4, written to `doc/convergence.md` |
-| `make powerup-views` | `powerup` with the logic as events beside its transistors at tt, ss and ff, and both again at half the time step at tt, written to `doc/powerup_views.md` |
+| `make powerup-views` | `powerup` with the logic as events beside its transistors at tt, ss and ff, both again at half the time step and the transistors' fast ramp at a quarter of it, written to `doc/powerup_views.md` |
 | `make cpu` | CPU per ms of circuit of a 0.5 ms run with each view of the logic |
 | `make full-scale` | the full-scale 490 Hz tone at ss 1.62 V 0 C, with both integrators' peak swing |
 | `make response` | the whole filter's response to a sum of tones in the three ranges at tt, the transistor points of the response plot |
-| `make thd-transistors` | the whole filter's THD at 200 Hz and 1.2 Vpp at tt, ss and ff beside the model's, written to `doc/thd_transistors.md` |
+| `make thd-transistors` | the whole filter's THD at 200 Hz and 1.2 Vpp at tt, ss and ff under trtol 1 and under trtol 1 with reltol 1e-4, beside the model's, written to `doc/thd_transistors.md` |
 | `make crossings` | block benches at the corner crossings, written to `doc/crossings.md` |
 | `make mismatch` | 30 mismatch samples at tt, written to `doc/mismatch.md` |
 | `make plots`, `make datasheet-plots` | the response, layout and model plots (`RUN=` names the run) |
@@ -283,10 +283,10 @@ built with XSPICE and Icarus's `libvvp` (ngspice's `ivlng`), as on this machine.
 | `spice/` | one subcircuit a file: the leaves `kolvi_ota`, `kolvi_switch`, `kolvi_switch_wide`, `kolvi_bias`, `kolvi_vcm`, `kolvi_clkgen`, `kolvi_prefilter`, the parents `kolvi_biquad` and `kolvi`, and two views of `kolvi_ctrl`: its gate-level netlist typed out by `flow/write_spice.py`, and the event view `kolvi_ctrl_events.spice` with the wrapper `kolvi_ctrl_events.sv` that fixes its port order for `d_cosim` |
 | `rtl/` | `kolvi_ctrl.sv`, the control logic, and `ready_counts.py`, which centres its ready counts on the transistors' settling at three corners and checks them against the model's |
 | `flow/` | configuration, constraints and script of the OpenROAD flow, and the SPICE writer of its netlist |
-| `benches/` | ngspice decks and the scripts that read them: `figures.py` for the whole-filter decks, `logic.py` and `flow.py` for the control logic, `range_cutoff.py` (`range250`, `range100`) and `powerup.py` for runs side by side through `side_by_side.py`; the whole-filter fixture `kolvi_top.inc` with `solver.inc`, and the two views of the logic with their clocks, `logic_events.inc` and `logic_gates.inc` |
+| `benches/` | ngspice decks and the scripts that read them: `figures.py` for the whole-filter decks, `logic.py` and `flow.py` for the control logic, `range_cutoff.py` (`range250`, `range100`) and `powerup.py` for runs side by side through `side_by_side.py`; the whole-filter fixture `kolvi_top.inc` with `solver.inc`, and the two views of the logic with their clocks, `logic_events.inc` and `logic_gates.inc`, and `logic_fixed.inc`, which holds the logic in the 1 kHz range with sources for the THD record; `prefilter_ac.sp`, the prefilter alone in AC |
 | `model/` | the Python model (`kolvi_model.py`, `run_model.py`, block decks in `model/decks/`), the agreement bench, `biquad.py`, which sizes the capacitors, `write_biquad.py`, which types out the biquad netlist, and `thd_terms.py`, which runs the model's distortion terms one at a time |
-| `layout/` | `kolvi_ota.tcl`, the Magic script that draws the OTA from the kit's device generators, and `plot_layout.py` |
-| `signoff/` | `kolvi.toml` (the whole filter) and `kolvi_ota.toml` (the drawn OTA alone), their locked limits and those of the leaves still to be drawn, and the pending list |
+| `layout/` | one Magic script for each drawn leaf (`kolvi_bias.tcl`, `kolvi_clkgen.tcl`, `kolvi_ota.tcl`, `kolvi_prefilter.tcl`), which places the kit's device generators and, for the clock generator, the kit's standard cells, and `plot_layout.py` |
+| `signoff/` | `kolvi.toml` (the whole filter) and one configuration for each drawn leaf alone (`kolvi_bias.toml`, `kolvi_clkgen.toml`, `kolvi_ota.toml`, `kolvi_prefilter.toml`), their locked limits, and the pending list |
 | `records/` | configurations and scripts of the records kept outside CI: the summaries of crossings and mismatch, the convergence record, the power-up record of both views, the 0 V level record and the CPU time of each view |
 | `tests/` | pytest tests, the control logic's testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
 | `doc/` | `datasheet.md`, `model.md`, `design_review.rst` (review cases and their cover), `design_notes.md` (failures met and their fixes), the records and the plots |
