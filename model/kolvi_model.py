@@ -67,7 +67,8 @@ class SamplingBranch:
 
     stair_in and stair_out are the DC input and the held voltage at each step of the staircase,
     tones maps an input frequency to the held amplitude over the input amplitude, and fs is the
-    filter clock of the run.
+    filter clock of the run. level_in and level_out are the held levels of the run under tight
+    tolerances, which give the branch's distortion; without them the branch is linear.
     """
     stair_in: np.ndarray
     stair_out: np.ndarray
@@ -75,7 +76,10 @@ class SamplingBranch:
     noise_frequency: np.ndarray
     noise_density: np.ndarray
     fs: float
+    level_in: np.ndarray = None
+    level_out: np.ndarray = None
     coefficients: np.ndarray = field(init=False)
+    shape: np.ndarray = field(init=False)
 
     def __post_init__(self):
         if not self.fs > 0:
@@ -86,15 +90,21 @@ class SamplingBranch:
         self.coefficients = np.polyfit(self.stair_in, self.stair_out, 3)[::-1]
         if self.coefficients[1] <= 0:
             raise ModelError("the sampling branch does not pass the input with a positive gain")
+        self.shape = np.array([0.0, 1.0])
+        if self.level_in is not None or self.level_out is not None:
+            self.shape = level_shape(self.level_in, self.level_out)
 
     @property
     def dc_gain(self):
         return float(self.coefficients[1])
 
     def held(self, x):
-        """Held differential voltage for a slow input x, without the offset."""
-        _, g1, g2, g3 = self.coefficients
-        return g1 * x + g2 * x ** 2 + g3 * x ** 3
+        """Held differential voltage for a slow input x, without the offset.
+
+        The gain is the staircase's, which shares its tolerances with the tones, and the curve
+        about it is that of the held levels.
+        """
+        return self.dc_gain * sum(c * x ** k for k, c in enumerate(self.shape) if k)
 
     def gain(self, frequency):
         try:
@@ -154,6 +164,22 @@ class SamplingBranch:
             image = np.clip(image, self.noise_frequency[0], top)
             total += np.where(inside, np.exp(np.interp(np.log(image), log_f, log_s)), 0.0)
         return total
+
+
+LEVEL_ORDER = 5
+
+
+def level_shape(level_in, level_out, order=LEVEL_ORDER):
+    """Polynomial of the held levels, lowest power first, over its own first-order term."""
+    if level_in is None or level_out is None or len(level_in) != len(level_out):
+        raise ModelError("the held levels need an output for every input")
+    level_in, level_out = np.asarray(level_in, dtype=float), np.asarray(level_out, dtype=float)
+    if len(np.unique(level_in)) <= order:
+        raise ModelError(f"the held levels need at least {order + 1} distinct inputs")
+    coefficients = np.polynomial.polynomial.polyfit(level_in, level_out, order)
+    if coefficients[1] <= 0:
+        raise ModelError("the held levels do not rise with the input")
+    return coefficients / coefficients[1]
 
 
 @dataclass
@@ -465,7 +491,7 @@ def ktc_rms(capacitor, temperature):
 
 # Fitted model on file
 
-FIT_FORMAT = "kolvi model fit 2"
+FIT_FORMAT = "kolvi model fit 3"
 
 
 def fit_record(model, corner, vdd):
@@ -474,11 +500,14 @@ def fit_record(model, corner, vdd):
         return [float(value) for value in values]
 
     def branch_record(branch):
-        return {"fs": float(branch.fs), "stair_in": listed(branch.stair_in),
-                "stair_out": listed(branch.stair_out),
-                "tones": [[float(f), float(g)] for f, g in branch.tones.items()],
-                "noise_frequency": listed(branch.noise_frequency),
-                "noise_density": listed(branch.noise_density)}
+        record = {"fs": float(branch.fs), "stair_in": listed(branch.stair_in),
+                  "stair_out": listed(branch.stair_out),
+                  "tones": [[float(f), float(g)] for f, g in branch.tones.items()],
+                  "noise_frequency": listed(branch.noise_frequency),
+                  "noise_density": listed(branch.noise_density)}
+        if branch.level_in is not None:
+            record.update(level_in=listed(branch.level_in), level_out=listed(branch.level_out))
+        return record
 
     if model.slow_branch is None:
         raise ModelError("the model holds no sampling branch of the 100 Hz range to write")
@@ -527,11 +556,13 @@ def read_fit(path):
             raise ModelError(f"{path}: {name} is not a finite number")
         return float(value)
 
-    def sampling_branch(group):
+    def sampling_branch(group, levels):
         tones = {number(f, f"{group}.tones"): number(g, f"{group}.tones") for f, g in record[group]["tones"]}
+        levels = levels or "level_in" in record[group]
+        held = (array(group, "level_in"), array(group, "level_out")) if levels else (None, None)
         return SamplingBranch(array(group, "stair_in"), array(group, "stair_out"), tones,
                               array(group, "noise_frequency"), array(group, "noise_density"),
-                              number(record[group]["fs"], f"{group}.fs"))
+                              number(record[group]["fs"], f"{group}.fs"), *held)
 
     try:
         if not isinstance(record["corner"], str) or not record["corner"]:
@@ -541,7 +572,7 @@ def read_fit(path):
         parts = Parts(**{name: number(value, f"parts.{name}") for name, value in record["parts"].items()})
         ota = Ota(array("ota", "levels"), array("ota", "gains"), number(record["ota"]["gbw"], "ota.gbw"),
                   array("ota", "noise_frequency"), array("ota", "noise_density"))
-        branch, slow_branch = (sampling_branch(group) for group in ("branch", "slow_branch"))
+        branch, slow_branch = sampling_branch("branch", True), sampling_branch("slow_branch", False)
         switch = Switch(array("switch", "levels"), array("switch", "resistance"),
                         array("switch", "charge_levels"), array("switch", "charge"),
                         number(record["switch"]["vcm"], "switch.vcm"))

@@ -28,6 +28,9 @@ STAIR_MARGIN = 5e-6
 TONE_WINDOW = (0.3e-3, 1.3e-3)
 # C1 is read 50 ns before ph1d falls, before the top-plate switch opens on ph1
 HOLD_EARLY = 50e-9
+HELD_LEVELS = 6
+# the held levels are averaged over the ph1 edges in this window of the 0.1 ms run
+LEVEL_WINDOW = (0.05e-3, 0.1e-3)
 FIT_FILE = "model_fit.json"
 
 
@@ -108,18 +111,41 @@ def switch(run, unit):
 # Prefilter and C1 branch
 
 def sampling_branch(run, lines, slow=False):
-    """The prefilter and C1 at 64 kHz, or with slow at 6.4 kHz with the slow section in."""
+    """The prefilter and C1 at 64 kHz with its held levels, or with slow at 6.4 kHz with the
+    slow section in and no levels."""
     include = run.write("branch.inc", netlist.sampling_branch(lines, "c1"))
     fs, name = (SLOW_FS, "prefilter_100hz") if slow else (FS, "prefilter")
     waves, noise = f"{name}.dat", f"{name}_noise.dat"
+    setting = {"BRANCH": str(include), "CLOCK": f"{fs:.6g}", "SLOW": "1" if slow else "0",
+               "NOISE": noise}
     run.simulate(DECKS / "prefilter.sp", [waves, noise],
-                 {"BRANCH": str(include), "CLOCK": f"{fs:.6g}", "SLOW": "1" if slow else "0",
-                  "WAVES": waves, "NOISE": noise}, name=name)
-    return read_branch(run.folder / waves, run.folder / noise, fs)
+                 dict(setting, LEVELS="0", STIMULI="tones", WAVES=waves), name=name)
+    if slow:
+        return read_branch(run.folder / waves, run.folder / noise, fs)
+    run.simulate(DECKS / "prefilter.sp", ["prefilter_levels.dat"],
+                 dict(setting, LEVELS="1", STIMULI="held_levels", WAVES="prefilter_levels.dat"),
+                 name="prefilter_levels")
+    levels = read_levels(run.folder / "prefilter_levels.dat")
+    return read_branch(run.folder / waves, run.folder / noise, fs, levels)
 
 
-def read_branch(waves, noise, fs):
-    """Staircase, tones and noise of a run of prefilter.sp at the filter clock fs."""
+def read_levels(waves):
+    """DC inputs and held outputs of the run of prefilter.sp at fixed levels."""
+    inputs = [f"input{k}" for k in range(HELD_LEVELS)]
+    outputs = [f"held{k}" for k in range(HELD_LEVELS)]
+    time, columns = spice.read_columns(waves, ["ph1d", *inputs, *outputs])
+    edges = spice.falling_edges(time, columns["ph1d"])
+    edges = edges[(edges > LEVEL_WINDOW[0]) & (edges < LEVEL_WINDOW[1])]
+    if len(edges) < 3:
+        raise ModelError(f"{waves} holds fewer than three ph1 edges after {LEVEL_WINDOW[0] * 1e3:g} ms")
+    level_in = np.array([np.mean(spice.held(time, columns[name], edges, HOLD_EARLY)) for name in inputs])
+    level_out = np.array([np.mean(spice.held(time, columns[name], edges, HOLD_EARLY)) for name in outputs])
+    return level_in, level_out
+
+
+def read_branch(waves, noise, fs, levels=(None, None)):
+    """Staircase, tones and noise of a run of prefilter.sp at the filter clock fs, with the held
+    levels of the run at fixed levels where there is one."""
     names = ["ph1d", "stair_in", "stair", *TONES]
     time, columns = spice.read_columns(waves, names)
     edges = spice.falling_edges(time, columns["ph1d"])
@@ -149,7 +175,7 @@ def read_branch(waves, noise, fs):
 
     frequency, columns = spice.read_columns(noise, ["density"])
     return SamplingBranch(np.array(stair_in), np.array(stair_out), tones, frequency,
-                          columns["density"], fs)
+                          columns["density"], fs, *levels)
 
 
 def sine_amplitude(time, value, frequency):

@@ -29,8 +29,8 @@ def ideal_ota(gain=1e9, curvature=0.0):
 def ideal_branch(gain=1.0, third=0.0, density=1e-12, tones=None, fs=FS):
     stair = np.linspace(-0.6, 0.6, 7)
     frequency = np.geomspace(0.5, 5e6, 400)
-    return km.SamplingBranch(stair, gain * stair + third * stair ** 3, tones or {fs / 64: gain},
-                             frequency, np.full_like(frequency, density), fs)
+    return km.SamplingBranch(stair, gain * stair, tones or {fs / 64: gain}, frequency,
+                             np.full_like(frequency, density), fs, stair, gain * stair + third * stair ** 3)
 
 
 def ideal_switch():
@@ -494,7 +494,7 @@ def test_missing_fit_file_fails(tmp_path):
 
 @pytest.mark.parametrize("garble", [
     lambda text: text[: len(text) // 2],
-    lambda text: text.replace('"kolvi model fit 2"', '"kolvi model fit 1"'),
+    lambda text: text.replace('"kolvi model fit 3"', '"kolvi model fit 2"'),
     lambda text: text.replace('"gbw"', '"bandwidth"'),
     lambda text: text.replace('"corner": "tt_1v80_27c"', '"corner": ""'),
     lambda text: text.replace('"vcm": 0.9', '"vcm": "0.9"'),
@@ -506,8 +506,10 @@ def test_missing_fit_file_fails(tmp_path):
     lambda text: text.replace('"fs": 64000.0', '"fs": 6400.0'),
     lambda text: text.replace('"fs": 6400.0', '"fs": "6400"'),
     lambda text: text.replace('"fs": 6400.0,', ''),
+    lambda text: text.replace('"level_in"', '"levels_in"', 1),
+    lambda text: text.replace('"level_out": [', '"level_out": [0.1, ', 1),
 ], ids=["cut", "format", "key", "corner", "string", "nan", "part", "array", "no-slow-branch",
-        "slow-clock", "fast-clock", "clock-string", "no-clock"])
+        "slow-clock", "fast-clock", "clock-string", "no-clock", "no-levels", "uneven-levels"])
 def test_garbled_fit_file_fails(tmp_path, garble):
     path = tmp_path / "model_fit.json"
     km.write_fit(path, fitted_filter(), "tt_1v80_27c", 1.8)
@@ -548,6 +550,37 @@ def test_term_harmonics_of_a_known_cubic():
 
 def test_term_table_of_a_missing_fit_fails(tmp_path):
     assert thd_terms.main([str(tmp_path / "model_fit.json")]) == 1
+
+
+LEVELS = np.array([-0.6, -0.4, -0.2, 0.2, 0.4, 0.6])
+
+
+@pytest.mark.parametrize("k", [0.02, -0.02])
+def test_branch_harmonics_of_a_known_cubic_keep_its_sign(k):
+    h3, h5 = thd_terms.branch_harmonics(LEVELS, 0.99 * LEVELS + k * LEVELS ** 3)
+    assert h3 == pytest.approx(k * 0.36 / 4 / (0.99 + 3 * k * 0.36 / 4), rel=1e-9)
+    assert abs(h5) < 1e-12
+
+
+def test_branch_harmonics_of_a_known_fifth():
+    # x^5 of a sine of peak A holds 10/16, 5/16 and 1/16 of A^5 at H1, H3 and H5
+    h3, h5 = thd_terms.branch_harmonics(LEVELS, LEVELS + 0.01 * LEVELS ** 5)
+    fundamental = 0.6 + 0.01 * 0.6 ** 5 * 10 / 16
+    assert h3 == pytest.approx(0.01 * 0.6 ** 5 * 5 / 16 / fundamental, rel=1e-9)
+    assert h5 == pytest.approx(0.01 * 0.6 ** 5 / 16 / fundamental, rel=1e-9)
+
+
+def test_level_table_compares_runs_with_the_first(tmp_path, monkeypatch):
+    runs = {"a.dat": LEVELS + 1e-4 * LEVELS ** 3, "b.dat": LEVELS + 2e-4 * LEVELS ** 3}
+    monkeypatch.setattr(thd_terms.run_model, "read_levels", lambda path: (LEVELS, runs[str(path)]))
+    rows = [row.split("|")[2:6] for row in thd_terms.level_table([Path("a.dat"), Path("b.dat")]).splitlines()]
+    # H3 of 1e-4 per V^2 at 0.6 V peak is 9e-6, and the second run holds twice that
+    assert [cell.strip() for cell in rows[2]][0::2] == ["-100.9", "reference"]
+    assert [cell.strip() for cell in rows[3]][0::2] == ["-94.9", "-100.9"]
+
+
+def test_level_table_of_a_missing_run_fails(tmp_path):
+    assert thd_terms.main(["--levels", str(tmp_path / "prefilter_levels.dat")]) == 1
 
 
 # The 250 Hz and 100 Hz ranges

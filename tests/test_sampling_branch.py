@@ -102,3 +102,70 @@ def test_garbled_or_missing_files_fail(tmp_path):
     with pytest.raises(km.ModelError):
         run_model.read_branch(waves, noise, 6.4e3)
 
+
+
+# Held levels under tight tolerances
+
+LEVELS = (-0.6, -0.4, -0.2, 0.2, 0.4, 0.6)
+FIFTH = -1e-3
+
+
+def write_levels(folder, stop=0.1e-3, drop=None):
+    """Waves of the run of prefilter.sp at fixed levels, as C1 would hold each level."""
+    fs = run_model.FS
+    time = np.arange(0, stop, 1 / (256 * fs))
+    phase = (time * fs) % 1
+    columns = {"ph1d": np.where((phase >= 0.03) & (phase < 0.45), 1.8, 0.0)}
+    for k, level in enumerate(LEVELS):
+        columns[f"input{k}"] = np.full_like(time, level)
+    for k, level in enumerate(LEVELS):
+        value = OFFSET + GAIN * level + CUBIC * level ** 3 + FIFTH * level ** 5
+        columns[f"held{k}"] = np.where((phase >= 0.04) & (phase < 0.5), value, 0.0)
+    if drop:
+        del columns[drop]
+    waves = folder / "prefilter_levels.dat"
+    rows = np.column_stack([time, *columns.values()])
+    waves.write_text(" time " + " ".join(columns) + "\n"
+                     + "\n".join(" ".join(f"{value:.15e}" for value in row) for row in rows) + "\n")
+    return waves
+
+
+def test_shape_of_known_levels(tmp_path):
+    level_in, level_out = run_model.read_levels(write_levels(tmp_path))
+    assert level_in == pytest.approx(LEVELS, abs=1e-12)
+    shape = km.level_shape(level_in, level_out)
+    assert shape[1] == 1.0
+    assert shape[0] == pytest.approx(OFFSET / GAIN, rel=1e-6)
+    assert shape[3] == pytest.approx(CUBIC / GAIN, rel=1e-6)
+    assert shape[5] == pytest.approx(FIFTH / GAIN, rel=1e-5)
+    assert shape[2] == pytest.approx(0.0, abs=1e-9) and shape[4] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_branch_takes_the_staircase_gain_and_the_levels_curve(tmp_path):
+    # the staircase's gain of 0.99 scales the curve of levels whose own gain is 0.98
+    branch = run_model.read_branch(*write_run(tmp_path, 64e3), 64e3,
+                                   (np.array(LEVELS), 0.98 * np.array(LEVELS) + 0.0098 * np.array(LEVELS) ** 3))
+    assert branch.dc_gain == pytest.approx(GAIN, rel=1e-9)
+    assert branch.held(0.5) == pytest.approx(0.99 * 0.5 + 0.0099 * 0.125, rel=1e-9)
+    assert branch.held(-0.5) == pytest.approx(-(0.99 * 0.5 + 0.0099 * 0.125), rel=1e-9)
+
+
+def test_short_levels_run_fails(tmp_path):
+    with pytest.raises(km.ModelError, match="fewer than three"):
+        run_model.read_levels(write_levels(tmp_path, stop=0.07e-3))
+
+
+@pytest.mark.parametrize("column", ["ph1d", "input2", "held5"])
+def test_levels_run_missing_column_fails(tmp_path, column):
+    with pytest.raises(km.ModelError):
+        run_model.read_levels(write_levels(tmp_path, drop=column))
+
+
+def test_too_few_or_uneven_levels_fail():
+    x = np.array(LEVELS)
+    with pytest.raises(km.ModelError):
+        km.level_shape(x[:5], x[:5])
+    with pytest.raises(km.ModelError):
+        km.level_shape(x, x[:5])
+    with pytest.raises(km.ModelError):
+        km.level_shape(x, -x)

@@ -31,19 +31,29 @@ the extracted one.
 | Switch | `switch.sp` | on-resistance from vcm - 0.3 V to vcm + 0.3 V, charge left on a C1 unit when a ph1 switch opens |
 | Prefilter and C1 | `prefilter.sp` | held value of C1 over a DC staircase of +-0.6 V, held gain at 1, 63 and 65 kHz, output noise with C1 connected |
 | Same, 100 Hz range | `prefilter.sp` at 6.4 kHz, slow section in | the same at 0.1, 6.3 and 6.5 kHz |
+| Held levels of C1 | `prefilter.sp` with `held_levels` in place of `tones` | held value of C1 at six DC levels from -0.6 to +0.6 V under tight tolerances |
 
 The OTA's 1/A(V) is fitted by a quartic and integrated to give e(V). The prefilter deck takes the C1
 branch (capacitors, four switches a side and bottom plates) from `spice/kolvi_biquad.spice` line by
-line, so a slip in that branch reaches the model. Its staircase is fitted by a cubic, which carries
-the gain loss from C1's loading (R C1 fs) and any level dependence of the prefilter and the switches
-into the long record. The prefilter's bypass gate is in place and on (slow = 0, slow_b = vdd), as in
-the 1 kHz and 250 Hz ranges.
+line, so a slip in that branch reaches the model. The prefilter's bypass gate is in place and on
+(slow = 0, slow_b = vdd), as in the 1 kHz and 250 Hz ranges.
+
+The staircase is fitted by a cubic and gives the branch's offset and gain, which carry the loss from
+C1's loading (R C1 fs). Its curvature is not used, because under the deck's default tolerances it
+is numerical (the model's THD read -86.9 dBc at tt from it, against the resolved figures below).
+The curve of the branch comes from a third run of the deck at 64 kHz (`prefilter_levels`), in which six copies of the branch are held at +-0.2, +-0.4 and +-0.6 V
+differential for 0.1 ms under reltol 1e-4 and trtol 1. The copies start settled from the operating
+point, and each held value is averaged over the three ph1 edges after 0.05 ms. A fifth-order
+polynomial through the six levels, divided by its own first-order term, gives the curve, and the
+model scales it by the staircase's gain. The gain therefore keeps the tolerances of the tones, and
+`fc_error_db`, which is their difference, stays as it was. The slow branch of the 100 Hz range has
+no level run and is linear, because the model's THD is that of the 1 kHz range.
 
 ## Figures
 
 | Figure | How it is found |
 |---|---|
-| `thd_dbc` | 20 periods of 1.2 Vpp differential at 200 Hz through the difference equations with e(V), the staircase cubic and the switch settling, second to ninth harmonics |
+| `thd_dbc` | 20 periods of 1.2 Vpp differential at 200 Hz through the difference equations with e(V), the held-level curve of the sampling branch and the switch settling, second to ninth harmonics |
 | `dr_db` | 0.424 V rms over the output noise from 0.5 Hz to 1 kHz |
 | `gain_dc_db`, `gain_1k_db`, `fc_error_db` | held gain of the prefilter times the linearised biquad |
 | `alias_63k_db`, `alias_65k_db` | held gain at the tone times the biquad's gain at the 1 kHz alias |
@@ -134,7 +144,7 @@ dynamic range row is judged at 70 C. Each corner took 40 to 60 s of CPU.
 
 | Figure | tt | ss | ff (70 C) | tt at 70 C | ss at 70 C |
 |---|---|---|---|---|---|
-| thd_dbc | -86.9 | -91.1 | -105.7 | -87.0 | -104.0 |
+| thd_dbc | -129.3 | -110.1 | -119.5 | -125.6 | -115.2 |
 | dr_db | 76.3 | 77.1 | 75.2 | 75.7 | 76.1 |
 | noise_uv | 65.1 | 59.1 | 73.7 | 69.8 | 66.4 |
 | gain_1k_db | -3.082 | -3.081 | -3.079 | -3.086 | -3.094 |
@@ -144,9 +154,17 @@ dynamic range row is judged at 70 C. Each corner took 40 to 60 s of CPU.
 
 At tt the output noise splits into 30 uV from each of C1 and C2, 20 uV from each of C3 and C4,
 34 uV from OTA A, 22 uV from OTA B and 3 uV from the prefilter. The THD lies far below the
-specification's limit at every corner. Its spread from corner to corner comes from the staircase
-fit, which resolves the held value to about 1e-5 of full scale, so figures below about -85 dBc say
-only that the distortion is that small.
+specification's limit at every corner.
+
+The row `thd_dbc` comes from the held-level fit, in
+`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c --samples 0 -j 1 --out build/m1` and
+`signoff sim signoff/kolvi.toml model --corner ss_1v62_0c,ff_1v98_70c --samples 0 -j 1 --out build/m2`
+on the working tree at commit 00fb30a with the held levels added. Every other figure of those runs
+is the one in the table to every digit shown. With the staircase's cubic the row read -86.9, -91.1,
+-105.7, -87.0 and -104.0 dBc, which was the numerical curvature of the staircase. The tt run took
+421 s of CPU against 411 s for the same command without the held levels (both including the run at
+70 C, on a loaded machine). The level run itself takes 22 s of CPU at tt, so it adds about 45 s to
+each corner.
 
 ## Agreement with the transistors
 
@@ -195,40 +213,69 @@ ss, and the transistors rank ss worst where the model ranks tt worst.
 
 `model/thd_transistors.py` does not split the model's THD, so `model/thd_terms.py` runs the model's
 record with every term and with each term alone, the other two made linear, from the fit of each
-corner (`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c,ss_1v62_0c,ff_1v98_70c` at commit
-2aca73a, then `python3 model/thd_terms.py` on the three `model_fit.json`):
+corner (the runs `build/m1` and `build/m2` of the results above, then
+`python3 model/thd_terms.py` on their `model_fit.json`):
 
 | Corner | Model | THD, dBc | H3, dBc | H5, dBc |
 |---|---|---|---|---|
-| tt | all terms | -86.9 | -86.9 | -152.6 |
+| tt | all terms | -129.3 | -131.8 | -133.0 |
 | tt | OTA gain curve alone | -124.9 | -124.9 | -152.7 |
-| tt | sampling branch alone | -86.8 | -86.8 | below -300 |
-| tt | switch settling alone | -302.8 | -314.5 | below -300 |
-| ss | all terms | -91.1 | -91.1 | -144.9 |
+| tt | sampling branch alone | -125.9 | -127.0 | -132.1 |
+| ss | all terms | -110.1 | -110.6 | -119.6 |
 | ss | OTA gain curve alone | -121.5 | -121.5 | -144.9 |
-| ss | sampling branch alone | -91.4 | -91.4 | below -300 |
-| ff | all terms | -105.7 | -105.7 | -155.5 |
+| ss | sampling branch alone | -108.4 | -108.7 | -120.1 |
+| ff | all terms | -119.5 | -119.5 | -153.0 |
 | ff | OTA gain curve alone | -122.3 | -122.3 | -155.5 |
-| ff | sampling branch alone | -104.6 | -104.6 | below -300 |
+| ff | sampling branch alone | -130.3 | -130.3 | -164.9 |
 
-The switch settling is linear at every corner to below -300 dBc, because each phase leaves at least
-93 time constants of two switches in series with the largest capacitor (C3 at ss, from the fit). The model's THD is the third-order term of the sampling
-branch's staircase, about 1e-5 of full scale and at the edge of what the staircase fit resolves, and
-its H5 comes only from the OTA's gain curve, below -144 dBc. The transistors show H5 at -86 to -99
-dBc, 50 dB above anything the model holds, and H3 21 dB below the model's at tt, 1 dB below it at ss
-and 9 dB above it at ff. Their
-distortion therefore comes from a mechanism that the model does not have. The static terms, the OTA's
-DC curve and the held staircase, are in it. A dynamic one, such as charge that the switches inject in
-proportion to the signal or the OTA's settling through the signal-dependent switch resistance inside
-a phase, is not. This was not traced further, because both lie 18 dB or more below the
-specification's -66 dBc. The row `thd` stays the model's. Against the transistors the model reads 9.2 dB high at tt and
-7.3 dB and 12.4 dB low at ss and ff, and that is its error on this figure.
+The switch settling alone stays below -300 dBc at every corner, because each phase leaves at least
+93 time constants of two switches in series with the largest capacitor (C3 at ss, from the fit).
+The seventh harmonic is below -230 dBc in every row, since the OTA's curve is a quartic and the
+branch's curve a fifth-order polynomial. At tt the OTA's third harmonic and the branch's have
+opposite signs and partly cancel. At ss the branch leads, with its fifth harmonic only 11 dB below
+its third. This fits the prefilter's bypass gate, whose resistance peaks at the top of the swing at
+ss.
+
+### Resolution of the branch's curve
+
+The held levels were run again with reltol 1e-5 in place of 1e-4 (the filled-in
+`prefilter_levels.sp` of each corner's run, edited so and run with `ngspice -b`), and
+`python3 model/thd_terms.py --levels` compared the two. The difference of the two curves' harmonics
+is the resolution of the fit at the setting that the model runs.
+
+| Corner | H3 at reltol 1e-4, dBc | H3 at reltol 1e-5, dBc | Difference, dBc | H5 at reltol 1e-4, dBc | H5 at reltol 1e-5, dBc | Difference, dBc |
+|---|---|---|---|---|---|---|
+| tt | -126.5 | -128.9 | -139.0 | -129.2 | -130.8 | -144.5 |
+| ss | -108.2 | -107.9 | -138.2 | -117.2 | -116.7 | -141.8 |
+| ff | -129.7 | -134.3 | -137.5 | -161.9 | -162.4 | -156.1 |
+
+These are harmonics of the held curve alone at full scale, before the filter shapes them. The fit
+is resolved to -137 dBc or better at every corner, 24 dB below the model's THD at tt and 28 dB below
+it at ss, and 50 dB below the -86.9 dBc that the staircase's cubic gave at tt. The run at reltol 1e-5 takes 37 to 44 s of CPU against 22 s, so the model
+keeps reltol 1e-4.
+
+### What the model lacks
+
+The whole filter on transistors reads more distortion than the model at every corner, and most of
+it is fifth and seventh harmonic, which the model does not hold. In the record at commit 2aca73a
+above, H5 and H7 lie between -86 and -104 dBc, while the model's H5 is at most -119.6 dBc and its H7
+is below -230 dBc. Against that record the model now reads 33 dB low at tt, 26 dB low at ss and
+26 dB low at ff. The static terms are resolved, the OTA's DC curve and the held level of the
+sampling branch, so the difference lies in a mechanism that the model does not have. Two dynamic
+ones fit odd harmonics of high order. The first is charge that the integrators' switches inject in
+proportion to the signal, and the second is the OTA's settling inside a phase through its large-signal
+path (slewing and the level-dependent output stage), which the model takes as linear with the
+small-signal GBW. Neither was traced here. A model of either would have to come from a block run
+of the integrator with its switches over a phase, and not from a term tuned to the record. The row
+`thd` stays the model's, and it lies more than 40 dB below the specification's -66 dBc at every
+corner.
 
 ## Fit file and plots
 
 Every run of `model/run_model.py` also writes `model_fit.json` into its run folder. It holds the
 fitted parts (capacitors with the CA and CB bank, the OTA's gain levels, GBW and noise spectrum, the
-staircase, tones, noise spectrum and clock of both sampling branches, the switch figures) with the
+staircase, tones, noise spectrum and clock of both sampling branches, the held levels of the 64 kHz
+branch, the switch figures) with the
 corner name, temperature and supply, about 18 kB, and `read_fit` in `model/kolvi_model.py` rebuilds the same
 `Filter` and figures from it. A missing or malformed file fails.
 
@@ -251,7 +298,7 @@ so it carries the bank's fitted values but no wire load of the bank's switches.
 The first `noise.png`, `thd.png` and `aliasing.png` come from
 `signoff sim signoff/kolvi.toml model --corner tt_1v80_27c --samples 0 -j 1 --out build/model_tt`
 at commit 5757dc5 (65.1 uV rms, -86.9 dBc, -19.5 and -19.8 dB at 63 and 65 kHz, as in the results
-above). `doc/response.png` has not been redrawn yet, because `make response` has not been run with the
+above). `thd.png` predates the held-level fit and has not been redrawn. `doc/response.png` has not been redrawn yet, because `make response` has not been run with the
 control logic in the decks. In the 1 kHz range the model line lies within 0.015 dB of the transistor
 points of an earlier response run at tt without the control logic, from 125 Hz to 2 kHz. Most of the
 0.015 dB at 2 kHz is the hold's droop, which the records' tone fit of the continuous output includes
