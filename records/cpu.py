@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """CPU time per ms of circuit of a 0.5 ms whole-filter run with each view of the control logic."""
 
+import argparse
 import resource
 import sys
 import time
@@ -28,18 +29,24 @@ def measure(run, view):
     kit = agreement.kit_cells(run, [DECK, ROOT / "benches" / f"{view}.inc"])
     output = f"{view}.dat"
     cpu, wall = children_cpu(), time.monotonic()
-    run.simulate(DECK, [output], {"KIT_CELLS": str(kit), "VIEW": view, "OUTPUT": output})
-    return (children_cpu() - cpu) / CIRCUIT_MS, time.monotonic() - wall
+    printed = run.simulate(DECK, [output], {"KIT_CELLS": str(kit), "VIEW": view, "OUTPUT": output})
+    if "time_points" not in printed:
+        raise ModelError(f"{DECK.name} printed no time_points")
+    return (children_cpu() - cpu) / CIRCUIT_MS, time.monotonic() - wall, printed["time_points"]
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--views", nargs="+", choices=VIEWS, default=list(VIEWS))
+    args = parser.parse_args(argv)
     try:
         run = spice.Run()
-        for view in VIEWS:
-            cpu, wall = measure(run, view)
+        for view in args.views:
+            cpu, wall, points = measure(run, view)
             name = view.removeprefix("logic_")
             print(f"cpu_per_ms_{name}_s = {cpu:.4g}")
             print(f"wall_{name}_s = {wall:.4g}")
+            print(f"time_points_{name} = {points:.0f}")
     except (ModelError, netlist.NetlistError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -19,6 +19,8 @@ set num_threads=1
 set xtrtol=7
 tran 1u 0.5m
 let vd = v(outp) - v(outn)
+let time_points = length(vd)
+print time_points
 set wr_singlescale
 set wr_vecnames
 wrdata $OUTPUT vd
