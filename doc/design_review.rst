@@ -289,8 +289,16 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
    * - R31
      - The transistor THD record is set by the time step, and the model's THD by its fit's resolution.
      - moderate
-     - Not covered yet. It stands in ``signoff/pending``.
-     - none yet
+     - ``make thd-transistors`` runs every corner under trtol 1 and under trtol 1 with reltol 1e-4, and a
+       corner's row keeps the looser setting only where THD, H3, H5 and H7 each move less than 1 dB.
+       The control logic is held in the 1 kHz range by sources (``benches/logic_fixed.inc``),
+       because the event view's Icarus shim voids a run whenever ngspice takes back a time point.
+       The tight setting of ``make convergence`` sets ``xtrtol=1`` too. The model fits the sampling
+       branch's distortion from six held levels under reltol 1e-4 and trtol 1, resolved to -137 dBc
+       or below at every corner, and ``doc/model.md`` says what it lacks where it stays more than
+       6 dB from the transistors.
+     - ``doc/thd_transistors.md``; ``doc/model.md``; ``tests/test_thd_record.py``,
+       ``tests/test_sampling_branch.py``
    * - R32
      - A third capacitor bank at the full clock cannot fit CI or the area budget.
      - serious
@@ -301,19 +309,26 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
    * - R33
      - The prefilter cannot be drawn or pass LVS as its schematic stands (59 um MIM squares).
      - serious
-     - Not covered yet. The resistors are named ``sky130_fd_pr__res_high_po_0p35`` already; the
-       drawing stands in ``signoff/pending``.
-     - none yet
+     - ``layout/kolvi_prefilter.tcl`` draws the differential capacitor as sixteen 29.5 um units in a
+       four by four array whose top plates alternate like a chessboard, one instance each in the
+       schematic, and the two legs' 82 resistor segments interleaved in one row with a dummy at each
+       end. The estimated loads left the schematic, and the wire to the biquad moved to the top.
+     - LVS and row ``prefilter_pole`` of ``signoff/kolvi_prefilter.toml``; planted fault
+       ``prefilter_bypass_gates_swapped`` (LVS and ``prefilter_pole``)
    * - R34
      - The planted start-up fault stops failing once the bias is drawn.
      - serious
-     - Not covered yet. The bias is not drawn, and its row stands in ``signoff/pending``.
-     - none yet
+     - The fault straps the injector's gate to the vdd track in ``layout/kolvi_bias.tcl`` and rebuilds
+       the layout (``build = "make layout"``), in ``signoff/kolvi_bias.toml`` and in
+       ``signoff/kolvi.toml``. Every fault that changes a drawn leaf does the same.
+     - rows ``bias_startup`` and ``startup`` under the planted start-up fault
    * - R35
      - The clock generator's row of kit cells has no well tap.
      - serious
-     - Not covered yet. The clock generator is not drawn, and its row stands in ``signoff/pending``.
-     - none yet
+     - ``layout/kolvi_clkgen.tcl`` places the kit's cells from their GDS in one row with
+       ``sky130_fd_sc_hd__tapvpwrvgnd_1`` at each end and on each side of the middle inverter, the two
+       phase paths mirrored about it.
+     - LVS of ``signoff/kolvi_clkgen.toml``; planted fault ``clkgen_gap_resistor_shorted`` (LVS)
    * - R36
      - The 100 Hz benches still see every edge of the 64 kHz bench clock, so a 100 Hz ms costs about
        0.3 of a 1 kHz ms, not 0.1.
@@ -330,8 +345,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - serious
      - Four 12.5/0.15 LVT nfets and eight 25/0.35 LVT pfets a side, 73 Ohm of spread over vcm +- 0.3 V
        at ss (HD3 near -118 dBc). The model's sampling branch is fitted with the gate in place.
-     - ``bypass_gate`` bench; row ``thd``; planted fault ``prefilter_bypass_gates_swapped`` (row
-       ``passband_tt``)
+     - ``bypass_gate`` bench; row ``thd``; planted fault ``prefilter_bypass_gates_swapped`` (LVS
+       and row ``prefilter_pole`` on the drawn prefilter alone)
    * - R38
      - The 100 Hz count cannot be the 1 kHz count in filter periods, and a clock select clocked by
        clk/10 would leave a flop untimed.

@@ -2,7 +2,6 @@
 """Gain at 1 kHz in the 1 kHz range, the model's less a whole-filter transient's, at one corner."""
 
 import math
-import os
 import sys
 from pathlib import Path
 
@@ -15,8 +14,6 @@ import spice  # noqa: E402
 from kolvi_model import FS, ModelError  # noqa: E402
 
 DECK = run_model.DECKS / "agreement.sp"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / \
-    "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 TONE = 1e3
 AMPLITUDE = 0.1
 # the tone starts at the release of reset, 0.2 ms, and is read over two periods 1.5 ms later
@@ -25,15 +22,7 @@ WINDOW = (1.7e-3, 3.7e-3)
 READ_EARLY = 1e-6
 
 
-def kit_cells(run, deck_files):
-    if not LIBRARY.is_file():
-        raise ModelError(f"the kit's standard-cell library {LIBRARY} is missing")
-    files = []
-    for path in deck_files:
-        files.extend(netlist.included(path, spice.ROOT))
-    text = netlist.kit_cells([path.read_text() for path in files], run.netlist.read_text(),
-                             LIBRARY.read_text())
-    return run.write("kit_cells.spice", text)
+kit_cells = run_model.kit_cells
 
 
 def read_once_a_period(path, start, stop):

@@ -2,6 +2,7 @@
 """Kolvi model at one corner: block simulations, fit, and the model's figures."""
 
 import math
+import os
 import sys
 from pathlib import Path
 
@@ -14,6 +15,8 @@ from kolvi_model import (Filter, ModelError, Ota, Parts, SamplingBranch, Switch,
                          FS, SLOW_FS, write_fit)
 
 DECKS = spice.ROOT / "model" / "decks"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent")) / "sky130A" / "libs.ref" / \
+    "sky130_fd_sc_hd" / "spice" / "sky130_fd_sc_hd.spice"
 BIQUAD = spice.ROOT / "spice" / "kolvi_biquad.spice"
 OTA_LEVELS = 9
 SWITCH_LEVELS = 7
@@ -91,7 +94,8 @@ def ota(run):
 
 def switch(run, unit):
     """Switch figures; unit is one C1 instance at this corner, the switch deck's load."""
-    printed = run.simulate(DECKS / "switch.sp", ["injection.dat"])
+    kit = kit_cells(run, [DECKS / "switch.sp"])
+    printed = run.simulate(DECKS / "switch.sp", ["injection.dat"], {"KIT_CELLS": str(kit)})
     levels = spice.need(printed, [f"level{k}" for k in range(SWITCH_LEVELS)], "switch.sp")
     resistance = spice.need(printed, [f"ron{k}" for k in range(SWITCH_LEVELS)], "switch.sp")
     time, columns = spice.read_columns(run.folder / "injection.dat", ["ph1", "low", "middle", "high"])
@@ -108,6 +112,19 @@ def switch(run, unit):
                   np.array([middle - 0.3, middle, middle + 0.3]), np.array(charge), middle)
 
 
+def kit_cells(run, deck_files):
+    """The kit's standard cells that the decks use and the run's netlist lacks, written into the run.
+    A drawn block's extraction is flat, so its cells are no longer in the netlist."""
+    if not LIBRARY.is_file():
+        raise ModelError(f"the kit's standard-cell library {LIBRARY} is missing")
+    files = []
+    for path in deck_files:
+        files.extend(netlist.included(path, spice.ROOT))
+    text = netlist.kit_cells([path.read_text() for path in files], run.netlist.read_text(),
+                             LIBRARY.read_text())
+    return run.write("kit_cells.spice", text)
+
+
 # Prefilter and C1 branch
 
 def sampling_branch(run, lines, slow=False):
@@ -116,8 +133,9 @@ def sampling_branch(run, lines, slow=False):
     include = run.write("branch.inc", netlist.sampling_branch(lines, "c1"))
     fs, name = (SLOW_FS, "prefilter_100hz") if slow else (FS, "prefilter")
     waves, noise = f"{name}.dat", f"{name}_noise.dat"
+    kit = kit_cells(run, [DECKS / "prefilter.sp"])
     setting = {"BRANCH": str(include), "CLOCK": f"{fs:.6g}", "SLOW": "1" if slow else "0",
-               "NOISE": noise}
+               "NOISE": noise, "KIT_CELLS": str(kit)}
     run.simulate(DECKS / "prefilter.sp", [waves, noise],
                  dict(setting, LEVELS="0", STIMULI="tones", WAVES=waves), name=name)
     if slow:

@@ -2,6 +2,7 @@ Kolvi prefilter loaded by the C1 sampling branch, sampled gain, staircase, held 
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
 .include $BRANCH
+.include $KIT_CELLS
 
 * The model runs this deck once for each filter clock: 64 kHz with the slow section shorted
 * (slow = 0), and 6.4 kHz with it in (slow = 1) for the 100 Hz range. Every time and tone below

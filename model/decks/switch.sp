@@ -1,6 +1,7 @@
 kolvi_switch on-resistance over the signal range and injected charge
 .include $SIGNOFF_HEADER
 .include $SIGNOFF_NETLIST
+.include $KIT_CELLS
 
 vdd vdd 0 {vdd}
 vhigh high 0 {vdd}
