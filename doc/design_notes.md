@@ -452,3 +452,9 @@ tt against 9.68 kHz for its schematic. Magic extracts 76 fF between the top and 
 inside each 29.5 um unit, 1.22 pF of the 1.40 pF of wiring between `outp` and `outn`, and about 0.19
 pF from each side to vss. The capacitance is the generator's unit, so it stays, and the row's window of
 7 to 14 kHz holds 7.58 kHz at ss.
+
+**The model lost its kit cells with the clock generator drawn.** The model's prefilter and switch decks
+buffer their clock through `sky130_fd_sc_hd__buf_1`, and found its subcircuit in signoff's netlist
+because the clock generator's schematic instantiates the kit's cells. The extraction of the drawn
+clock generator is flat, so the model bench stopped on 'unknown subckt'. Those decks now take the
+missing kit cells from the kit's library, as the whole-filter command benches already did.
