@@ -9,24 +9,29 @@ ramp. From the moment the supply passes 0.9 V, when the analog blocks start to w
 stay within 50 mV of the supply and `int_rst_b` and `ready` within 50 mV of 0 V;
 the table gives the worse of the two views.
 
-This record was made by `make powerup-views` on 2026-12-26 at commit d61faf0 (work tree clean).
+This record was made by `make powerup-views` on 2026-12-27 at commit 58fe96e (work tree clean).
 
 | Corner | Ramp | Common mode, events, mV | Transistors, mV | Difference, mV | int_rst below the supply, mV | int_rst_b, mV | ready, mV |
 |---|---|---|---|---|---|---|---|
-| tt_1v80_27c | fast | 3.19 | 2.72 | +0.47 | 0.41 | 2.05 | 0.19 |
-| tt_1v80_27c | slow | 0.11 | 0.24 | -0.13 | 0.28 | 0.13 | 0.11 |
-| ss_1v62_0c | fast | 1.05 | 1.13 | -0.08 | 3.06 | 1.61 | 0.38 |
-| ss_1v62_0c | slow | 0.02 | 0.04 | -0.02 | 0.19 | 0.42 | 0.11 |
-| ff_1v98_70c | fast | 3.91 | 4.22 | -0.31 | 0.26 | 0.98 | 0.00 |
-| ff_1v98_70c | slow | 0.02 | 0.19 | -0.17 | 0.30 | 0.38 | 0.08 |
+| tt_1v80_27c | fast | 3.28 | 2.21 | +1.07 | 0.38 | 1.92 | 0.22 |
+| tt_1v80_27c | slow | 0.11 | 0.28 | -0.17 | 0.28 | 0.13 | 0.08 |
+| ss_1v62_0c | fast | 1.05 | 1.11 | -0.06 | 2.40 | 2.03 | 0.04 |
+| ss_1v62_0c | slow | 0.02 | 0.10 | -0.09 | 0.15 | 0.42 | 0.12 |
+| ff_1v98_70c | fast | 3.93 | 4.20 | -0.28 | 0.26 | 0.98 | 0.00 |
+| ff_1v98_70c | slow | 0.02 | 0.19 | -0.17 | 0.30 | 0.36 | 0.06 |
 
-At tt_1v80_27c both views ran again at half those time steps, and the reset common mode moved by:
+Both views ran again at half those time steps at every corner, and the transistors' fast ramp at a
+quarter of them. The reset common mode, in mV:
 
-| View | Ramp | Move, mV |
-|---|---|---|
-| events | fast | +0.005 |
-| events | slow | +0.000 |
-| gates | fast | +0.556 |
-| gates | slow | -0.029 |
+| Corner | Ramp | Events | Events, half step | Transistors | Transistors, half step | Transistors, quarter step |
+|---|---|---|---|---|---|---|
+| tt_1v80_27c | fast | 3.283 | 3.277 | 2.212 | 2.744 | 2.105 |
+| tt_1v80_27c | slow | 0.111 | 0.110 | 0.278 | 0.283 |  |
+| ss_1v62_0c | fast | 1.052 | 1.052 | 1.111 | 0.551 | 0.489 |
+| ss_1v62_0c | slow | 0.015 | 0.015 | 0.102 | 0.071 |  |
+| ff_1v98_70c | fast | 3.925 | 3.928 | 4.201 | 4.113 | 4.101 |
+| ff_1v98_70c | slow | 0.023 | 0.023 | 0.190 | 0.207 |  |
 
-Not agreed: at tt_1v80_27c, the gates view's fast ramp moved +0.56 mV at half the time step.
+The fast ramp is not agreed: at tt_1v80_27c the reset common modes differ by +1.07 mV; at tt_1v80_27c the reset common modes differ by +0.53 mV at half the time step; at ss_1v62_0c the reset common modes differ by +0.50 mV at half the time step; at tt_1v80_27c the gates view moved +0.53 mV at half the time step; at ss_1v62_0c the gates view moved -0.56 mV at half the time step; at ff_1v98_70c the gates view moved -0.09 mV at half the time step.
+
+On the slow ramp the views agree within 0.5 mV at every corner and at both time steps, each figure moves less than 0.05 mV between them, and the reset holds in both.
