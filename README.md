@@ -154,15 +154,19 @@ The datasheet has the full timing table and the margins of each event.
 
 ### Power-up with each view of the logic
 
-`make powerup-views` ran `powerup` with the logic as events beside its transistors at tt, ss and ff
-(`doc/powerup_views.md`, commit d61faf0). With steps of at most 0.1 us on the fast ramp the two views
-gave reset common modes within 0.47 mV of each other at every corner and ramp, and `int_rst` stayed
-within 3.1 mV of the supply and `int_rst_b` and `ready` within 2.1 mV of 0 V in both from the moment
-the supply passed 0.9 V. But at half that step the transistors' figure after the fast ramp at tt moved
-by 0.56 mV, against 0.005 mV for the events, so agreement within 0.5 mV can't be shown. The transistor
-logic powers up its clock gate's latch and flops from undefined states, which first clock pulses
-pass depends on the numerics, and the fast ramp's common mode is still recovering when the 200 us of
-reset end. `powerup` therefore keeps the transistor netlist (`doc/design_notes.md`).
+`powerup` runs each supply ramp as its own run, side by side: the 1 ms ramp with the logic as events
+and the 10 us ramp with the logic's transistors. `make powerup-views` ran both ramps with each view at
+tt, ss and ff, again at half the time step, and the transistors' fast ramp at a quarter of it
+(`doc/powerup_views.md`, commit 58fe96e). On the slow ramp the two views gave reset common modes within
+0.17 mV of each other at every corner and at both time steps, and no figure moved by more than 0.031
+mV between the steps, so the event view stands in for the transistors there. On the fast ramp the
+event view read 3.28, 1.05 and 3.93 mV at tt, ss and ff and moved by at most 0.006 mV with the step,
+while the transistors read 2.21, 2.74 and 2.11 mV at tt at the three steps. The transistor logic powers
+up its clock gate's latch and its flops from undefined states, so which of the first filter clock
+pulses pass depends on the numerics, and the fast ramp's common mode is still recovering when the 200
+us of reset end. That ramp keeps the transistors, whose run is 0.21 ms long. In every run `int_rst`
+stayed within 2.4 mV of the supply and `int_rst_b` and `ready` within 2.1 mV of 0 V from the moment
+the supply passed 0.9 V, in both views.
 
 ### CPU time
 

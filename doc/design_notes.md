@@ -458,3 +458,11 @@ buffer their clock through `sky130_fd_sc_hd__buf_1`, and found its subcircuit in
 because the clock generator's schematic instantiates the kit's cells. The extraction of the drawn
 clock generator is flat, so the model bench stopped on 'unknown subckt'. Those decks now take the
 missing kit cells from the kit's library, as the whole-filter command benches already did.
+
+**Power-up split by ramp.** The event view still could not be shown to agree with the transistors
+within 0.5 mV after the 10 us ramp: in `make powerup-views` at commit 58fe96e the transistors read
+2.21, 2.74 and 2.11 mV at tt at the full, half and quarter time step, and 1.11, 0.55 and 0.49 mV at ss,
+while the events moved by 0.006 mV at most. After the 1 ms ramp the two views agreed within 0.17 mV at
+every corner and at both steps, each figure moving 0.031 mV at most. The slow ramp was the costly one
+(1.2 ms of circuit with 2,413 transistors of logic), so `powerup` now runs it with the logic as events
+and the fast ramp, 0.21 ms, with the transistors, each its own run side by side.
