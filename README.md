@@ -197,25 +197,37 @@ tone window's mean took 1.3 ms off each `passband` run and one run of 6 ms off `
 bench clock, which halved the time points of the 100 Hz range, left the logic's clock edges up to 2 us
 late and was not taken (`doc/design_notes.md`).
 
-### The drawn OTA
+### Drawn blocks
 
-`signoff/kolvi_ota.toml` holds the OTA alone to DRC (the kit's KLayout deck and Magic's full rules), LVS,
-extraction and its gain row. In run CI a68cada:
+Four leaves are drawn, each by a short Magic script in `layout/` that places the kit's device
+generators (and, for the clock generator, the kit's standard cells read from their GDS) in rows with
+straight straps. Each has a configuration of its own that holds it alone to DRC (the kit's KLayout deck
+and Magic's full rules), LVS, extraction and one row, and every whole-filter row simulates its
+extracted netlist. The switches, the two capacitor arrays of the biquad and `kolvi_vcm` are still
+schematics. In run CI b048012 every leaf's configuration ended SIGNOFF PASS:
 
-| Figure | Value |
-|---|---|
-| ota_gain, extracted, tt / ss / ff | 92.19 / 91.13 / 92.39 dB |
-| Area | 13,482 um2 (135.5 by 99.5 um) |
-| Wiring capacitance | 926 fF |
+| Leaf | Configuration | Row, extracted, tt / ss / ff | Area | Wiring capacitance | Planted faults caught |
+|---|---|---|---|---|---|
+| `kolvi_ota` | `signoff/kolvi_ota.toml` | ota_gain 92.19 / 91.13 / 92.39 dB | 13,482 um2 | 926 fF | 2 of 2 (LVS) |
+| `kolvi_bias` | `signoff/kolvi_bias.toml` | bias_startup 0 / 0.925 / 0 us | 1,668 um2 | 166 fF | 1 of 1 (start-up) |
+| `kolvi_clkgen` | `signoff/kolvi_clkgen.toml` | clkgen_gap 19.75 / 27.62 / 14.86 ns | 1,720 um2 | 124 fF | 1 of 1 (LVS) |
+| `kolvi_prefilter` | `signoff/kolvi_prefilter.toml` | prefilter_pole 9.20 / 7.58 / 11.44 kHz | 27,210 um2 | 2,115 fF | 2 of 2 (LVS, pole) |
+
+The OTA's input pair is four 5/2 units a side in common centroid (ABBA over BAAB), its self-cascode
+sinks are interdigitated with their cascodes in the row above, and the CMFB and Miller columns mirror
+about the pair's axis. The bias puts its 1:4 pair in one row as N2 N2 N1 N2 N2 between dummies and its
+PMOS mirror units interdigitated in one row, with the start-up devices and the kick capacitor apart.
+The clock generator's kit cells stand in one row with a tap cell at each end and on each side of the
+middle inverter, the two phase paths mirrored about it with each RC delay beside the inverter that it
+feeds, so the two gaps match within 0.3%. The prefilter interleaves the two legs' 82 resistor segments
+in one row with a dummy at each end, and draws the differential capacitor as sixteen 29.5 um MIM units
+whose top plates alternate like a chessboard. With the section of the 100 Hz range in, its pole is
+0.92 / 0.76 / 1.14 kHz. `layout/plot_layout.py` draws the pictures from the built GDS (`make plots`).
 
 ![kolvi_ota layout](doc/kolvi_ota_layout.png)
-
-The input pair is four 5/2 units a side in common centroid (ABBA over BAAB), the self-cascode sinks are
-interdigitated with their cascodes in the row above, the PMOS loads are interdigitated, and the CMFB
-and the Miller columns mirror about the pair's axis. Dummies close every row. `layout/plot_layout.py`
-draws the picture from the built GDS (`make plots`). The bias, the clock generator and the prefilter
-are still schematics; their rows (`bias_startup`, `clkgen_gap`, `prefilter_pole`) stand in
-`signoff/pending`.
+![kolvi_bias layout](doc/kolvi_bias_layout.png)
+![kolvi_clkgen layout](doc/kolvi_clkgen_layout.png)
+![kolvi_prefilter layout](doc/kolvi_prefilter_layout.png)
 
 ### Records outside CI
 
@@ -224,7 +236,7 @@ These records are make targets, too long for CI, and each names its run.
 | Record | Command | Run | Content |
 |---|---|---|---|
 | `doc/convergence.md` | `make convergence` | commit ffa5edf (the run at commit a68cada: voided, see `signoff/pending`) | `passband` and `sequence` at tt under CI's solver options and under reltol 1e-4; the run at commit a68cada added `range100` and `sequence100`, and signoff voided its tight runs on the Icarus shim's time reversals |
-| `doc/powerup_views.md` | `make powerup-views` | commit d61faf0 | `powerup` with each view of the logic at three corners, and at half the time step at tt (above) |
+| `doc/powerup_views.md` | `make powerup-views` | commit 58fe96e, bias and prefilter drawn | `powerup` with each view of the logic at three corners, at the full and half time step, and the transistors' fast ramp at a quarter of it: the slow ramp agrees, the fast ramp's transistor figure moves with the step (above) |
 | `doc/thd_transistors.md` | `make thd-transistors` | commit 2aca73a, logic as events, two ranges | whole-filter THD at 1.2 Vpp and 200 Hz: -96.1, -83.8 and -93.3 dBc at tt, ss and ff, beside the model's -86.9, -91.1 and -105.7 dBc; the record runs with `xtrtol=7`, which sets a false floor, and stands in `signoff/pending` until it is renewed |
 | `doc/mismatch.md` | `make mismatch` | commit ffa5edf, logic as events, two ranges | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband`: OTA gain 92.19 dB mean, 0.038 dB sigma; cutoff error 0.019 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.47 mV sigma, 7.89 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma; start-up 0 us in every sample |
 | `doc/response.png` | `make response`, `make datasheet-plots` | transistor points at commit f5ff9d0, model lines from run CI a68cada | the response to a sum of tones in the three ranges at tt, on the model's lines |
