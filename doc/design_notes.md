@@ -466,3 +466,26 @@ while the events moved by 0.006 mV at most. After the 1 ms ramp the two views ag
 every corner and at both steps, each figure moving 0.031 mV at most. The slow ramp was the costly one
 (1.2 ms of circuit with 2,413 transistors of logic), so `powerup` now runs it with the logic as events
 and the fast ramp, 0.21 ms, with the transistors, each its own run side by side.
+
+**The prefilter's extraction costs a third more CPU.** A whole-filter run should gain at most 5% of
+CPU from each extraction. Five 0.5 ms runs at tt with the logic as events (`records/cpu.py --views
+logic_events` at commit 64780b3, each in a scratch copy of `signoff/kolvi.toml` that kept the layout
+keys of the OTA and of one leaf, run side by side while the THD and power-up records shared the
+machine) took, in s of CPU per ms of circuit:
+
+| Extracted | CPU, s per ms | Time points |
+|---|---|---|
+| OTA | 106.0 | 4,008 |
+| OTA and bias | 113.4 | 4,007 |
+| OTA and clock generator | 120.6 | 4,105 |
+| OTA and prefilter | 139.9 | 4,005 |
+| all four | 141.6 | 4,100 |
+
+The load inflates every figure about equally; the same run alone took 45.5 s per ms in `make cpu` at
+commit f447e44. The bias costs within the spread of such runs, and the clock generator about 14%, 2.4%
+of it more time points at its sharper extracted edges. The prefilter adds 32% with the same time
+points. Its extraction holds 421 coupling capacitors between the 82 resistor nodes, the outputs and
+the supplies, where the schematic had none, and each one couples two nodes of the circuit matrix
+that were apart, so every time point costs more to solve. The couplings are real (the two legs are
+interleaved to share a gradient), so they stay, and the CPU budget of CI stands in
+`signoff/pending` with them.
