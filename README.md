@@ -164,9 +164,9 @@ event view read 3.28, 1.05 and 3.93 mV at tt, ss and ff and moved by at most 0.0
 while the transistors read 2.21, 2.74 and 2.11 mV at tt at the three steps. The transistor logic powers
 up its clock gate's latch and its flops from undefined states, so which of the first filter clock
 pulses pass depends on the numerics, and the fast ramp's common mode is still recovering when the 200
-us of reset end. That ramp keeps the transistors, whose run is 0.21 ms long. In every run `int_rst`
-stayed within 2.4 mV of the supply and `int_rst_b` and `ready` within 2.1 mV of 0 V from the moment
-the supply passed 0.9 V, in both views.
+us of reset end. That ramp keeps the transistors, whose run is 0.21 ms long. In the runs at the full
+step `int_rst` stayed within 2.4 mV of the supply and `int_rst_b` and `ready` within 2.1 mV of 0 V
+from the moment the supply passed 0.9 V, in both views.
 
 ### CPU time
 
