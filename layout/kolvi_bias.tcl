@@ -1,29 +1,11 @@
 # kolvi_bias layout from the kit's device generators, run headless from the project root
+source [file normalize layout/draw.tcl]
 set out [file normalize build/layout/kolvi_bias]
 file delete -force $out
 file mkdir $out
 cd $out
 load kolvi_bias
 snap internal
-
-# drawing helpers, all in um
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square metal1 $x $y 0.2
-    square metal2 $x $y 0.2
-    square via1 $x $y 0.13
-}
 
 # m1 from a device pin across to its guard ring, along x or y
 proc tie {x y inner {axis x}} {
@@ -50,31 +32,6 @@ proc place {name device x y params {turn ""}} {
     lassign [box values] x1 y1 x2 y2
     move to [um [expr {$x - ($x2 - $x1) / 400.0}]] [um [expr {$y - ($y2 - $y1) / 400.0}]]
     select clear
-}
-
-# horizontal m3 tracks, drawn last over the span of what lands on them
-array set track {}
-array set span {}
-
-proc track {name y} {
-    global track span
-    set track($name) $y
-    set span($name) {}
-}
-
-proc reach {name x} {
-    global span
-    lappend span($name) $x
-}
-
-# m2 strap from a pin via at (x, y) to a track
-proc drop {name x y} {
-    global track
-    set ty $track($name)
-    set end [expr {$ty > $y ? $ty + 0.25 : $ty - 0.25}]
-    rect metal2 [expr {$x - 0.15}] $y [expr {$x + 0.15}] $end
-    square via2 $x $ty 0.14
-    reach $name $x
 }
 
 proc strap {name x y} {
@@ -203,12 +160,7 @@ rect metal4 17.7 [expr {$yc + 3}] 18.3 [expr {$track(kick) + 0.3}]
 reach kick 18
 
 # tracks over what lands on them
-foreach name [array names track] {
-    set xs $span($name)
-    if {$xs eq ""} { continue }
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track($name) - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$track($name) + 0.2}]
-}
+draw_tracks
 
 # ports, and the start-up nets that the bench sets
 proc tag {name port} {

@@ -1,4 +1,5 @@
 # kolvi_clkgen layout from the kit's cells and device generators, run headless from the project root
+source [file normalize layout/draw.tcl]
 set out [file normalize build/layout/kolvi_clkgen]
 file delete -force $out
 file mkdir $out
@@ -6,19 +7,6 @@ cd $out
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 load kolvi_clkgen
 snap internal
-
-# drawing helpers, all in um
-proc um {v} { return [format %.3fum $v] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box [um [expr {min($x1, $x2)}]] [um [expr {min($y1, $y2)}]] \
-        [um [expr {max($x1, $x2)}]] [um [expr {max($y1, $y2)}]]
-    paint $layer
-}
-
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
 
 # pads run 0.32 um along y for the via's wider end enclosure
 proc via1 {x y} {
@@ -55,22 +43,7 @@ proc cell {name type x flip} {
     select clear
 }
 
-# horizontal m3 tracks, drawn last over the span of what lands on them
-array set track {}
-array set span {}
-
-proc track {name y} {
-    global track span
-    set track($name) $y
-    set span($name) {}
-}
-
-proc reach {name x} {
-    global span
-    lappend span($name) $x
-}
-
-# m2 strap from a via at (x, y) to a track
+# m2 strap from a via at (x, y) to a track, narrower than the shared one to fit the cell row, with a pad at the via2
 proc drop {name x y} {
     global track
     set ty $track($name)
@@ -225,12 +198,7 @@ foreach side {-1 1} phase {1 2} {
 }
 
 # tracks over what lands on them
-foreach name [array names track] {
-    set xs $span($name)
-    if {$xs eq ""} { continue }
-    rect metal3 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$track($name) - 0.2}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$track($name) + 0.2}]
-}
+draw_tracks
 
 # ports on their tracks
 foreach name {clk vdd vss} {

@@ -301,7 +301,7 @@ built with XSPICE and Icarus's `libvvp` (ngspice's `ivlng`), as on this machine.
 | `flow/` | configuration, constraints and script of the OpenROAD flow, and the SPICE writer of its netlist |
 | `benches/` | ngspice decks and the scripts that read them: `figures.py` for the whole-filter decks, `logic.py` and `flow.py` for the control logic, `range_cutoff.py` (`range250`, `range100`) and `powerup.py` for runs side by side through `side_by_side.py`; the whole-filter fixture `kolvi_top.inc` with `solver.inc`, and the two views of the logic with their clocks, `logic_events.inc` and `logic_gates.inc`, and `logic_fixed.inc`, which holds the logic in the 1 kHz range with sources for the THD record; `prefilter_ac.sp`, the prefilter alone in AC |
 | `model/` | the Python model (`kolvi_model.py`, `run_model.py`, block decks in `model/decks/`), the agreement bench, `biquad.py`, which sizes the capacitors, `write_biquad.py`, which types out the biquad netlist, and `thd_terms.py`, which runs the model's distortion terms one at a time |
-| `layout/` | one Magic script for each drawn leaf (`kolvi_bias.tcl`, `kolvi_clkgen.tcl`, `kolvi_ota.tcl`, `kolvi_prefilter.tcl`), which places the kit's device generators and, for the clock generator, the kit's standard cells, and `plot_layout.py` |
+| `layout/` | one Magic script for each drawn leaf (`kolvi_bias.tcl`, `kolvi_clkgen.tcl`, `kolvi_ota.tcl`, `kolvi_prefilter.tcl`), which places the kit's device generators and, for the clock generator, the kit's standard cells, the drawing helpers that they share (`draw.tcl`), and `plot_layout.py` |
 | `signoff/` | `kolvi.toml` (the whole filter) and one configuration for each drawn leaf alone (`kolvi_bias.toml`, `kolvi_clkgen.toml`, `kolvi_ota.toml`, `kolvi_prefilter.toml`), their locked limits, and the pending list |
 | `records/` | configurations and scripts of the records kept outside CI: the summaries of crossings and mismatch, the convergence record, the power-up record of both views, the 0 V level record and the CPU time of each view |
 | `tests/` | pytest tests, the control logic's testbenches in `tests/logic/`, and the planted faults in `tests/faults/` |
