@@ -71,29 +71,29 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 | Same, 4 mismatch samples at tt | 1 kHz range | 0.021 | | 0.028 | dB | extracted, events | F |
 | Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.018 | | dB | extracted, events | F |
 | Gain at 100 Hz less DC gain, plus 3 dB | 100 Hz range, tt only | | 0.018 | | dB | extracted, events | F |
-| Gain at the cutoff less DC gain, plus 3 dB | 1 kHz range | -0.018 | 0.001 | 0.022 | dB | model | F |
-| Same | 250 Hz range | -0.034 | -0.001 | 0.031 | dB | model | F |
-| Same | 100 Hz range | -0.018 | 0.001 | 0.022 | dB | model | F |
+| Gain at the cutoff less DC gain, plus 3 dB | 1 kHz range | -0.021 | -0.003 | 0.005 | dB | model | G |
+| Same | 250 Hz range | -0.034 | -0.001 | 0.030 | dB | model | G |
+| Same | 100 Hz range | -0.021 | -0.004 | 0.005 | dB | model | G |
 | Output offset | untrimmed, 30 mismatch samples at tt | | 3.47 sigma | 7.89 worst | mV | extracted, events | C |
-| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -105.7 | -86.8 | -86.8 | dBc | model | F |
+| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -128.3 | -128.3 | -110.8 | dBc | model | G |
 | THD | same, output read once a clock period | -96.1 | -96.1 | -83.8 | dBc | extracted, events | D |
-| Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | F |
-| Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | F |
-| Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | F |
-| Same, at 70 C | 250 Hz range | 36.7 | 38.1 | 39.8 | uV rms | model, estimate | F |
-| Output noise | 0.5 Hz to 100 Hz, 100 Hz range | 58.4 | 64.4 | 73.0 | uV rms | model, estimate | F |
-| Same, at 70 C | 100 Hz range | 65.6 | 69.1 | 73.0 | uV rms | model, estimate | F |
-| Dynamic range | 1.2 Vpp over the noise at 70 C, 1 kHz range | 75.2 | 75.7 | 76.1 | dB | model | F |
-| Same | 250 Hz range | 80.6 | 80.9 | 81.3 | dB | model | F |
-| Same | 100 Hz range | 75.3 | 75.8 | 76.2 | dB | model | F |
-| Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.1 | -19.5 | -17.6 | dB | model | F |
-| Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.4 | -19.8 | -17.9 | dB | model | F |
-| Alias of a tone next to the clock | 250 Hz range, 63.75 and 64.25 kHz into 250 Hz, the larger | -21.3 | -19.6 | -17.8 | dB | model | F |
-| Same | 100 Hz range, 6.3 and 6.5 kHz into 100 Hz, the larger | -21.1 | -19.4 | -17.6 | dB | model | F |
-| Prefilter pole | 1 kHz and 250 Hz ranges, with C1's loading | 7.87 | 9.58 | 11.94 | kHz | model | F |
-| Same | 100 Hz range | 0.79 | 0.96 | 1.20 | kHz | model | F |
+| Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | G |
+| Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | G |
+| Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | G |
+| Same, at 70 C | 250 Hz range | 36.7 | 38.1 | 39.8 | uV rms | model, estimate | G |
+| Output noise | 0.5 Hz to 100 Hz, 100 Hz range | 58.4 | 64.4 | 73.0 | uV rms | model, estimate | G |
+| Same, at 70 C | 100 Hz range | 65.6 | 69.1 | 73.0 | uV rms | model, estimate | G |
+| Dynamic range | 1.2 Vpp over the noise at 70 C, 1 kHz range | 75.2 | 75.7 | 76.1 | dB | model | G |
+| Same | 250 Hz range | 80.6 | 80.9 | 81.3 | dB | model | G |
+| Same | 100 Hz range | 75.3 | 75.8 | 76.2 | dB | model | G |
+| Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.5 | -19.9 | -18.1 | dB | model | G |
+| Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.8 | -20.2 | -18.4 | dB | model | G |
+| Alias of a tone next to the clock | 250 Hz range, 63.75 and 64.25 kHz into 250 Hz, the larger | -21.7 | -20.0 | -18.2 | dB | model | G |
+| Same | 100 Hz range, 6.3 and 6.5 kHz into 100 Hz, the larger | -21.5 | -19.9 | -18.1 | dB | model | G |
+| Prefilter pole | 1 kHz and 250 Hz ranges, with C1's loading | 7.52 | 9.12 | 11.33 | kHz | model, extracted prefilter | G |
+| Same | 100 Hz range | 0.75 | 0.91 | 1.13 | kHz | model, extracted prefilter | G |
 | Prefilter bypass gate | resistance over vcm +- 0.3 V | 19 | | 103 | Ohm | schematic | B |
-| Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | F |
+| Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | G |
 | Model less transistors, gain at 1 kHz | 1 kHz range | -0.008 | -0.008 | -0.002 | dB | model and extracted, events | F |
 | OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | F |
 | OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | F |

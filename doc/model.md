@@ -138,33 +138,31 @@ each corner, the second time at 70 C for the dynamic range row, so the 100 Hz ra
 
 ## Results
 
-From `signoff sim signoff/kolvi.toml model --corner CORNER -j 1` on 2026-12-25 at commit 860c6d8
-(tt just before it, with the same decks and model), extracted OTA, other blocks schematic. The
-dynamic range row is judged at 70 C. Each corner took 40 to 60 s of CPU.
+From the model bench of run CI b048012 (`.ci/run` on a clean clone, README), with the OTA, the bias,
+the clock generator and the prefilter extracted and the other blocks from their schematics. The
+dynamic range row is judged at 70 C.
 
 | Figure | tt | ss | ff (70 C) | tt at 70 C | ss at 70 C |
 |---|---|---|---|---|---|
-| thd_dbc | -129.3 | -110.1 | -119.5 | -125.6 | -115.2 |
+| thd_dbc | -128.3 | -110.8 | -120.6 | -126.9 | -116.2 |
 | dr_db | 76.3 | 77.1 | 75.2 | 75.7 | 76.1 |
 | noise_uv | 65.1 | 59.1 | 73.7 | 69.8 | 66.4 |
-| gain_1k_db | -3.082 | -3.081 | -3.079 | -3.086 | -3.094 |
-| fc_error_db | 0.001 | 0.022 | -0.018 | -0.001 | 0.011 |
-| alias_63k_db | -19.5 | -21.1 | -17.6 | -19.7 | -21.4 |
+| gain_1k_db | -3.082 | -3.091 | -3.083 | -3.087 | -3.100 |
+| fc_error_db | -0.003 | 0.005 | -0.021 | -0.006 | 0.004 |
+| alias_63k_db | -19.9 | -21.5 | -18.1 | -20.1 | -21.8 |
 | feedthrough_mv | 0.23 | 0.77 | 0.71 | 0.06 | 0.41 |
 
 At tt the output noise splits into 30 uV from each of C1 and C2, 20 uV from each of C3 and C4,
 34 uV from OTA A, 22 uV from OTA B and 3 uV from the prefilter. The THD lies far below the
-specification's limit at every corner.
+specification's limit at every corner. Against the run at commit 860c6d8, with only the OTA drawn,
+the drawn leaves moved fc_error_db by -0.005 dB at tt, -0.017 dB at ss and -0.003 dB at ff; the
+extracted prefilter's pole lies 5% below its schematic's.
 
-The row `thd_dbc` comes from the held-level fit, in
-`signoff sim signoff/kolvi.toml model --corner tt_1v80_27c --samples 0 -j 1 --out build/m1` and
-`signoff sim signoff/kolvi.toml model --corner ss_1v62_0c,ff_1v98_70c --samples 0 -j 1 --out build/m2`
-on the working tree at commit 00fb30a with the held levels added. Every other figure of those runs
-is the one in the table to every digit shown. With the staircase's cubic the row read -86.9, -91.1,
--105.7, -87.0 and -104.0 dBc, which was the numerical curvature of the staircase. The tt run took
-421 s of CPU against 411 s for the same command without the held levels (both including the run at
-70 C, on a loaded machine). The level run itself takes 22 s of CPU at tt, so it adds about 45 s to
-each corner.
+`thd_dbc` comes from the held-level fit. With the staircase's cubic it read -86.9, -91.1, -105.7,
+-87.0 and -104.0 dBc, which was the numerical curvature of the staircase. On the working tree at
+commit 00fb30a with the held levels added, the tt run took 421 s of CPU against 411 s without them
+(both including the run at 70 C, on a loaded machine). The level run itself takes 22 s of CPU at
+tt, so it adds about 45 s to each corner.
 
 ## Agreement with the transistors
 
@@ -213,20 +211,20 @@ ss, and the transistors rank ss worst where the model ranks tt worst.
 
 `model/thd_transistors.py` does not split the model's THD, so `model/thd_terms.py` runs the model's
 record with every term and with each term alone, the other two made linear, from the fit of each
-corner (the runs `build/m1` and `build/m2` of the results above, then
-`python3 model/thd_terms.py` on their `model_fit.json`):
+corner (the model bench of run CI b048012, `python3 model/thd_terms.py` on its three
+`model_fit.json`):
 
-| Corner | Model | THD, dBc | H3, dBc | H5, dBc |
-|---|---|---|---|---|
-| tt | all terms | -129.3 | -131.8 | -133.0 |
-| tt | OTA gain curve alone | -124.9 | -124.9 | -152.7 |
-| tt | sampling branch alone | -125.9 | -127.0 | -132.1 |
-| ss | all terms | -110.1 | -110.6 | -119.6 |
-| ss | OTA gain curve alone | -121.5 | -121.5 | -144.9 |
-| ss | sampling branch alone | -108.4 | -108.7 | -120.1 |
-| ff | all terms | -119.5 | -119.5 | -153.0 |
-| ff | OTA gain curve alone | -122.3 | -122.3 | -155.5 |
-| ff | sampling branch alone | -130.3 | -130.3 | -164.9 |
+| Corner | Model | THD, dBc | H3, dBc | H5, dBc | H7, dBc |
+|---|---|---|---|---|---|
+| tt | all terms | -128.3 | -129.9 | -133.4 | -247.1 |
+| tt | OTA gain curve alone | -124.8 | -124.9 | -152.7 | -260.8 |
+| tt | sampling branch alone | -128.2 | -130.2 | -132.5 | -322.0 |
+| ss | all terms | -110.8 | -111.5 | -119.3 | -231.7 |
+| ss | OTA gain curve alone | -121.5 | -121.5 | -144.9 | -249.6 |
+| ss | sampling branch alone | -109.0 | -109.4 | -119.8 | -322.6 |
+| ff | all terms | -120.6 | -120.6 | -153.5 | -265.9 |
+| ff | OTA gain curve alone | -122.3 | -122.3 | -155.5 | -261.2 |
+| ff | sampling branch alone | -135.1 | -135.3 | -148.6 | -324.6 |
 
 The switch settling alone stays below -300 dBc at every corner, because each phase leaves at least
 93 time constants of two switches in series with the largest capacitor (C3 at ss, from the fit).
