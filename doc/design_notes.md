@@ -489,3 +489,12 @@ the supplies, where the schematic had none, and each one couples two nodes of th
 that were apart, so every time point costs more to solve. The couplings are real (the two legs are
 interleaved to share a gradient), so they stay, and the CPU budget of CI stands in
 `signoff/pending` with them.
+
+**Three benches timed out in CI beside the records.** The clean-clone `.ci/run` at commit b048012 passed
+the four leaves' configurations, but in `signoff/kolvi.toml` `range250`, all three `sequence` runs and
+the tt run of `agreement` passed their time-outs of 60, 60 and 30 minutes. The THD and power-up records
+and a few leaf checks were running beside it, which put the load near 21 on 8 cores while CI's own 16
+jobs ran, and the extracted leaves add about a third to every whole-filter run's CPU. A `sequence`
+run that took 16 to 18 minutes sharing the cores at commit a68cada had 24 minutes of CPU after 57
+minutes of wall time. The time-outs of the whole-filter benches now leave about twice the time, and
+CI ran again at commit ba0d37a with the records stopped or at the lowest priority.
