@@ -279,12 +279,14 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
      - CI was over its CPU budget before the 100 Hz range, about 55 of its 196 minutes in ``powerup``
        with the logic's transistors and that row's planted fault.
      - serious
-     - ``powerup`` ran with each view at tt, ss and ff. The event view's reset common mode after the
-       10 us ramp did not agree with the transistors' within 0.5 mV at every time step (the
-       transistors' own figure moves 0.5 mV with the step), so ``powerup`` keeps the transistors. The
-       0 V level is read from the tone window's mean in ``passband``, ``range250`` and ``range100``.
-       The clean-clone CI at commit a68cada took 70.7 minutes and 342 minutes of CPU, and stands in
-       ``signoff/pending`` with its figures.
+     - ``powerup`` ran with each view at tt, ss and ff, at the full and half time step, and the
+       transistors' fast ramp at a quarter of it. After the 1 ms ramp the views agreed within 0.17 mV
+       at every corner and step, so that ramp runs as events. After the 10 us ramp the transistors'
+       own figure moved by 0.5 mV with the step, so that 0.21 ms run keeps them. The 0 V level is read
+       from the tone window's mean in ``passband``, ``range250`` and ``range100``, and the bypass
+       gate's fault is caught on the prefilter alone. The four extracted leaves add about a third to
+       every whole-filter run's CPU. The clean-clone CI at commit ba0d37a took @@WALL minutes and
+       @@CPU minutes of CPU, and stands in ``signoff/pending`` with its figures.
      - ``doc/powerup_views.md``; ``doc/design_notes.md``; CI's CPU time in the README
    * - R31
      - The transistor THD record is set by the time step, and the model's THD by its fit's resolution.

@@ -46,23 +46,20 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 
 ## Results
 
-Every row simulates the OTA's extracted netlist (`layout/kolvi_ota.tcl`); the other analog blocks are
-simulated from their schematics, so signoff marks those rows "met on the schematic". The whole-filter
-rows run the control logic as events: the flow's final netlist on the kit's functional cell models in
-Icarus, inside ngspice through `d_cosim`, with transistor copies of its output buffers driving the
-analog nets (`spice/kolvi_ctrl_events.spice`, built into `build/events` by `make events`).
-`supply_current` and `powerup_cm` run the logic's transistors instead (`spice/kolvi_ctrl.spice`),
-because its current and its asynchronous reset while the supply ramps are their figures. Corners are
-tt 1.8 V 27 C, ss 1.62 V 0 C and ff 1.98 V 70 C, and mismatch rows ran 8 samples (start-up) or 4
-(passband) at tt.
+Every row simulates the extracted netlists of the four drawn leaves (the OTA, the bias, the clock
+generator and the prefilter, `layout/`). The switches, the biquad's capacitor arrays and `kolvi_vcm`
+are still simulated from their schematics, so signoff marks a row that uses them "met on the
+schematic"; a row that runs only drawn leaves reads "met". The whole-filter rows run the control logic
+as events: the flow's final netlist on the kit's functional cell models in Icarus, inside ngspice
+through `d_cosim`, with transistor copies of its output buffers driving the analog nets
+(`spice/kolvi_ctrl_events.spice`, built into `build/events` by `make events`). `supply_current` runs
+the logic's transistors instead (`spice/kolvi_ctrl.spice`), because its current is the figure, and
+`powerup_cm` runs them on the fast supply ramp (below). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C and ff
+1.98 V 70 C, and mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
 
-The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-26 at
-commit a68cada (run "CI a68cada"), under `/usr/bin/time -v` on 8 cores. It ended green: SIGNOFF
-PASS for `signoff/kolvi_ota.toml` (2 of 2 layout faults caught by LVS) and SIGNOFF PASS for
-`signoff/kolvi.toml`, with all 24 rows met and 6 of 6 planted faults caught, and 375 tests passed.
-The commits after it change documents and records, and move the printing of the figures of three
-bench scripts into one function of `benches/figures.py`, with tests of two scripts' output; the
-tests at the last commit were run with pytest alone (378 passed), not with a second CI run.
+The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-27 at
+commit ba0d37a (run "CI ba0d37a"), under `/usr/bin/time -v` on 8 cores. @@VERDICT The commits after
+it change documents and records only.
 
 | Row | Limit | Worst | Where | Logic | Status |
 |---|---|---|---|---|---|
@@ -170,32 +167,33 @@ from the moment the supply passed 0.9 V, in both views.
 
 ### CPU time
 
-A whole-filter run's cost is set by its view of the logic and by the edges of the 64 kHz bench clock,
-each of which is a cluster of small time steps. `make cpu` at commit f447e44 read 45.5 s of CPU per ms
-of circuit with the logic as events and 362.8 s with its transistors (1,356 transistors then; the
-logic now has 2,413). In the 100 Hz range the bench clock still runs, because the logic divides and
-counts it. Runs of 3 ms at tt into each range, side by side with at most two other short runs on the
-machine (scratch copies of `benches/range_part.sp` on the tree of commit 5a72b02), took 164 s of CPU
-into 1 kHz and 55 s into 100 Hz, 28,071 and 11,129 time points.
+A whole-filter run's cost is set by its view of the logic, by the edges of the 64 kHz bench clock, each
+of which is a cluster of small time steps, and now by the extracted leaves. `make cpu` at commit
+f447e44 read 45.5 s of CPU per ms of circuit with the logic as events and 362.8 s with its
+transistors (1,356 transistors then; the logic now has 2,413). In the 100 Hz range the bench clock
+still runs, because the logic divides and counts it. The extractions of the bias, the clock generator
+and the prefilter add about a third to every whole-filter run's CPU with the same time points, most of
+it the prefilter's 421 coupling capacitors (0.5 ms runs side by side at commit 64780b3,
+`doc/design_notes.md`).
 
-Before the 100 Hz range, a clean clone's `.ci/run` at commit f450dbd with an empty HOME on 8 cores took
-34.3 minutes of wall time and 196 minutes of CPU (11,669 s user, 117 s system, `/usr/bin/time -v`).
-Run CI a68cada took 70.7 minutes of wall time and 342 minutes of CPU (20,361 s user, 155 s system).
-`ps` read every 20 s during that run gave the CPU of each bench's ngspice runs: `sequence100` 54
-minutes (three runs of 57 ms), `sequence` 51, `passband` 47 (seven runs of 5.2 ms), `powerup` 34 and
-its planted fault 42 (the logic's transistors), `range250` and `range100` together 43, the model about
-22, `agreement` 12, the fault of `passband_tt` 8 and `supply` 6. The rows took 40 minutes and the
-planted faults 28, most of them the three transistor runs of `powerup`. `make signoff` runs
-`signoff/kolvi.toml` with two jobs a core (`SIGNOFF_JOBS`), so that the longest runs start early.
+Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -v`:
+
+| Commit | Drawn leaves | Wall time | CPU time | Result |
+|---|---|---|---|---|
+| f450dbd | OTA | 34.3 min | 196 min (11,669 s user, 117 s system) | green |
+| a68cada | OTA, with the 100 Hz range | 70.7 min | 342 min (20,361 s user, 155 s system) | green |
+| b048012 | all four | stopped after about 95 min | | three benches timed out while records shared the machine |
+| ba0d37a | all four | @@WALL min | @@CPU min (@@USER s user, @@SYS s system) | @@RESULT |
+
+@@BREAKDOWN
 
 CI is over both its aims, 30 minutes on 8 cores and 180 minutes of CPU, and stands in
-`signoff/pending` with these figures. A 2-core machine would need about three hours. The CPU that
-the plan counted on did not come back: `powerup` keeps the transistors (above), and `sequence100`
-took 18 minutes of CPU a corner for a run that spends 52 of its 57 ms in the 100 Hz range, where the
-plan had counted 10.8 s per 100 Hz ms measured alone. Reading the 0 V level from the
-tone window's mean took 1.3 ms off each `passband` run and one run of 6 ms off `range250`. A sine
-bench clock, which halved the time points of the 100 Hz range, left the logic's clock edges up to 2 us
-late and was not taken (`doc/design_notes.md`).
+`signoff/pending` with these figures. What was tried: `powerup` runs its costly slow ramp as events
+(above), which took the transistors' 1.2 ms run out of the row and its planted fault; the bypass
+gate's fault is caught on the prefilter alone in seconds instead of a `passband` run; the 0 V level is
+read from the tone window's mean. A sine bench clock, which halved the time points of the 100 Hz
+range, left the logic's clock edges up to 2 us late and was not taken (`doc/design_notes.md`). The
+extracted leaves took back more than these saved.
 
 ### Drawn blocks
 
@@ -204,7 +202,7 @@ generators (and, for the clock generator, the kit's standard cells read from the
 straight straps. Each has a configuration of its own that holds it alone to DRC (the kit's KLayout deck
 and Magic's full rules), LVS, extraction and one row, and every whole-filter row simulates its
 extracted netlist. The switches, the two capacitor arrays of the biquad and `kolvi_vcm` are still
-schematics. In run CI b048012 every leaf's configuration ended SIGNOFF PASS:
+schematics. In run CI ba0d37a every leaf's configuration ended SIGNOFF PASS:
 
 | Leaf | Configuration | Row, extracted, tt / ss / ff | Area | Wiring capacitance | Planted faults caught |
 |---|---|---|---|---|---|
@@ -248,16 +246,16 @@ The datasheet, `doc/datasheet.md`, collects these figures with the timing of res
 `model/plot_datasheet.py` and `model/plot_response.py` (`make datasheet-plots`) from the model's tt fit
 of the clean-clone run and the sum-of-tones record.
 
-Block figures, schematic, at tt / ss / ff:
+Block figures at tt / ss / ff, the drawn leaves extracted and alone in their own configurations:
 
 | Block | Figure | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| kolvi_bias | ibias, each output | 1.003 uA | 0.813 uA | 1.303 uA | startup, CI a68cada |
-| kolvi_bias | supply current of the bias | 2.51 uA | 2.03 uA | 3.26 uA | startup, CI a68cada |
-| kolvi_clkgen | non-overlap gap | 16.3 ns | 22.5 ns | 12.3 ns | clkgen, commit a53b9fc |
-| kolvi_clkgen | lag of the delayed phases | 7.5 ns | 10.7 ns | 5.6 ns | clkgen, commit a53b9fc |
-| kolvi_clkgen | supply current at 64 kHz | 0.12 uA | 0.12 uA | 0.14 uA | clkgen, commit a53b9fc |
-| kolvi_prefilter | bypass gate resistance over vcm +- 0.3 V | 24 to 40 Ohm | 30 to 103 Ohm | 19 to 27 Ohm | bypass_gate, commit 5a72b02 |
+| kolvi_bias | ibias, each output, extracted | 1.003 uA | 0.812 uA | 1.303 uA | startup, CI ba0d37a |
+| kolvi_bias | supply current of the bias, extracted | 2.51 uA | 2.03 uA | 3.26 uA | startup, CI ba0d37a |
+| kolvi_clkgen | non-overlap gap, extracted | 19.8 ns | 27.6 ns | 14.9 ns | clkgen, CI ba0d37a |
+| kolvi_clkgen | lag of the delayed phases, extracted | 9.6 ns | 13.6 ns | 7.2 ns | clkgen, CI ba0d37a |
+| kolvi_clkgen | supply current at 64 kHz, extracted | 0.14 uA | 0.13 uA | 0.16 uA | clkgen, CI ba0d37a |
+| kolvi_prefilter | bypass gate resistance over vcm +- 0.3 V, schematic | 24 to 40 Ohm | 30 to 103 Ohm | 19 to 27 Ohm | bypass_gate, commit 5a72b02 |
 
 Full-scale tone (`make full-scale`, 2026-12-25 at commit a53b9fc, before the control logic was in the
 top, schematic, ss 1.62 V 0 C): 1.2 Vpp

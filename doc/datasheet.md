@@ -57,7 +57,8 @@ series with each input, 2 pF on each output, and the clock through a kit buffer 
 ## Electrical characteristics
 
 Each figure is marked by its netlist and by its view of the control logic. Extracted means the whole
-filter with the OTA's extracted netlist and the other analog blocks from their schematics. Events
+filter with the extracted netlists of the drawn leaves (the OTA, and in run G also the bias, the clock
+generator and the prefilter) and the other analog blocks from their schematics. Events
 means the logic's final netlist run in Icarus inside ngspice, with transistor copies of its output
 buffers, and transistors means its netlist of kit cells. Model means the Python model fitted from
 block simulations of the same corner (`doc/model.md`). Min and max are taken over tt 1.8 V 27 C, ss
@@ -109,7 +110,9 @@ because C1 loads the slow prefilter ten times less often.
 
 Runs:
 
-- F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green (README, Results).
+- G: `.ci/run` on a clean clone at commit ba0d37a, with the OTA, the bias, the clock generator and the
+  prefilter extracted (README, Results).
+- F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green, with only the OTA drawn.
 - C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events, before the 100 Hz range
   (`doc/mismatch.md`).
 - D: `make thd-transistors` at commit 2aca73a (`doc/thd_transistors.md`), before the 100 Hz range,
@@ -169,7 +172,7 @@ output settled 1648 to 1664 us after the release of `int_rst` in the 1 kHz range
 `doc/convergence.md` gives the numerical error of these settling times under tighter solver options.
 
 The output is held by integrator B and changes twice in each filter clock period. ph1 follows the high
-half of `clk_filter` and ph2 the low half, each after a non-overlap gap of 12 to 23 ns. At the start of
+half of `clk_filter` and ph2 the low half, each after a non-overlap gap of 15 to 28 ns (the extracted clock generator alone, run G). At the start of
 ph1 C2 and C4 connect to the output and it steps, and at the start of ph2 integrator B takes its new
 charge. The ADC should sample late in either phase, in the last 6 us before the `clk_filter` edge that
 ends it. At ss with 0.6 V of differential DC in the 1 kHz range the output stepped 107.4 mV at the
@@ -180,20 +183,29 @@ lasts 78 us, and the same settling leaves about 76 us.
 
 ## Layout
 
-Only the OTA is drawn so far (`layout/kolvi_ota.tcl`). Its extracted netlist stands in every row.
+Four leaves are drawn, each by its own Magic script in `layout/` (`make layout`), and every figure
+marked extracted simulates their extracted netlists. The switches, the biquad's capacitor arrays and
+`kolvi_vcm` are still schematics.
 
-| Part | Area | Source |
-|---|---|---|
-| `kolvi_ota`, drawn, each of two | 13,482 um2 (135.5 by 99.5 um) | Magic, `make layout` |
-| `kolvi_ctrl`, placed and routed | 4,900 um2 (70 by 70 um die, 2,185 um2 of cells) | OpenROAD, `make flow`, run F |
-| MIM plates of the biquad, prefilter, vcm and clock generator | 72,700 um2 | sum of w times l in the netlists |
-| MIM plates of the Miller capacitors, both OTAs | 8,600 um2 | same |
-| res_high_po_0p35 bodies, the prefilter's slow sections | 1,768 um2 (2 times 36 segments of 0.35 by 70.15 um) | same |
-| res_high_po_0p35 bodies, all other resistors | 744 um2 | same |
+| Part | Area | Wiring capacitance | Source |
+|---|---|---|---|
+| `kolvi_ota`, drawn, each of two | 13,482 um2 (135.5 by 99.5 um) | 926 fF | Magic, run G |
+| `kolvi_bias`, drawn | 1,668 um2 | 166 fF | Magic, run G |
+| `kolvi_clkgen`, drawn | 1,720 um2 | 124 fF | Magic, run G |
+| `kolvi_prefilter`, drawn | 27,210 um2 | 2,115 fF | Magic, run G |
+| `kolvi_ctrl`, placed and routed | 4,900 um2 (70 by 70 um die, 2,185 um2 of cells) | | OpenROAD, `make flow`, run G |
+| MIM plates of the biquad and vcm | 57,500 um2 | | sum of w times l in the netlists |
+| MIM plates of the Miller capacitors, both OTAs | 8,600 um2 | | same |
 
-The 100 Hz range adds the prefilter's two slow sections and their bypass gates, and no capacitor.
+The prefilter's area holds its sixteen 29.5 um MIM units, the two common-mode capacitors, the 82
+resistor segments of both sections with their dummies (2.83 MOhm of res_high_po_0p35 a side) and the
+bypass gates. The 100 Hz range adds the prefilter's two slow sections and their bypass gates, and no
+capacitor.
 
 ![kolvi_ota layout](kolvi_ota_layout.png)
+![kolvi_bias layout](kolvi_bias_layout.png)
+![kolvi_clkgen layout](kolvi_clkgen_layout.png)
+![kolvi_prefilter layout](kolvi_prefilter_layout.png)
 
 ## Curves
 
