@@ -254,19 +254,30 @@ keeps reltol 1e-4.
 
 ### What the model lacks
 
-The whole filter on transistors reads more distortion than the model at every corner, and most of
-it is fifth and seventh harmonic, which the model does not hold. In the record at commit 2aca73a
-above, H5 and H7 lie between -86 and -104 dBc, while the model's H5 is at most -119.6 dBc and its H7
-is below -230 dBc. Against that record the model now reads 33 dB low at tt, 26 dB low at ss and
-26 dB low at ff. The static terms are resolved, the OTA's DC curve and the held level of the
-sampling branch, so the difference lies in a mechanism that the model does not have. Two dynamic
-ones fit odd harmonics of high order. The first is charge that the integrators' switches inject in
-proportion to the signal, and the second is the OTA's settling inside a phase through its large-signal
-path (slewing and the level-dependent output stage), which the model takes as linear with the
-small-signal GBW. Neither was traced here. A model of either would have to come from a block run
-of the integrator with its switches over a phase, and not from a term tuned to the record. The row
-`thd` stays the model's, and it lies more than 40 dB below the specification's -66 dBc at every
-corner.
+The record at commit 2aca73a above ran with `xtrtol=7`, which set a false floor; its H5 and H7
+came from the time step. Under trtol 1, with the logic held in the 1 kHz range by sources
+(`make thd-transistors` at commit 205bee5, the half of the record under trtol 1; the half under
+trtol 1 with reltol 1e-4 had not finished when this was written), the whole filter on transistors
+read:
+
+| Corner | Transistors, dBc | H3 | H5 | H7 | Model (run CI b048012), dBc | Model less transistors, dB |
+|---|---|---|---|---|---|---|
+| tt | -113.7 | -116.9 | -117.2 | -126.6 | -128.3 | -14.6 |
+| ss | -98.8 | -100.2 | -108.1 | -107.7 | -110.8 | -12.0 |
+| ff | -105.8 | -106.7 | -116.7 | -124.5 | -120.6 | -14.8 |
+
+The model reads 12 to 15 dB less distortion than the transistors at every corner, so it misses the
+aim of 6 dB. It ranks the corners as the transistors do (ss worst, tt best), and its H3 follows
+theirs within 12 to 14 dB, but the transistors' H5 and H7 (-107 to -127 dBc) lie far above the model's
+(at most -119 dBc for H5, below -230 dBc for H7). The static terms are resolved, the OTA's DC curve
+and the held level of the sampling branch, so the difference lies in a mechanism that the model does
+not have. Two dynamic ones fit odd harmonics of high order. The first is charge that the integrators'
+switches inject in proportion to the signal, and the second is the OTA's settling inside a phase
+through its large-signal path (slewing and the level-dependent output stage), which the model takes
+as linear with the small-signal GBW. Neither was traced here. A model of either would have to come
+from a block run of the integrator with its switches over a phase, and not from a term tuned to the
+record. The row `thd` stays the model's, and both the model and the transistors lie more than 30 dB
+below the specification's -66 dBc at every corner.
 
 ## Fit file and plots
 
