@@ -77,7 +77,7 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 | Same | 100 Hz range | -0.021 | -0.004 | 0.005 | dB | model | G |
 | Output offset | untrimmed, 30 mismatch samples at tt | | 3.47 sigma | 7.89 worst | mV | extracted, events | C |
 | THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -128.3 | -128.3 | -110.8 | dBc | model | G |
-| THD | same, output read once a clock period | -96.1 | -96.1 | -83.8 | dBc | extracted, events | D |
+| THD | same, output read once a clock period, trtol 1 | -113.7 | -113.7 | -98.8 | dBc | extracted OTA, logic held | D |
 | Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | G |
 | Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | G |
 | Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | G |
@@ -115,8 +115,9 @@ Runs:
 - F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green, with only the OTA drawn.
 - C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events, before the 100 Hz range
   (`doc/mismatch.md`).
-- D: `make thd-transistors` at commit 2aca73a (`doc/thd_transistors.md`), before the 100 Hz range,
-  with `xtrtol=7`, which sets a false floor near -84 dBc at ss; the record is to be renewed.
+- D: the runs under trtol 1 of `make thd-transistors` at commit 205bee5, with the OTA extracted, the
+  other blocks from their schematics and the logic held in the 1 kHz range by sources; its runs under
+  trtol 1 with reltol 1e-4 had not finished, so the record stands open (`signoff/pending`).
 - B: `signoff sim signoff/kolvi.toml bypass_gate` at the three corners, commit 5a72b02.
 
 ## Timing
