@@ -498,3 +498,12 @@ jobs ran, and the extracted leaves add about a third to every whole-filter run's
 run that took 16 to 18 minutes sharing the cores at commit a68cada had 24 minutes of CPU after 57
 minutes of wall time. The time-outs of the whole-filter benches now leave about twice the time, and
 CI ran again at commit ba0d37a with the records stopped or at the lowest priority.
+
+**The THD record was set by the time step.** With `xtrtol=7` the whole filter's THD read -96.1, -83.8
+and -93.3 dBc at tt, ss and ff (commit 2aca73a), with H5 above H3. Under trtol 1 it read -113.7, -98.8
+and -105.8 dBc, with H3 leading at every corner (`make thd-transistors` at commit 205bee5). The event
+view can't run under trtol 1 without the Icarus shim's time reversals, so the record now holds the
+logic in the 1 kHz range with sources (`benches/logic_fixed.inc`), which the signal path can't tell
+apart once reset is released. The model's old THD was the staircase fit's own numerical curvature;
+fitted from six held levels under tight tolerances it reads 12 to 15 dB below the transistors
+(`doc/model.md`).
