@@ -117,7 +117,7 @@ Runs:
   (`doc/mismatch.md`).
 - D: the runs under trtol 1 of `make thd-transistors` at commit 205bee5, with the OTA extracted, the
   other blocks from their schematics and the logic held in the 1 kHz range by sources; its runs under
-  trtol 1 with reltol 1e-4 had not finished, so the record stands open (`signoff/pending`).
+  trtol 1 with reltol 1e-4 were stopped unfinished, so the record stands open (`signoff/pending`).
 - B: `signoff sim signoff/kolvi.toml bypass_gate` at the three corners, commit 5a72b02.
 
 ## Timing

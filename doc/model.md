@@ -257,7 +257,7 @@ keeps reltol 1e-4.
 The record at commit 2aca73a above ran with `xtrtol=7`, which set a false floor; its H5 and H7
 came from the time step. Under trtol 1, with the logic held in the 1 kHz range by sources
 (`make thd-transistors` at commit 205bee5, the half of the record under trtol 1; the half under
-trtol 1 with reltol 1e-4 had not finished when this was written), the whole filter on transistors
+trtol 1 with reltol 1e-4 was stopped unfinished), the whole filter on transistors
 read:
 
 | Corner | Transistors, dBc | H3 | H5 | H7 | Model (run CI b048012), dBc | Model less transistors, dB |
