@@ -46,10 +46,12 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 
 ## Results
 
-Every row simulates the extracted netlists of the four drawn leaves (the OTA, the bias, the clock
-generator and the prefilter, `layout/`). The switches, the biquad's capacitor arrays and `kolvi_vcm`
-are still simulated from their schematics, so signoff marks a row that uses them "met on the
-schematic"; a row that runs only drawn leaves reads "met". The whole-filter rows run the control logic
+Every row simulates the extracted netlists of the OTA and the bias (`layout/`). The clock generator
+and the prefilter are drawn and signed off alone, but the whole-filter rows still simulate their
+schematics, because their extractions doubled the CPU of every whole-filter run (below, and
+`signoff/pending`). The switches, the biquad's capacitor arrays and `kolvi_vcm` are not drawn yet.
+signoff marks a row that uses any schematic "met on the schematic"; a row that runs only drawn leaves
+reads "met". The whole-filter rows run the control logic
 as events: the flow's final netlist on the kit's functional cell models in Icarus, inside ngspice
 through `d_cosim`, with transistor copies of its output buffers driving the analog nets
 (`spice/kolvi_ctrl_events.spice`, built into `build/events` by `make events`). `supply_current` runs
@@ -58,7 +60,7 @@ the logic's transistors instead (`spice/kolvi_ctrl.spice`), because its current 
 1.98 V 70 C, and mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
 
 The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-27 at
-commit ba0d37a (run "CI ba0d37a"), under `/usr/bin/time -v` on 8 cores. @@VERDICT The commits after
+commit 013e49f (run "CI 013e49f"), under `/usr/bin/time -v` on 8 cores. @@VERDICT The commits after
 it change documents and records only.
 
 | Row | Limit | Worst | Where | Logic | Status |
@@ -171,10 +173,11 @@ A whole-filter run's cost is set by its view of the logic, by the edges of the 6
 of which is a cluster of small time steps, and now by the extracted leaves. `make cpu` at commit
 f447e44 read 45.5 s of CPU per ms of circuit with the logic as events and 362.8 s with its
 transistors (1,356 transistors then; the logic now has 2,413). In the 100 Hz range the bench clock
-still runs, because the logic divides and counts it. The extractions of the bias, the clock generator
-and the prefilter add about a third to every whole-filter run's CPU with the same time points, most of
-it the prefilter's 421 coupling capacitors (0.5 ms runs side by side at commit 64780b3,
-`doc/design_notes.md`).
+still runs, because the logic divides and counts it. The extractions of the clock generator and the
+prefilter add about a third to a 0.5 ms whole-filter run's CPU with the same time points, most of it
+the prefilter's 421 coupling capacitors (runs side by side at commit 64780b3, `doc/design_notes.md`),
+and in the clean-clone run at commit ba0d37a every whole-filter run took about twice the CPU of run
+a68cada. The whole-filter rows therefore keep those two leaves' schematics for now.
 
 Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -v`:
 
@@ -183,7 +186,8 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | f450dbd | OTA | 34.3 min | 196 min (11,669 s user, 117 s system) | green |
 | a68cada | OTA, with the 100 Hz range | 70.7 min | 342 min (20,361 s user, 155 s system) | green |
 | b048012 | all four | stopped after about 95 min | | three benches timed out while records shared the machine |
-| ba0d37a | all four | @@WALL min | @@CPU min (@@USER s user, @@SYS s system) | @@RESULT |
+| ba0d37a | all four | stopped after 40 min | | every whole-filter run took about twice the CPU of run a68cada; `sequence100` was projected past the hard limit of 120 minutes |
+| 013e49f | OTA and bias in the whole-filter rows, all four alone | @@WALL min | @@CPU min (@@USER s user, @@SYS s system) | @@RESULT |
 
 @@BREAKDOWN
 
@@ -192,17 +196,17 @@ CI is over both its aims, 30 minutes on 8 cores and 180 minutes of CPU, and stan
 (above), which took the transistors' 1.2 ms run out of the row and its planted fault; the bypass
 gate's fault is caught on the prefilter alone in seconds instead of a `passband` run; the 0 V level is
 read from the tone window's mean. A sine bench clock, which halved the time points of the 100 Hz
-range, left the logic's clock edges up to 2 us late and was not taken (`doc/design_notes.md`). The
-extracted leaves took back more than these saved.
+range, left the logic's clock edges up to 2 us late and was not taken (`doc/design_notes.md`).
 
 ### Drawn blocks
 
 Four leaves are drawn, each by a short Magic script in `layout/` that places the kit's device
 generators (and, for the clock generator, the kit's standard cells read from their GDS) in rows with
 straight straps. Each has a configuration of its own that holds it alone to DRC (the kit's KLayout deck
-and Magic's full rules), LVS, extraction and one row, and every whole-filter row simulates its
-extracted netlist. The switches, the two capacitor arrays of the biquad and `kolvi_vcm` are still
-schematics. In run CI ba0d37a every leaf's configuration ended SIGNOFF PASS:
+and Magic's full rules), LVS, extraction and one row. The whole-filter rows simulate the extracted OTA
+and bias, and the schematics of the clock generator and the prefilter, whose extractions doubled the
+CPU of every whole-filter run (`signoff/pending`). The switches, the two capacitor arrays of the biquad
+and `kolvi_vcm` are still schematics. In run CI 013e49f every leaf's configuration ended SIGNOFF PASS:
 
 | Leaf | Configuration | Row, extracted, tt / ss / ff | Area | Wiring capacitance | Planted faults caught |
 |---|---|---|---|---|---|
@@ -250,11 +254,11 @@ Block figures at tt / ss / ff, the drawn leaves extracted and alone in their own
 
 | Block | Figure | tt | ss | ff | Bench, run |
 |---|---|---|---|---|---|
-| kolvi_bias | ibias, each output, extracted | 1.003 uA | 0.812 uA | 1.303 uA | startup, CI ba0d37a |
-| kolvi_bias | supply current of the bias, extracted | 2.51 uA | 2.03 uA | 3.26 uA | startup, CI ba0d37a |
-| kolvi_clkgen | non-overlap gap, extracted | 19.8 ns | 27.6 ns | 14.9 ns | clkgen, CI ba0d37a |
-| kolvi_clkgen | lag of the delayed phases, extracted | 9.6 ns | 13.6 ns | 7.2 ns | clkgen, CI ba0d37a |
-| kolvi_clkgen | supply current at 64 kHz, extracted | 0.14 uA | 0.13 uA | 0.16 uA | clkgen, CI ba0d37a |
+| kolvi_bias | ibias, each output, extracted | 1.003 uA | 0.812 uA | 1.303 uA | startup, CI 013e49f |
+| kolvi_bias | supply current of the bias, extracted | 2.51 uA | 2.03 uA | 3.26 uA | startup, CI 013e49f |
+| kolvi_clkgen | non-overlap gap, extracted | 19.8 ns | 27.6 ns | 14.9 ns | clkgen, CI 013e49f |
+| kolvi_clkgen | lag of the delayed phases, extracted | 9.6 ns | 13.6 ns | 7.2 ns | clkgen, CI 013e49f |
+| kolvi_clkgen | supply current at 64 kHz, extracted | 0.14 uA | 0.13 uA | 0.16 uA | clkgen, CI 013e49f |
 | kolvi_prefilter | bypass gate resistance over vcm +- 0.3 V, schematic | 24 to 40 Ohm | 30 to 103 Ohm | 19 to 27 Ohm | bypass_gate, commit 5a72b02 |
 
 Full-scale tone (`make full-scale`, 2026-12-25 at commit a53b9fc, before the control logic was in the
