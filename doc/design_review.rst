@@ -284,9 +284,10 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        at every corner and step, so that ramp runs as events. After the 10 us ramp the transistors'
        own figure moved by 0.5 mV with the step, so that 0.21 ms run keeps them. The 0 V level is read
        from the tone window's mean in ``passband``, ``range250`` and ``range100``, and the bypass
-       gate's fault is caught on the prefilter alone. The four extracted leaves add about a third to
-       every whole-filter run's CPU. The clean-clone CI at commit ba0d37a took @@WALL minutes and
-       @@CPU minutes of CPU, and stands in ``signoff/pending`` with its figures.
+       gate's fault is caught on the prefilter alone. The extracted clock generator and prefilter
+       doubled every whole-filter run's CPU, so the whole-filter rows keep their schematics for now.
+       The clean-clone CI at commit 013e49f took @@WALL minutes and @@CPU minutes of CPU, and stands
+       in ``signoff/pending`` with its figures.
      - ``doc/powerup_views.md``; ``doc/design_notes.md``; CI's CPU time in the README
    * - R31
      - The transistor THD record is set by the time step, and the model's THD by its fit's resolution.

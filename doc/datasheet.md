@@ -57,8 +57,7 @@ series with each input, 2 pF on each output, and the clock through a kit buffer 
 ## Electrical characteristics
 
 Each figure is marked by its netlist and by its view of the control logic. Extracted means the whole
-filter with the extracted netlists of the drawn leaves (the OTA, and in run G also the bias, the clock
-generator and the prefilter) and the other analog blocks from their schematics. Events
+filter with the extracted netlists of the drawn leaves (the OTA, and in run G also the bias) and the other analog blocks from their schematics. Events
 means the logic's final netlist run in Icarus inside ngspice, with transistor copies of its output
 buffers, and transistors means its netlist of kit cells. Model means the Python model fitted from
 block simulations of the same corner (`doc/model.md`). Min and max are taken over tt 1.8 V 27 C, ss
@@ -110,8 +109,8 @@ because C1 loads the slow prefilter ten times less often.
 
 Runs:
 
-- G: `.ci/run` on a clean clone at commit ba0d37a, with the OTA, the bias, the clock generator and the
-  prefilter extracted (README, Results).
+- G: `.ci/run` on a clean clone at commit 013e49f, with the OTA and the bias extracted in the
+  whole-filter rows, and each drawn leaf extracted alone in its own configuration (README, Results).
 - F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green, with only the OTA drawn.
 - C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events, before the 100 Hz range
   (`doc/mismatch.md`).
@@ -184,8 +183,9 @@ lasts 78 us, and the same settling leaves about 76 us.
 
 ## Layout
 
-Four leaves are drawn, each by its own Magic script in `layout/` (`make layout`), and every figure
-marked extracted simulates their extracted netlists. The switches, the biquad's capacitor arrays and
+Four leaves are drawn, each by its own Magic script in `layout/` (`make layout`). The whole-filter
+figures marked extracted simulate the extracted OTA and bias, and the clock generator's and the
+prefilter's schematics, whose extractions doubled the CPU of every whole-filter run. The switches, the biquad's capacitor arrays and
 `kolvi_vcm` are still schematics.
 
 | Part | Area | Wiring capacitance | Source |

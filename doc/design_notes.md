@@ -497,7 +497,15 @@ and a few leaf checks were running beside it, which put the load near 21 on 8 co
 jobs ran, and the extracted leaves add about a third to every whole-filter run's CPU. A `sequence`
 run that took 16 to 18 minutes sharing the cores at commit a68cada had 24 minutes of CPU after 57
 minutes of wall time. The time-outs of the whole-filter benches now leave about twice the time, and
-CI ran again at commit ba0d37a with the records stopped or at the lowest priority.
+CI ran again at commit ba0d37a with the records at the lowest priority. In that run every
+whole-filter run took about twice the CPU of run a68cada even with the machine to itself (each
+`passband` run had used 13 CPU-minutes after 31 minutes and was still running, against 6.7 for a
+whole run at commit a68cada), and `sequence100`, started last, was projected to end after about 115
+minutes on 8 cores, beyond what a slower submitting machine can finish inside CI's hard limit of 120
+minutes. The run was stopped, and the whole-filter rows went back to the schematics of the clock
+generator and the prefilter, which both stay drawn and signed off alone (commit 013e49f). A reduced
+extraction of the prefilter, with its small couplings lumped to ground, would bring most of that CPU
+back, and stands in `signoff/pending`.
 
 **The THD record was set by the time step.** With `xtrtol=7` the whole filter's THD read -96.1, -83.8
 and -93.3 dBc at tt, ss and ff (commit 2aca73a), with H5 above H3. Under trtol 1 it read -113.7, -98.8
