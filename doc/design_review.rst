@@ -286,8 +286,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        from the tone window's mean in ``passband``, ``range250`` and ``range100``, and the bypass
        gate's fault is caught on the prefilter alone. The extracted clock generator and prefilter
        doubled every whole-filter run's CPU, so the whole-filter rows keep their schematics for now.
-       The clean-clone CI at commit 013e49f took @@WALL minutes and @@CPU minutes of CPU, and stands
-       in ``signoff/pending`` with its figures.
+       CI stands in ``signoff/pending`` with the figures of the runs at commits a68cada, ba0d37a and
+       013e49f.
      - ``doc/powerup_views.md``; ``doc/design_notes.md``; CI's CPU time in the README
    * - R31
      - The transistor THD record is set by the time step, and the model's THD by its fit's resolution.

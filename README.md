@@ -59,9 +59,14 @@ the logic's transistors instead (`spice/kolvi_ctrl.spice`), because its current 
 `powerup_cm` runs them on the fast supply ramp (below). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C and ff
 1.98 V 70 C, and mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
 
-The figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-27 at
-commit 013e49f (run "CI 013e49f"), under `/usr/bin/time -v` on 8 cores. @@VERDICT The commits after
-it change documents and records only.
+The table's figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-26
+at commit a68cada (run "CI a68cada"), under `/usr/bin/time -v` on 8 cores, with only the OTA drawn. It
+ended green: SIGNOFF PASS for `signoff/kolvi_ota.toml` and for `signoff/kolvi.toml`, with all 24 rows
+met and 6 of 6 planted faults caught, and 375 tests passed. Since then the bias, the clock generator
+and the prefilter were drawn. The clean-clone run at commit 013e49f (run "CI 013e49f", the last
+commit but documents) ended SIGNOFF PASS for each of the four leaves' configurations (below), but its
+whole-filter configuration was still running when this was written, so no figure of the table comes
+from it and its verdict was not read here.
 
 | Row | Limit | Worst | Where | Logic | Status |
 |---|---|---|---|---|---|
@@ -187,9 +192,11 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | a68cada | OTA, with the 100 Hz range | 70.7 min | 342 min (20,361 s user, 155 s system) | green |
 | b048012 | all four | stopped after about 95 min | | three benches timed out while records shared the machine |
 | ba0d37a | all four | stopped after 40 min | | every whole-filter run took about twice the CPU of run a68cada; `sequence100` was projected past the hard limit of 120 minutes |
-| 013e49f | OTA and bias in the whole-filter rows, all four alone | @@WALL min | @@CPU min (@@USER s user, @@SYS s system) | @@RESULT |
+| 013e49f | OTA and bias in the whole-filter rows, all four alone | more than 50 min | | still running when this was written: the four leaves' configurations had ended SIGNOFF PASS, and `sequence100` was running |
 
-@@BREAKDOWN
+Each `passband` run of run CI 013e49f had used 8.5 minutes of CPU after 20 minutes of wall time and
+was still running, where a whole run took 6.7 minutes of CPU in run CI a68cada, so the whole-filter
+runs cost more than before even with only the OTA and the bias extracted.
 
 CI is over both its aims, 30 minutes on 8 cores and 180 minutes of CPU, and stands in
 `signoff/pending` with these figures. What was tried: `powerup` runs its costly slow ramp as events

@@ -57,7 +57,8 @@ series with each input, 2 pF on each output, and the clock through a kit buffer 
 ## Electrical characteristics
 
 Each figure is marked by its netlist and by its view of the control logic. Extracted means the whole
-filter with the extracted netlists of the drawn leaves (the OTA, and in run G also the bias) and the other analog blocks from their schematics. Events
+filter with the extracted netlists of the drawn leaves (the OTA in run F, all four in run G) and the
+other analog blocks from their schematics. Events
 means the logic's final netlist run in Icarus inside ngspice, with transistor copies of its output
 buffers, and transistors means its netlist of kit cells. Model means the Python model fitted from
 block simulations of the same corner (`doc/model.md`). Min and max are taken over tt 1.8 V 27 C, ss
@@ -109,8 +110,10 @@ because C1 loads the slow prefilter ten times less often.
 
 Runs:
 
-- G: `.ci/run` on a clean clone at commit 013e49f, with the OTA and the bias extracted in the
-  whole-filter rows, and each drawn leaf extracted alone in its own configuration (README, Results).
+- G: `.ci/run` on a clean clone at commit b048012, with all four drawn leaves extracted: each leaf's
+  own configuration ended SIGNOFF PASS and the model bench ran at every corner, but three
+  whole-filter benches timed out while records shared the machine, so its transistor figures are not
+  used here. The leaves' figures were the same in the runs at commits ba0d37a and 013e49f.
 - F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green, with only the OTA drawn.
 - C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events, before the 100 Hz range
   (`doc/mismatch.md`).
@@ -184,7 +187,7 @@ lasts 78 us, and the same settling leaves about 76 us.
 ## Layout
 
 Four leaves are drawn, each by its own Magic script in `layout/` (`make layout`). The whole-filter
-figures marked extracted simulate the extracted OTA and bias, and the clock generator's and the
+rows of the last commit simulate the extracted OTA and bias, and the clock generator's and the
 prefilter's schematics, whose extractions doubled the CPU of every whole-filter run. The switches, the biquad's capacitor arrays and
 `kolvi_vcm` are still schematics.
 
