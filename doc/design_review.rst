@@ -299,7 +299,8 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        The tight setting of ``make convergence`` sets ``xtrtol=1`` too. The model fits the sampling
        branch's distortion from six held levels under reltol 1e-4 and trtol 1, resolved to -137 dBc
        or below at every corner, and ``doc/model.md`` says what it lacks where it stays more than
-       6 dB from the transistors.
+       6 dB from the transistors (12 to 15 dB). The record's runs under reltol 1e-4 were stopped
+       unfinished, so the record stands in ``signoff/pending``.
      - ``doc/thd_transistors.md``; ``doc/model.md``; ``tests/test_thd_record.py``,
        ``tests/test_sampling_branch.py``
    * - R32
