@@ -66,7 +66,11 @@ met and 6 of 6 planted faults caught, and 375 tests passed. Since then the bias,
 and the prefilter were drawn. The clean-clone run at commit 013e49f (run "CI 013e49f", the last
 commit but documents) ended SIGNOFF PASS for each of the four leaves' configurations (below), but its
 whole-filter configuration was still running when this was written, so no figure of the table comes
-from it and its verdict was not read here.
+from it and its verdict was not read here. Of its whole-filter benches, those that had finished read
+(extracted OTA and bias, the other blocks from their schematics): `passband` fc_error_db 0.020, 0.036
+and -0.001 dB at tt, ss and ff and 0.020 to 0.025 dB over the 4 mismatch samples; `powerup` 2.20, 0.52
+and 4.20 mV; `supply` 25.3 uA; `ota_ac` 92.19, 91.13 and 92.39 dB; `ota_loop` 77.6 deg at ff; `startup`
+0.925 us at ss and 0 us in every mismatch sample. Each is inside its row's limits.
 
 | Row | Limit | Worst | Where | Logic | Status |
 |---|---|---|---|---|---|
