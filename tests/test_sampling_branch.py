@@ -13,6 +13,14 @@ HELD = {"tone_band": (0.9, 0.3), "tone_below": (0.2, 1.0), "tone_above": (0.15, 
 GAIN, OFFSET, CUBIC = 0.99, 1e-3, 2e-3
 
 
+
+def write_columns(path, time, columns, digits):
+    """A file as wrdata writes it with wr_singlescale and wr_vecnames set."""
+    rows = np.column_stack([time, *columns.values()])
+    path.write_text(" time " + " ".join(columns) + "\n"
+                    + "\n".join(" ".join(f"{value:.{digits}e}" for value in row) for row in rows) + "\n")
+    return path
+
 def write_run(folder, fs, inverted=False, drop=None):
     """Waves of a run of prefilter.sp at the clock fs, as C1 would hold them.
 
@@ -45,10 +53,7 @@ def write_run(folder, fs, inverted=False, drop=None):
         columns[name] = held(lambda t: amplitude * np.sin(2 * np.pi * periods * fs * t + shift))
     if drop:
         del columns[drop]
-    waves = folder / "prefilter.dat"
-    rows = np.column_stack([time, *columns.values()])
-    waves.write_text(" time " + " ".join(columns) + "\n"
-                     + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+    waves = write_columns(folder / "prefilter.dat", time, columns, 12)
     noise = folder / "prefilter_noise.dat"
     frequency = np.geomspace(0.5, 5e6, 50)
     noise.write_text(" frequency density\n" + "".join(f" {f:.6e} 1e-8\n" for f in frequency))
@@ -123,11 +128,7 @@ def write_levels(folder, stop=0.1e-3, drop=None):
         columns[f"held{k}"] = np.where((phase >= 0.04) & (phase < 0.5), value, 0.0)
     if drop:
         del columns[drop]
-    waves = folder / "prefilter_levels.dat"
-    rows = np.column_stack([time, *columns.values()])
-    waves.write_text(" time " + " ".join(columns) + "\n"
-                     + "\n".join(" ".join(f"{value:.15e}" for value in row) for row in rows) + "\n")
-    return waves
+    return write_columns(folder / "prefilter_levels.dat", time, columns, 15)
 
 
 def test_shape_of_known_levels(tmp_path):
