@@ -18,6 +18,9 @@ SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
 
 LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/kolvi_*.tcl))
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
+# leaves whose resistor chains the whole-filter rows simulate lumped to their ends (layout/lump_chains.py)
+LUMPED_LEAVES := kolvi_clkgen kolvi_prefilter
+LUMPED := $(patsubst %,build/lumped/%.spice,$(LUMPED_LEAVES))
 FLOW_NETLIST := build/flow/results/sky130hd/kolvi_ctrl/base/6_final.v
 EVENTS := build/events/kolvi_ctrl.vvp
 CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
@@ -25,7 +28,7 @@ CELL_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 .PHONY: all check test signoff pending layout flow events full-scale response plots datasheet-plots clean
 
 # typical-corner benches and their table, after the drawn OTA and the event view that they run
-all: $(LAYOUT_GDS) $(EVENTS)
+all: $(LAYOUT_GDS) $(LUMPED) $(EVENTS)
 	signoff sim $(CONFIG) $(BENCHES) --corner $(TYPICAL) --samples 0 -j $(JOBS) --out build/typical
 	cat build/typical/spec/table.md
 
@@ -46,6 +49,16 @@ layout:
 	    || { tail -20 build/layout/$$leaf.log; exit 1; }; \
 	  test -s build/layout/$$leaf.gds || { tail -20 build/layout/$$leaf.log; echo "error: layout/$$leaf.tcl wrote no GDS" >&2; exit 1; }; \
 	done
+	for leaf in $(LUMPED_LEAVES); do \
+	  signoff extract signoff/$$leaf.toml $$leaf && \
+	  $(PYTHON) layout/lump_chains.py build/extracted/$$leaf.spice build/lumped/$$leaf.spice || exit 1; \
+	done
+
+# Magic's extraction of a leaf (signoff extract, against the leaf's own configuration) with its
+# resistor chains' capacitance moved to their ends: the view that the whole-filter rows simulate
+build/lumped/%.spice: build/layout/%.gds layout/lump_chains.py
+	signoff extract signoff/$*.toml $*
+	$(PYTHON) layout/lump_chains.py build/extracted/$*.spice $@
 
 build/layout/%.gds: layout/%.tcl
 	mkdir -p build/layout
@@ -152,14 +165,14 @@ thd-transistors:
 
 # passband, range100, sequence and sequence100 at tt under CI's solver options beside reltol 1e-4,
 # written to doc/convergence.md
-convergence: $(LAYOUT_GDS) $(EVENTS)
+convergence: $(LAYOUT_GDS) $(LUMPED) $(EVENTS)
 	$(PYTHON) records/convergence.py --command "make convergence"
 
 # CPU per ms of circuit of a 0.5 ms run at tt with each view of the logic, one after the other
-cpu: $(LAYOUT_GDS) $(EVENTS)
+cpu: $(LAYOUT_GDS) $(LUMPED) $(EVENTS)
 	signoff sim records/cpu.toml cpu --corner $(TYPICAL) --samples 0 -j 1 --out build/cpu
 
 # powerup with the logic's transistors beside its event view at tt, ss and ff, written to
 # doc/powerup_views.md; run again whenever the logic changes
-powerup-views: $(LAYOUT_GDS) $(EVENTS)
+powerup-views: $(LAYOUT_GDS) $(LUMPED) $(EVENTS)
 	$(PYTHON) records/powerup_views.py --command "make powerup-views"

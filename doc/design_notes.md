@@ -515,3 +515,29 @@ logic in the 1 kHz range with sources (`benches/logic_fixed.inc`), which the sig
 apart once reset is released. The model's old THD was the staircase fit's own numerical curvature;
 fitted from six held levels under tight tolerances it reads 12 to 15 dB below the transistors
 (`doc/model.md`).
+
+**The prefilter's and clock generator's resistor chains, not their couplings, were the extraction's
+cost, and lumped they cost nothing measurable.** Magic gives each node inside a drawn resistor chain
+a capacitance of its own (76 such nodes in the prefilter, 16 in the clock generator), so each
+becomes a state of the whole-filter transient, with a time constant of a few ns that nothing in the
+filter resolves. `layout/lump_chains.py` writes Magic's extraction with every capacitor end inside a
+chain moved to the chain's nearer end by resistance, a pi section in place of the distributed line,
+which keeps the total capacitance and to first order the Elmore delay: 2,113.6 of the prefilter's
+2,114.6 fF and 121.6 of the clock generator's 124.0 fF stay (the rest sat across one lumped node).
+`make layout` writes it into `build/lumped/`, and the whole-filter rows simulate it through
+`extracted`; each leaf's own configuration still signs off on Magic's netlist. Four 0.5 ms runs at
+tt with the logic as events (`records/cpu.py --views logic_events` at the commit that added the
+script, each in a scratch configuration, two at a time beside the six THD record runs on 8 cores)
+took, in s of CPU per ms of circuit:
+
+| Extracted | CPU, s per ms | Time points |
+|---|---|---|
+| OTA and bias | 181.7 | 4,007 |
+| OTA, bias and prefilter (Magic's) | 188.6 | 4,008 |
+| OTA, bias, prefilter lumped and clock generator (Magic's) | 193.5 | 4,100 |
+| all four, prefilter and clock generator lumped | 181.3 | 4,129 |
+
+The load inflates every figure (181.7 against 113.4 for the same run in the earlier table), and
+the spread between runs of equal load is several per cent, so these runs do not repeat the earlier
+table's 32% for the prefilter's own extraction; the lumped views are within that spread of the
+schematics.
