@@ -46,10 +46,10 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 
 ## Results
 
-Every row simulates the extracted netlists of the OTA and the bias (`layout/`). The clock generator
-and the prefilter are drawn and signed off alone, but the whole-filter rows still simulate their
-schematics, because their extractions doubled the CPU of every whole-filter run (below, and
-`signoff/pending`). The switches, the biquad's capacitor arrays and `kolvi_vcm` are not drawn yet.
+Every row simulates the extracted netlists of the four drawn leaves (`layout/`): the OTA and the bias
+as Magic extracts them, the clock generator and the prefilter as Magic extracts them with each
+resistor chain's capacitance moved to the chain's ends (`layout/lump_chains.py`, below). The
+switches, the biquad's capacitor arrays and `kolvi_vcm` are not drawn yet.
 signoff marks a row that uses any schematic "met on the schematic"; a row that runs only drawn leaves
 reads "met". The whole-filter rows run the control logic
 as events: the flow's final netlist on the kit's functional cell models in Icarus, inside ngspice
@@ -214,10 +214,15 @@ range, left the logic's clock edges up to 2 us late and was not taken (`doc/desi
 Four leaves are drawn, each by a short Magic script in `layout/` that places the kit's device
 generators (and, for the clock generator, the kit's standard cells read from their GDS) in rows with
 straight straps. Each has a configuration of its own that holds it alone to DRC (the kit's KLayout deck
-and Magic's full rules), LVS, extraction and one row. The whole-filter rows simulate the extracted OTA
-and bias, and the schematics of the clock generator and the prefilter, whose extractions doubled the
-CPU of every whole-filter run (`signoff/pending`). The switches, the two capacitor arrays of the biquad
-and `kolvi_vcm` are still schematics. In run CI 013e49f every leaf's configuration ended SIGNOFF PASS:
+and Magic's full rules), LVS, extraction and one row. The whole-filter rows simulate all four extracted.
+The clock generator's and the prefilter's resistors are chains of equal segments, and Magic gives
+every node inside a chain a capacitance of its own, a state that each whole-filter transient would
+follow through every clock edge; `make layout` writes their extractions into `build/lumped/` with
+each such capacitance moved to the chain's nearer end by resistance (a pi section for the line,
+keeping 2,113.6 of the prefilter's 2,114.6 fF and 121.6 of the clock generator's 124.0 fF), and the
+whole-filter rows simulate that through `extracted`, while each leaf's own configuration signs it off
+on Magic's netlist. The switches, the two capacitor arrays of the biquad and `kolvi_vcm` are still
+schematics. In run CI 013e49f every leaf's configuration ended SIGNOFF PASS:
 
 | Leaf | Configuration | Row, extracted, tt / ss / ff | Area | Wiring capacitance | Planted faults caught |
 |---|---|---|---|---|---|

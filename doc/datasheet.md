@@ -187,9 +187,9 @@ lasts 78 us, and the same settling leaves about 76 us.
 ## Layout
 
 Four leaves are drawn, each by its own Magic script in `layout/` (`make layout`). The whole-filter
-rows of the last commit simulate the extracted OTA and bias, and the clock generator's and the
-prefilter's schematics, whose extractions doubled the CPU of every whole-filter run. The switches, the biquad's capacitor arrays and
-`kolvi_vcm` are still schematics.
+rows of the last commit simulate all four extracted, the clock generator and the prefilter with each
+resistor chain's capacitance moved to the chain's ends (`layout/lump_chains.py`). The switches, the
+biquad's capacitor arrays and `kolvi_vcm` are still schematics.
 
 | Part | Area | Wiring capacitance | Source |
 |---|---|---|---|
