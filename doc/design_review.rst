@@ -284,9 +284,10 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        at every corner and step, so that ramp runs as events. After the 10 us ramp the transistors'
        own figure moved by 0.5 mV with the step, so that 0.21 ms run keeps them. The 0 V level is read
        from the tone window's mean in ``passband``, ``range250`` and ``range100``, and the bypass
-       gate's fault is caught on the prefilter alone. The extracted clock generator and prefilter
-       doubled every whole-filter run's CPU, so the whole-filter rows keep their schematics for now.
-       CI stands in ``signoff/pending`` with the figures of the runs at commits a68cada, ba0d37a and
+       gate's fault is caught on the prefilter alone. The whole-filter rows simulate the extracted
+       clock generator and prefilter with each resistor chain's capacitance moved to the chain's
+       ends (``layout/lump_chains.py``), which cost no more than their schematics in 0.5 ms runs side
+       by side. CI stands in ``signoff/pending`` with the figures of the runs at commits a68cada, ba0d37a and
        013e49f.
      - ``doc/powerup_views.md``; ``doc/design_notes.md``; CI's CPU time in the README
    * - R31
