@@ -540,4 +540,8 @@ took, in s of CPU per ms of circuit:
 The load inflates every figure (181.7 against 113.4 for the same run in the earlier table), and
 the spread between runs of equal load is several per cent, so these runs do not repeat the earlier
 table's 32% for the prefilter's own extraction; the lumped views are within that spread of the
-schematics.
+schematics. A whole `passband` run at tt, side by side under the same load, took 16.4 minutes of wall
+time with all four leaves extracted (two lumped) and 15.9 minutes with the clock generator and the
+prefilter as schematics, 3% more, and read fc_error_db 0.0160 against 0.0199 dB (`signoff sim
+signoff/kolvi.toml passband --corner tt_1v80_27c` at the commit that added the script, and the same
+on the configuration before it).
