@@ -526,8 +526,8 @@ which keeps the total capacitance and to first order the Elmore delay: 2,113.6 o
 2,114.6 fF and 121.6 of the clock generator's 124.0 fF stay (the rest sat across one lumped node).
 `make layout` writes it into `build/lumped/`, and the whole-filter rows simulate it through
 `extracted`; each leaf's own configuration still signs off on Magic's netlist. Four 0.5 ms runs at
-tt with the logic as events (`records/cpu.py --views logic_events` at the commit that added the
-script, each in a scratch configuration, two at a time beside the six THD record runs on 8 cores)
+tt with the logic as events (`records/cpu.py --views logic_events` on the sources of commit dfebee2,
+each in a scratch configuration, two at a time beside the six THD record runs on 8 cores)
 took, in s of CPU per ms of circuit:
 
 | Extracted | CPU, s per ms | Time points |
@@ -543,5 +543,5 @@ table's 32% for the prefilter's own extraction; the lumped views are within that
 schematics. A whole `passband` run at tt, side by side under the same load, took 16.4 minutes of wall
 time with all four leaves extracted (two lumped) and 15.9 minutes with the clock generator and the
 prefilter as schematics, 3% more, and read fc_error_db 0.0160 against 0.0199 dB (`signoff sim
-signoff/kolvi.toml passband --corner tt_1v80_27c` at the commit that added the script, and the same
+signoff/kolvi.toml passband --corner tt_1v80_27c` on the sources of commit dfebee2, and the same
 on the configuration before it).
