@@ -58,8 +58,17 @@ def test_record_reads_the_third_harmonic_and_takes_the_tight_run(tmp_path, monke
     assert loose["odd"][0] == pytest.approx(-60.0, abs=0.2)
     assert tight["odd"][0] == pytest.approx(-80.0, abs=0.2)
     out = tmp_path / "record.md"
+    monkeypatch.setattr(thd_transistors, "extracted_at", lambda commit: ["kolvi_ota", "kolvi_bias"])
     assert thd_transistors.record(tmp_path, ["tt_1v80_27c"], "make thd-transistors", out, "abc1234") == []
-    assert "| tt_1v80_27c | 0.600 | -60.0 | -90.0 | trtol=1 reltol=1e-4 |" in out.read_text()
+    text = out.read_text()
+    assert "| tt_1v80_27c | 0.600 | -60.0 | -90.0 | trtol=1 reltol=1e-4 |" in text
+    assert "at commit abc1234, with `kolvi_ota`, `kolvi_bias` extracted and the" in text
+
+
+def test_extracted_leaves_come_from_the_commit_and_an_unknown_commit_fails():
+    assert "kolvi_ota" in thd_transistors.extracted_at("HEAD")
+    with pytest.raises(Exception):
+        thd_transistors.extracted_at("0000000")
 
 
 def test_record_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
@@ -67,6 +76,7 @@ def test_record_fails_on_a_missing_or_garbled_run(tmp_path, monkeypatch):
     run = write_run(tmp_path, "thd_transistors_tight", "ss_1v62_0c", 1e-3)
     (run / "thd.dat").write_text("time vd ph1\n0 garbled\n")
     out = tmp_path / "record.md"
+    monkeypatch.setattr(thd_transistors, "extracted_at", lambda commit: [])
     assert thd_transistors.record(tmp_path, ["ss_1v62_0c", "ff_1v98_70c"], "make thd-transistors", out,
                                   "abc1234") == ["ss_1v62_0c", "ff_1v98_70c"]
     assert "No figure at ss_1v62_0c, ff_1v98_70c" in out.read_text()
