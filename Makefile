@@ -49,9 +49,15 @@ layout:
 	    || { tail -20 build/layout/$$leaf.log; exit 1; }; \
 	  test -s build/layout/$$leaf.gds || { tail -20 build/layout/$$leaf.log; echo "error: layout/$$leaf.tcl wrote no GDS" >&2; exit 1; }; \
 	done
+	# a layout that signoff extract refuses (one that does not match its schematic, as a planted fault
+	# draws) leaves no lumped view, so a whole-filter check that needs it fails; its own LVS says why
 	for leaf in $(LUMPED_LEAVES); do \
-	  signoff extract signoff/$$leaf.toml $$leaf && \
-	  $(PYTHON) layout/lump_chains.py build/extracted/$$leaf.spice build/lumped/$$leaf.spice || exit 1; \
+	  rm -f build/lumped/$$leaf.spice; \
+	  if signoff extract signoff/$$leaf.toml $$leaf; then \
+	    $(PYTHON) layout/lump_chains.py build/extracted/$$leaf.spice build/lumped/$$leaf.spice || exit 1; \
+	  else \
+	    echo "warning: no lumped view of $$leaf: signoff extract refused its layout" >&2; \
+	  fi; \
 	done
 
 # Magic's extraction of a leaf (signoff extract, against the leaf's own configuration) with its
