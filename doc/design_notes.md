@@ -545,3 +545,11 @@ time with all four leaves extracted (two lumped) and 15.9 minutes with the clock
 prefilter as schematics, 3% more, and read fc_error_db 0.0160 against 0.0199 dB (`signoff sim
 signoff/kolvi.toml passband --corner tt_1v80_27c` on the sources of commit dfebee2, and the same
 on the configuration before it).
+
+**The planted layout faults of the clock generator and the prefilter stopped building.** Once `make
+layout` also wrote the lumped views, the clean-clone `.ci/run` at commit 19e5438 failed
+`kolvi_clkgen.toml` and `kolvi_prefilter.toml` on their faults: each fault rebuilds with `make
+layout`, whose `signoff extract` refused the faulty layout (it does not match the schematic, which is
+the point of the fault), so the build failed and signoff rightly counted no catch. `make layout` now
+leaves no lumped view of a leaf whose layout `signoff extract` refuses and goes on; a whole-filter
+check that needs that view then fails, and the leaf's own LVS says why (commit e500d0a).
