@@ -164,7 +164,7 @@ mismatch:
 THD_CORNERS := tt_1v80_27c ss_1v62_0c ff_1v98_70c
 THD_JOBS ?= 3
 
-thd-transistors:
+thd-transistors: $(LAYOUT_GDS) $(LUMPED)
 	rm -rf build/thd
 	-signoff sim records/thd.toml thd_transistors thd_transistors_tight --corner $(shell echo $(THD_CORNERS) | tr ' ' ',') -j $(THD_JOBS) --out build/thd
 	$(PYTHON) model/thd_transistors.py --record build/thd --corners $(THD_CORNERS) --command "make thd-transistors"
