@@ -141,7 +141,7 @@ RECORD_JOBS ?= 3
 
 # Each run logs its command, output and exit status, and a failed run does not stop
 # the others, so that the summary can record every failure.
-crossings:
+crossings: $(LAYOUT_GDS) $(LUMPED) $(EVENTS)
 	rm -rf build/crossings
 	$(PYTHON) records/summarise.py stamp build/crossings/logs/stamp --command "make crossings"
 	for corner in $(CROSSINGS); do \
@@ -152,7 +152,7 @@ crossings:
 	done
 	$(PYTHON) records/summarise.py crossings records/crossings.toml build/crossings --out doc/crossings.md
 
-mismatch:
+mismatch: $(LAYOUT_GDS) $(LUMPED) $(EVENTS)
 	rm -rf build/mismatch
 	$(PYTHON) records/summarise.py stamp build/mismatch/logs/stamp --command "make mismatch SAMPLES=$(SAMPLES)"
 	command="signoff sim records/mismatch.toml $(MISMATCH_BENCHES) --corner $(TYPICAL) --samples $(SAMPLES) -j $(RECORD_JOBS) --out build/mismatch/runs"; \
