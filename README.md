@@ -197,6 +197,8 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | b048012 | all four | stopped after about 95 min | | three benches timed out while records shared the machine |
 | ba0d37a | all four | stopped after 40 min | | every whole-filter run took about twice the CPU of run a68cada; `sequence100` was projected past the hard limit of 120 minutes |
 | 013e49f | OTA and bias in the whole-filter rows, all four alone | more than 50 min | | still running when this was written: the four leaves' configurations had ended SIGNOFF PASS, and `sequence100` was running |
+| 19e5438 | all four, the clock generator and the prefilter lumped | not read | | failed: `signoff/kolvi_clkgen.toml` and `signoff/kolvi_prefilter.toml` counted no catch of their planted layout faults, whose builds had failed (`doc/design_notes.md`) |
+| e500d0a | all four, the clock generator and the prefilter lumped | | | cut off when its machine was shut down |
 
 Each `passband` run of run CI 013e49f had used 8.5 minutes of CPU after 20 minutes of wall time and
 was still running, where a whole run took 6.7 minutes of CPU in run CI a68cada, so the whole-filter
