@@ -59,76 +59,69 @@ the logic's transistors instead (`spice/kolvi_ctrl.spice`), because its current 
 `powerup_cm` runs them on the fast supply ramp (below). Corners are tt 1.8 V 27 C, ss 1.62 V 0 C and ff
 1.98 V 70 C, and mismatch rows ran 8 samples (start-up) or 4 (passband) at tt.
 
-The table's figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-26
-at commit a68cada (run "CI a68cada"), under `/usr/bin/time -v` on 8 cores, with only the OTA drawn. It
-ended green: SIGNOFF PASS for `signoff/kolvi_ota.toml` and for `signoff/kolvi.toml`, with all 24 rows
-met and 6 of 6 planted faults caught, and 375 tests passed. Since then the bias, the clock generator
-and the prefilter were drawn. The clean-clone run at commit 013e49f (run "CI 013e49f", the last
-commit but documents) ended SIGNOFF PASS for each of the four leaves' configurations (below), but its
-whole-filter configuration was still running when this was written, so no figure of the table comes
-from it and its verdict was not read here. Of its whole-filter benches, those that had finished read
-(extracted OTA and bias, the other blocks from their schematics): `passband` fc_error_db 0.020, 0.036
-and -0.001 dB at tt, ss and ff and 0.020 to 0.025 dB over the 4 mismatch samples; `powerup` 2.20, 0.52
-and 4.20 mV; `supply` 25.3 uA; `ota_ac` 92.19, 91.13 and 92.39 dB; `ota_loop` 77.6 deg at ff; `startup`
-0.925 us at ss and 0 us in every mismatch sample. Each is inside its row's limits.
+The table's figures come from `.ci/run` on a clean clone with an empty HOME and CI=true on 2026-12-27
+at commit 02e0351 (run "CI 02e0351"), under `/usr/bin/time -v` on 8 cores, with the OTA, the bias, the
+clock generator and the prefilter drawn and extracted in every whole-filter row (the clock generator
+and the prefilter through their lumped extractions, below). It ended green: SIGNOFF PASS for each of
+the four leaves' configurations and for `signoff/kolvi.toml`, with all 24 rows met and 5 of 5 planted
+faults caught, and 414 tests passed. The switches, the two capacitor arrays and `kolvi_vcm` are still
+schematics, so signoff marks every row that simulates them "met on the schematic"; the Status column
+gives its words. The run before it, at commit a68cada with only the OTA drawn, had met every row too.
 
 | Row | Limit | Worst | Where | Logic | Status |
 |---|---|---|---|---|---|
-| ota_gain | at least 60 dB | 91.13 dB | ss | | met |
-| ota_pm | at least 55 deg | 77.6 deg | ff | | met |
-| cm_pm | at least 55 deg | 83.7 deg | ff | | met |
-| startup | at most 50 us | 0.575 us | ss | | met |
-| startup_mismatch | at most 50 us | 0 us | 8 samples | | met |
-| passband | -0.5 to 0.5 dB | 0.037 dB (-0.001 to 0.037) | ss | events | met |
-| passband_tt | -0.5 to 0.5 dB | 0.019 dB | tt | events | met |
-| passband_mismatch | -0.5 to 0.5 dB | 0.028 dB (0.021 to 0.028) | sample 4 | events | met |
-| range250_tt | -0.5 to 0.5 dB | 0.018 dB | tt | events | met |
-| range100_tt | -0.5 to 0.5 dB | 0.018 dB | tt | events | met |
-| supply_current | at most 50 uA | 25.3 uA | tt | transistors | met |
-| powerup_cm | at most 50 mV | 4.3 mV (0.58 to 4.27) | ff | transistors | met |
-| ready_margin | 0 to 1000 us | 500.0 us, every event at every corner | | events | met |
-| ready_margin_100 | 0 to 1000 us | 468.4 us (468.4 to 500.0, 9 events) | release into 100 Hz | events | met |
-| thd | at most -66 dBc | -86.8 dBc | tt, model | | met |
-| thd_stretch | at most -72 dBc | -86.8 dBc | tt, model | | met |
-| dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff, model | | met |
-| agreement | -0.3 to 0.3 dB | -0.008 dB (-0.008 to -0.002) | tt | events | met |
+| ota_gain | at least 60 dB | 91.13 dB | ss | | met (extracted OTA) |
+| ota_pm | at least 55 deg | 77.6 deg | ff | | met on the schematic |
+| cm_pm | at least 55 deg | 83.7 deg | ff | | met on the schematic |
+| startup | at most 50 us | 0.925 us | ss | | met (extracted bias) |
+| startup_mismatch | at most 50 us | 0 us | 8 samples | | met (extracted bias) |
+| passband | -0.5 to 0.5 dB | 0.031 dB (-0.004 to 0.031) | ss | events | met on the schematic |
+| passband_tt | -0.5 to 0.5 dB | 0.016 dB | tt | events | met on the schematic |
+| passband_mismatch | -0.5 to 0.5 dB | 0.024 dB (0.009 to 0.024) | sample 2 | events | met on the schematic |
+| range250_tt | -0.5 to 0.5 dB | 0.018 dB | tt | events | met on the schematic |
+| range100_tt | -0.5 to 0.5 dB | 0.013 dB | tt | events | met on the schematic |
+| supply_current | at most 50 uA | 25.4 uA | tt | transistors | met on the schematic |
+| powerup_cm | at most 50 mV | 4.3 mV (1.04 to 4.30) | ff | transistors | met on the schematic |
+| ready_margin | 0 to 1000 us | 500.0 us, every event at every corner | | events | met on the schematic |
+| ready_margin_100 | 0 to 1000 us | 468.4 us (468.4 to 500.0, 9 events) | release into 100 Hz | events | met on the schematic |
+| thd | at most -66 dBc | -109.9 dBc | ss, model | | met on the schematic |
+| thd_stretch | at most -72 dBc | -109.9 dBc | ss, model | | met on the schematic |
+| dynamic_range | at least 68 dB at 70 C | 75.2 dB | ff, model | | met on the schematic |
+| agreement | -0.3 to 0.3 dB | -0.007 dB (-0.007 to -0.003) | tt | events | met on the schematic |
 | logic_bench | 0 failures | 0, RTL and flow netlist | | | met |
 | logic_reset | 0 unknown outputs | 0, RTL and flow netlist | | | met |
 | logic_setup_slow, logic_setup_fast | at least 0 ns | 7,810.1 and 7,811.6 ns | | | met |
 | logic_hold_slow, logic_hold_fast | at least 0 ns | 0.888 and 0.097 ns | | | met |
 | logic_route | 0 violations | 0 | | | met |
-| output_offset (stretch) | no limit | sigma 2.43 mV over 4 samples (2.40, 0.53, -1.51, -3.20 mV) | | events | measured |
+| output_offset (stretch) | no limit | sigma 2.85 mV over 4 samples | | events | measured on the schematic |
 
 The `ready_margin` values were 500.0 us for every event (release, change to 250 Hz, change back with
-the step) at every corner. The `ready_margin_100` values by corner and event (release into 100 Hz,
-change to 1 kHz, change back into 100 Hz with the step) were tt 468.4, 500.0, 468.8 us; ss 468.4,
-500.0, 468.8 us; ff 468.4, 484.4, 468.8 us. The counts are centred on the transistors' settling at the
-three corners (`rtl/ready_counts.py`), and `doc/convergence.md` holds the numerical error of those
-settling times.
+the step) at every corner. The `ready_margin_100` values were 468.4, 500.0 and 468.8 us at each corner
+for its three events (release into 100 Hz, change to 1 kHz, change back into 100 Hz with the step).
+The counts are centred on the transistors' settling at the three corners (`rtl/ready_counts.py`), and
+`doc/convergence.md` holds the numerical error of those settling times.
 
-The planted faults all failed their rows: a cut start-up leg (`startup`, 100 us at every corner), a
-reset that shorts CA and CB (`powerup_cm`, 167 to 783 mV), the lower row of the input pair wired to vss
-in the layout (`ota_gain`, -94.2 to -82.6 dB), the C4 length slip (`dynamic_range`, the model, 60.4 to
-62.4 dB), the range request taken from the first synchroniser flop (`logic_bench`, 33,855 failures)
-and the prefilter's bypass gate driven with `slow` and `slow_b` swapped (`passband_tt`, -2.68 dB), and
-in `signoff/kolvi_ota.toml` the input pair's lower row on vss and the sink cascodes' gates on the ibias
-track (LVS).
+The planted faults of `signoff/kolvi.toml` all failed their rows: a cut start-up leg (`startup`, 100 us
+at every corner), a reset that shorts CA and CB (`powerup_cm`, 211 to 783 mV), the lower row of the
+input pair wired to vss in the layout (`ota_gain`, -94.2 to -82.6 dB), the C4 length slip
+(`dynamic_range`, the model, 60.4 to 62.4 dB) and the range request taken from the first synchroniser
+flop (`logic_bench`, 33,855 failures). Each leaf's configuration catches its own (below).
 
 ### The three ranges
 
 | Range | Code | Filter clock | Cutoff error, transistors at tt | Gain at the cutoff less DC, plus 3 dB, model tt / ss / ff | Output noise to the cutoff, model tt / ss / ff | Dynamic range at 70 C, model tt / ss / ff | Alias of a tone next to the clock, model tt / ss / ff | Prefilter pole, model tt / ss / ff | Ready count |
 |---|---|---|---|---|---|---|---|---|---|
-| 1 kHz | 00 | 64 kHz | 0.019 dB (passband) | 0.001 / 0.022 / -0.018 dB | 65.1 / 59.1 / 73.7 uV | 75.7 / 76.1 / 75.2 dB | -19.5 / -21.1 / -17.6 dB | 9.58 / 7.87 / 11.94 kHz | 137 (2.14 ms) |
-| 250 Hz | 01 | 64 kHz | 0.018 dB (range250) | -0.001 / 0.031 / -0.034 dB | 35.6 / 32.8 / 39.8 uV | 80.9 / 81.3 / 80.6 dB | -19.6 / -21.3 / -17.8 dB | 9.58 / 7.87 / 11.94 kHz | 453 (7.08 ms) |
-| 100 Hz | 1x | 6.4 kHz | 0.018 dB (range100) | 0.001 / 0.022 / -0.018 dB | 64.4 / 58.4 / 73.0 uV | 75.8 / 76.2 / 75.3 dB | -19.4 / -21.1 / -17.6 dB | 0.96 / 0.79 / 1.20 kHz | 1084 (16.94 ms) |
+| 1 kHz | 00 | 64 kHz | 0.016 dB (passband) | -0.003 / 0.010 / -0.021 dB | 65.1 / 59.1 / 73.7 uV | 75.7 / 76.1 / 75.2 dB | -19.9 / -21.5 / -18.1 dB | 9.11 / 7.50 / 11.34 kHz | 137 (2.14 ms) |
+| 250 Hz | 01 | 64 kHz | 0.018 dB (range250) | -0.001 / 0.030 / -0.034 dB | 35.6 / 32.8 / 39.8 uV | 80.9 / 81.3 / 80.6 dB | -20.1 / -21.7 / -18.2 dB | 9.11 / 7.50 / 11.34 kHz | 453 (7.08 ms) |
+| 100 Hz | 1x | 6.4 kHz | 0.013 dB (range100) | -0.004 / 0.006 / -0.022 dB | 64.4 / 58.4 / 73.0 uV | 75.8 / 76.2 / 75.3 dB | -19.9 / -21.5 / -18.1 dB | 0.91 / 0.75 / 1.13 kHz | 1084 (16.94 ms) |
 
-All figures are from run CI a68cada: the transistor figures extracted OTA and events, the model's from
+All figures are from run CI 02e0351: the transistor figures with four leaves extracted and events, the model's from
 its fit at each corner (`doc/model.md`), the noise at the corner's own temperature and the dynamic
 range at 70 C (1.2 Vpp differential over the noise from 0.5 Hz to the cutoff). The alias is the
 larger of the two tones one cutoff below and above the range's clock, relative to the tone, and the
 prefilter pole is that of the sampling branch's one-pole fit. The 100 Hz range follows the 1 kHz range
-in every figure, as a copy slowed ten times should. Its pole sits a little below a tenth of the fast
-one because C1 loads the slow prefilter once per 6.4 kHz period.
+in every figure, as a copy slowed ten times should. Its prefilter pole lies within 0.2% of a tenth
+of the fast one's at each corner.
 
 Capacitors (from `model/biquad.py`, 1 kHz range): C1 = C2 = 0.5 pF, C3 = 0.753 pF, C4 = 0.731 pF,
 CA = 7.898 pF, CB = 5.243 pF; the 250 Hz range adds 22.26 pF to CA and 15.79 pF to CB, and the 100 Hz
@@ -199,10 +192,14 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | 013e49f | OTA and bias in the whole-filter rows, all four alone | more than 50 min | | still running when this was written: the four leaves' configurations had ended SIGNOFF PASS, and `sequence100` was running |
 | 19e5438 | all four, the clock generator and the prefilter lumped | not read | | failed: `signoff/kolvi_clkgen.toml` and `signoff/kolvi_prefilter.toml` counted no catch of their planted layout faults, whose builds had failed (`doc/design_notes.md`) |
 | e500d0a | all four, the clock generator and the prefilter lumped | | | cut off when its machine was shut down |
+| 02e0351 | all four, the clock generator and the prefilter lumped | 99.7 min, shared | 429 min (25,544 s user, 180 s system) | green; the six runs of `make thd-transistors` shared the 8 cores throughout (load average about 22) |
 
-Each `passband` run of run CI 013e49f had used 8.5 minutes of CPU after 20 minutes of wall time and
-was still running, where a whole run took 6.7 minutes of CPU in run CI a68cada, so the whole-filter
-runs cost more than before even with only the OTA and the bias extracted.
+Run CI 02e0351 is the first green run with all four leaves extracted in every whole-filter row. Its
+figures are above what CI takes alone: it shared the machine with the six ngspice runs of the THD
+record, so its wall time counts their share of the cores, and its CPU time is likely raised by the
+crowding too. In 0.5 ms runs at tt side by side (`records/cpu.py` on the sources of commit dfebee2,
+`doc/design_notes.md`), the lumped extractions of the clock generator and the prefilter took 181.3 s
+of CPU per ms of circuit against 181.7 s with those two leaves as schematics.
 
 CI is over both its aims, 30 minutes on 8 cores and 180 minutes of CPU, and stands in
 `signoff/pending` with these figures. What was tried: `powerup` runs its costly slow ramp as events
@@ -224,7 +221,8 @@ each such capacitance moved to the chain's nearer end by resistance (a pi sectio
 keeping 2,113.6 of the prefilter's 2,114.6 fF and 121.6 of the clock generator's 124.0 fF), and the
 whole-filter rows simulate that through `extracted`, while each leaf's own configuration signs it off
 on Magic's netlist. The switches, the two capacitor arrays of the biquad and `kolvi_vcm` are still
-schematics. In run CI 013e49f every leaf's configuration ended SIGNOFF PASS:
+schematics. In run CI 02e0351 every leaf's configuration ended SIGNOFF PASS, with the same row
+figures as in run CI 013e49f:
 
 | Leaf | Configuration | Row, extracted, tt / ss / ff | Area | Wiring capacitance | Planted faults caught |
 |---|---|---|---|---|---|
