@@ -57,8 +57,8 @@ series with each input, 2 pF on each output, and the clock through a kit buffer 
 ## Electrical characteristics
 
 Each figure is marked by its netlist and by its view of the control logic. Extracted means the whole
-filter with the extracted netlists of the drawn leaves (the OTA in run F, all four in run G) and the
-other analog blocks from their schematics. Events
+filter with the extracted netlists of the four drawn leaves (run H) and the other analog blocks from
+their schematics. Events
 means the logic's final netlist run in Icarus inside ngspice, with transistor copies of its output
 buffers, and transistors means its netlist of kit cells. Model means the Python model fitted from
 block simulations of the same corner (`doc/model.md`). Min and max are taken over tt 1.8 V 27 C, ss
@@ -66,50 +66,52 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Netlist, logic | Run |
 |---|---|---|---|---|---|---|---|
-| Supply current | clock running, inputs at rest | | 25.3 | | uA | extracted, transistors | F |
-| DC gain | 1 kHz range, slope from the 0 V level to +100 mV | -0.116 | -0.095 | -0.077 | dB | extracted, events | F |
-| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | -0.001 | 0.019 | 0.037 | dB | extracted, events | F |
-| Same, 4 mismatch samples at tt | 1 kHz range | 0.021 | | 0.028 | dB | extracted, events | F |
-| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.018 | | dB | extracted, events | F |
-| Gain at 100 Hz less DC gain, plus 3 dB | 100 Hz range, tt only | | 0.018 | | dB | extracted, events | F |
-| Gain at the cutoff less DC gain, plus 3 dB | 1 kHz range | -0.021 | -0.003 | 0.005 | dB | model | G |
-| Same | 250 Hz range | -0.034 | -0.001 | 0.030 | dB | model | G |
-| Same | 100 Hz range | -0.021 | -0.004 | 0.005 | dB | model | G |
+| Supply current | clock running, inputs at rest | | 25.4 | | uA | extracted, transistors | H |
+| DC gain | 1 kHz range, slope from the 0 V level to +100 mV | -0.115 | -0.096 | -0.078 | dB | extracted, events | H |
+| Gain at 1 kHz less DC gain, plus 3 dB | 1 kHz range | -0.004 | 0.016 | 0.031 | dB | extracted, events | H |
+| Same, 4 mismatch samples at tt | 1 kHz range | 0.009 | | 0.024 | dB | extracted, events | H |
+| Gain at 250 Hz less DC gain, plus 3 dB | 250 Hz range, tt only | | 0.018 | | dB | extracted, events | H |
+| Gain at 100 Hz less DC gain, plus 3 dB | 100 Hz range, tt only | | 0.013 | | dB | extracted, events | H |
+| Gain at the cutoff less DC gain, plus 3 dB | 1 kHz range | -0.021 | -0.003 | 0.010 | dB | model | H |
+| Same | 250 Hz range | -0.034 | -0.001 | 0.030 | dB | model | H |
+| Same | 100 Hz range | -0.022 | -0.004 | 0.006 | dB | model | H |
 | Output offset | untrimmed, 30 mismatch samples at tt | | 3.47 sigma | 7.89 worst | mV | extracted, events | C |
-| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -128.3 | -128.3 | -110.8 | dBc | model | G |
+| THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -128.4 | -128.4 | -109.9 | dBc | model | H |
 | THD | same, output read once a clock period, trtol 1 | -113.7 | -113.7 | -98.8 | dBc | extracted OTA, logic held | D |
-| Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | G |
-| Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | G |
-| Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | G |
-| Same, at 70 C | 250 Hz range | 36.7 | 38.1 | 39.8 | uV rms | model, estimate | G |
-| Output noise | 0.5 Hz to 100 Hz, 100 Hz range | 58.4 | 64.4 | 73.0 | uV rms | model, estimate | G |
-| Same, at 70 C | 100 Hz range | 65.6 | 69.1 | 73.0 | uV rms | model, estimate | G |
-| Dynamic range | 1.2 Vpp over the noise at 70 C, 1 kHz range | 75.2 | 75.7 | 76.1 | dB | model | G |
-| Same | 250 Hz range | 80.6 | 80.9 | 81.3 | dB | model | G |
-| Same | 100 Hz range | 75.3 | 75.8 | 76.2 | dB | model | G |
-| Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.5 | -19.9 | -18.1 | dB | model | G |
-| Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.8 | -20.2 | -18.4 | dB | model | G |
-| Alias of a tone next to the clock | 250 Hz range, 63.75 and 64.25 kHz into 250 Hz, the larger | -21.7 | -20.0 | -18.2 | dB | model | G |
-| Same | 100 Hz range, 6.3 and 6.5 kHz into 100 Hz, the larger | -21.5 | -19.9 | -18.1 | dB | model | G |
-| Prefilter pole | 1 kHz and 250 Hz ranges, with C1's loading | 7.52 | 9.12 | 11.33 | kHz | model, extracted prefilter | G |
-| Same | 100 Hz range | 0.75 | 0.91 | 1.13 | kHz | model, extracted prefilter | G |
+| Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | | H |
+| Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | | H |
+| Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | | H |
+| Same, at 70 C | 250 Hz range | 36.7 | 38.1 | 39.8 | uV rms | model, estimate | | H |
+| Output noise | 0.5 Hz to 100 Hz, 100 Hz range | 58.4 | 64.4 | 73.0 | uV rms | model, estimate | | H |
+| Same, at 70 C | 100 Hz range | 65.6 | 69.1 | 73.0 | uV rms | model, estimate | | H |
+| Dynamic range | 1.2 Vpp over the noise at 70 C, 1 kHz range | 75.2 | 75.7 | 76.1 | dB | model | | H |
+| Same | 250 Hz range | 80.6 | 80.9 | 81.3 | dB | model | | H |
+| Same | 100 Hz range | 75.3 | 75.8 | 76.2 | dB | model | | H |
+| Alias of a 63 kHz tone | into 1 kHz, relative to the tone | -21.5 | -19.9 | -18.1 | dB | model | | H |
+| Alias of a 65 kHz tone | into 1 kHz, relative to the tone | -21.8 | -20.2 | -18.3 | dB | model | H |
+| Alias of a tone next to the clock | 250 Hz range, 63.75 and 64.25 kHz into 250 Hz, the larger | -21.7 | -20.1 | -18.2 | dB | model | H |
+| Same | 100 Hz range, 6.3 and 6.5 kHz into 100 Hz, the larger | -21.5 | -19.9 | -18.1 | dB | model | | H |
+| Prefilter pole | 1 kHz and 250 Hz ranges, with C1's loading | 7.50 | 9.11 | 11.34 | kHz | model, extracted prefilter | H |
+| Same | 100 Hz range | 0.75 | 0.91 | 1.13 | kHz | model, extracted prefilter | | H |
 | Prefilter bypass gate | resistance over vcm +- 0.3 V | 19 | | 103 | Ohm | schematic | B |
-| Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | G |
-| Model less transistors, gain at 1 kHz | 1 kHz range | -0.008 | -0.008 | -0.002 | dB | model and extracted, events | F |
-| OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | F |
-| OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | F |
-| OTA phase margin | worst of both phases, capacitor sets and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | F |
-| Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | F |
-| Output common mode at the end of reset | fast and slow supply ramps | 0.58 | 2.85 | 4.27 | mV from VDD/2 | extracted, transistors | F |
-| Bias current, each output | | 0.813 | 1.003 | 1.303 | uA | schematic | F |
-| Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.575 | us | schematic | F |
+| Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | | H |
+| Model less transistors, gain at 1 kHz | 1 kHz range | -0.007 | -0.007 | -0.003 | dB | model and extracted, events | H |
+| OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | | H |
+| OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | | H |
+| OTA phase margin | worst of both phases, capacitor sets and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | | H |
+| Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | | H |
+| Output common mode at the end of reset | fast and slow supply ramps | 1.04 | 2.35 | 4.30 | mV from VDD/2 | extracted, transistors | H |
+| Bias current, each output | | 0.812 | 1.003 | 1.303 | uA | extracted bias | H |
+| Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.925 | us | extracted bias | H |
 
 The 100 Hz range shares every part with the 1 kHz range, so its figures repeat that range's at a
-tenth of the frequency. The prefilter's pole in it sits a little below a tenth of the fast pole,
-because C1 loads the slow prefilter ten times less often.
+tenth of the frequency. The prefilter's pole in it lies within 0.2% of a tenth of the fast pole.
 
 Runs:
 
+- H: `.ci/run` on a clean clone at commit 02e0351, green, with all four drawn leaves extracted in every
+  whole-filter row (the clock generator and the prefilter through their lumped extractions) and the
+  switches, the capacitor arrays and `kolvi_vcm` from their schematics.
 - G: `.ci/run` on a clean clone at commit b048012, with all four drawn leaves extracted: each leaf's
   own configuration ended SIGNOFF PASS and the model bench ran at every corner, but three
   whole-filter benches timed out while records shared the machine, so its transistor figures are not
