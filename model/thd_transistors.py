@@ -79,8 +79,16 @@ def chosen(loose, tight):
         return None
     if loose is None:
         return "tight"
+    return "trtol1" if largest_move(loose, tight) < AGREEMENT_DB else "tight"
+
+
+def largest_move(loose, tight):
+    """The largest change of THD, H3, H5 and H7 between the two settings, in dB; None where a run is
+    missing."""
+    if loose is None or tight is None:
+        return None
     moves = [abs(loose["thd"] - tight["thd"])] + [abs(a - b) for a, b in zip(loose["odd"], tight["odd"])]
-    return "trtol1" if max(moves) < AGREEMENT_DB else "tight"
+    return max(moves)
 
 
 def cells(found):
@@ -111,8 +119,10 @@ def record(folder, corners, command, out, commit=None):
             taken.append(f"| {corner} | failed | | |")
         else:
             found = loose if setting == "trtol1" else tight
+            move = largest_move(loose, tight)
+            moved = "trtol 1 failed" if move is None else f"{move:.1f}"
             taken.append(f"| {corner} | {found['amplitude']:.3f} | {found['thd']:.1f} | {found['model']:.1f} |"
-                         f" {SETTINGS[setting]} |")
+                         f" {SETTINGS[setting]} | {moved} |")
         rows.append(f"| {corner} | {cells(loose)} | {cells(tight)} |")
     today = datetime.date.today().isoformat()
     leaves = extracted_at(commit)
@@ -135,8 +145,12 @@ whenever ngspice takes back a time point, which tight time-step control does oft
 This record was made by `{command}` on {today} at commit {commit}, with {views} and the
 other leaves from their schematics.
 
-| Corner | Output, V peak differential | THD on transistors, dBc | THD of the model, dBc | Setting |
-|---|---|---|---|---|
+A row that takes the tight setting was not run against a tighter one, so its figures are not shown
+to have converged; the last column gives the largest move of THD, H3, H5 and H7 between the two
+settings.
+
+| Corner | Output, V peak differential | THD on transistors, dBc | THD of the model, dBc | Setting | Largest move, dB |
+|---|---|---|---|---|---|
 """ + "\n".join(taken) + """
 
 | Corner | trtol 1: THD, dBc | H3 | H5 | H7 | trtol 1, reltol 1e-4: THD, dBc | H3 | H5 | H7 |

@@ -29,6 +29,14 @@ def test_one_harmonic_beyond_a_decibel_takes_the_tight_setting():
     assert thd_transistors.chosen(tight, loose) == "tight"
 
 
+def test_largest_move_takes_the_worst_figure_in_either_order():
+    loose = run(-100.0, [-101.0, -108.0, -107.0])
+    tight = run(-100.4, [-101.2, -112.0, -106.0])
+    assert thd_transistors.largest_move(loose, tight) == pytest.approx(4.0)
+    assert thd_transistors.largest_move(tight, loose) == pytest.approx(4.0)
+    assert thd_transistors.largest_move(None, tight) is None
+
+
 def test_missing_runs():
     good = run(-100.0, [-101.0, -108.0, -107.0])
     assert thd_transistors.chosen(None, good) == "tight"
@@ -61,7 +69,7 @@ def test_record_reads_the_third_harmonic_and_takes_the_tight_run(tmp_path, monke
     monkeypatch.setattr(thd_transistors, "extracted_at", lambda commit: ["kolvi_ota", "kolvi_bias"])
     assert thd_transistors.record(tmp_path, ["tt_1v80_27c"], "make thd-transistors", out, "abc1234") == []
     text = out.read_text()
-    assert "| tt_1v80_27c | 0.600 | -60.0 | -90.0 | trtol=1 reltol=1e-4 |" in text
+    assert "| tt_1v80_27c | 0.600 | -60.0 | -90.0 | trtol=1 reltol=1e-4 | 20.0 |" in text
     assert "at commit abc1234, with `kolvi_ota`, `kolvi_bias` extracted and the" in text
 
 
