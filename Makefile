@@ -10,11 +10,11 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 JOBS ?= $(shell nproc)
-# signoff queues the runs in the order of the rows, which puts the 14.9 ms sequence runs behind the
-# seven passband runs; with two jobs a core the whole-filter runs of the rows start within minutes of
-# each other and the longest share the cores from the start. A run with the logic as events takes
-# about 0.3 GB and one with its transistors about 1.1 GB.
-SIGNOFF_JOBS ?= $(shell echo $$((2 * $$(nproc))))
+# One job a core. Two jobs a core (commits 03c2506 to e1d69fd) started the longest whole-filter runs
+# sooner, but a run's CPU grows when the cores are shared (doc/design_notes.md, CI's CPU time), and
+# CI's budget is CPU. A run with the logic as events takes about 0.3 GB and one with its
+# transistors about 1.1 GB.
+SIGNOFF_JOBS ?= $(shell nproc)
 
 LEAVES := $(patsubst layout/%.tcl,%,$(wildcard layout/kolvi_*.tcl))
 LAYOUT_GDS := $(patsubst %,build/layout/%.gds,$(LEAVES))
