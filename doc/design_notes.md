@@ -553,3 +553,31 @@ layout`, whose `signoff extract` refused the faulty layout (it does not match th
 the point of the fault), so the build failed and signoff rightly counted no catch. `make layout` now
 leaves no lumped view of a leaf whose layout `signoff extract` refuses and goes on; a whole-filter
 check that needs that view then fails, and the leaf's own LVS says why (commit e500d0a).
+
+**CI took 429 minutes of CPU at commit 02e0351, over its aim of 180; two cuts were measured and one
+taken.** The clean-clone `.ci/run` at commit 02e0351 spent most of its CPU in the whole-filter
+transients with the logic as events, and shared the machine with the six THD record runs, which
+inflates every run's CPU (a table above). On a machine of two cores the same work would also pass
+CI's hard limit of 120 minutes. Two things were tried:
+- `make signoff` ran the whole-filter configuration with two jobs a core; it now runs one job a core
+  (commit 7f6dca8), since a run's CPU grows when runs share a core. Its effect on the whole of CI is
+  the next clean-clone run's figure, not measured alone.
+- The bench clock. In the events view the clock pin is driven by a pulse through a kit buffer whose
+  edges ngspice resolves like any other transistor's. Six 1.5 ms runs at tt (`records/cpu.py` in a
+  scratch copy at commit 7f6dca8, one at a time beside the THD record runs) took, in s of CPU per
+  ms of circuit:
+
+| Range | Clock into `clk` | CPU, s per ms | Time points |
+|---|---|---|---|
+| 100 Hz | pulse through the kit buffer (today) | 25.75 | 5,894 |
+| 100 Hz | pulse straight into the pin | 19.55 | 5,866 |
+| 100 Hz | XSPICE digital oscillator | 17.0 | 3,025 |
+| 1 kHz | pulse through the kit buffer (today) | 61.8 | 11,752 |
+| 1 kHz | XSPICE digital oscillator | 45.8 | 10,847 |
+
+  The digital oscillator's edges came late by up to 34 ns against an ideal 64 kHz clock (10 ns with
+  a 0.2 us largest step), bounded and not accumulating, in a stand-alone run of the oscillator
+  alone. Either unbuffered clock would cut a quarter to a third of the event-view runs' CPU, which is
+  still not enough to bring CI under 180 minutes of CPU by itself; neither is in the benches yet,
+  since each bench's figures would have to be shown unchanged against the record first. It stays
+  the next step in the pending row `ci_time`.
