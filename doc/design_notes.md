@@ -563,9 +563,9 @@ CI's hard limit of 120 minutes. Two things were tried:
   (commit 7f6dca8), since a run's CPU grows when runs share a core. Its effect on the whole of CI is
   the next clean-clone run's figure, not measured alone.
 - The bench clock. In the events view the clock pin is driven by a pulse through a kit buffer whose
-  edges ngspice resolves like any other transistor's. Six 1.5 ms runs at tt (`records/cpu.py` in a
-  scratch copy at commit 7f6dca8, one at a time beside the THD record runs) took, in s of CPU per
-  ms of circuit:
+  edges ngspice resolves like any other transistor's. Five 1.5 ms runs at tt (`records/cpu.py` in a
+  scratch copy of the sources with the clock changed in each, beside the THD record runs, whose
+  load inflates every figure alike) took, in s of CPU per ms of circuit:
 
 | Range | Clock into `clk` | CPU, s per ms | Time points |
 |---|---|---|---|
