@@ -300,8 +300,10 @@ that covers it now. Where that test doesn't exist yet, the case stands in ``sign
        The tight setting of ``make convergence`` sets ``xtrtol=1`` too. The model fits the sampling
        branch's distortion from six held levels under reltol 1e-4 and trtol 1, resolved to -137 dBc
        or below at every corner, and ``doc/model.md`` says what it lacks where it stays more than
-       6 dB from the transistors (12 to 15 dB). The record's runs under reltol 1e-4 were stopped
-       unfinished, so the record stands in ``signoff/pending``.
+       6 dB from the transistors. The record at commit 90c7089, all four leaves extracted, took the
+       tight setting at every corner, since the two settings disagreed by more than 1 dB at each;
+       no tighter setting shows the tight one converged. The model lies 18.6 and 10.4 dB below the
+       transistors at tt and ss and 1.0 dB above at ff.
      - ``doc/thd_transistors.md``; ``doc/model.md``; ``tests/test_thd_record.py``,
        ``tests/test_sampling_branch.py``
    * - R32

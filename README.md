@@ -255,7 +255,7 @@ These records are make targets, too long for CI, and each names its run.
 |---|---|---|---|
 | `doc/convergence.md` | `make convergence` | commit ffa5edf (the run at commit a68cada: voided, see `signoff/pending`) | `passband` and `sequence` at tt under CI's solver options and under reltol 1e-4; the run at commit a68cada added `range100` and `sequence100`, and signoff voided its tight runs on the Icarus shim's time reversals |
 | `doc/powerup_views.md` | `make powerup-views` | commit 58fe96e, bias and prefilter drawn | `powerup` with each view of the logic at three corners, at the full and half time step, and the transistors' fast ramp at a quarter of it: the slow ramp agrees, the fast ramp's transistor figure moves with the step (above) |
-| `doc/thd_transistors.md` | `make thd-transistors` | commit 2aca73a, logic as events, two ranges; half renewed at commit 205bee5 | whole-filter THD at 1.2 Vpp and 200 Hz: -96.1, -83.8 and -93.3 dBc at tt, ss and ff with `xtrtol=7`, which sets a false floor. The record now runs each corner under trtol 1 and under trtol 1 with reltol 1e-4, with the logic held in the 1 kHz range by sources; at commit 205bee5 the trtol 1 runs read -113.7, -98.8 and -105.8 dBc, the others were stopped unfinished, and the record stands in `signoff/pending` (`doc/model.md` compares the model) |
+| `doc/thd_transistors.md` | `make thd-transistors` | commit 90c7089, all four leaves extracted, logic held | whole-filter THD at 1.2 Vpp and 200 Hz at each corner under trtol 1 and under trtol 1 with reltol 1e-4: a harmonic or the THD moved by more than 1 dB between them at every corner, so each row takes the tight setting, -109.8, -99.5 and -120.9 dBc at tt, ss and ff (`doc/model.md` compares the model) |
 | `doc/mismatch.md` | `make mismatch` | commit ffa5edf, logic as events, two ranges | 30 fixed-seed samples at tt of `ota_ac`, `startup` and `passband`: OTA gain 92.19 dB mean, 0.038 dB sigma; cutoff error 0.019 dB mean, 0.0035 dB sigma, 0.025 dB worst; output offset 3.47 mV sigma, 7.89 mV worst; pair headroom 0.362 V mean, 1.6 mV sigma; start-up 0 us in every sample |
 | `doc/response.png` | `make response`, `make datasheet-plots` | transistor points at commit f5ff9d0, model lines from run CI a68cada | the response to a sum of tones in the three ranges at tt, on the model's lines |
 | `doc/crossings.md` | `make crossings` | commit 27786b4, before the control logic was in the top | block benches at the five crossings of supply, temperature and passive corners that the sign-off corners leave out; no row was missed, and the least headroom across the input pair was 0.236 V at ss 1.62 V 0 C with low resistors and capacitors |

@@ -77,7 +77,7 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 | Same | 100 Hz range | -0.022 | -0.004 | 0.006 | dB | model | H |
 | Output offset | untrimmed, 30 mismatch samples at tt | | 3.47 sigma | 7.89 worst | mV | extracted, events | C |
 | THD | 1.2 Vpp differential, 200 Hz, 1 kHz range | -128.4 | -128.4 | -109.9 | dBc | model | H |
-| THD | same, output read once a clock period, trtol 1 | -113.7 | -113.7 | -98.8 | dBc | extracted OTA, logic held | D |
+| THD | same, output read once a clock period, trtol 1 with reltol 1e-4 | -120.9 | -109.8 | -99.5 | dBc | extracted, logic held | D |
 | Output noise | 0.5 Hz to 1 kHz, 1 kHz range | 59.1 | 65.1 | 73.7 | uV rms | model, estimate | | H |
 | Same, at 70 C | 1 kHz range | 66.4 | 69.8 | 73.7 | uV rms | model, estimate | | H |
 | Output noise | 0.5 Hz to 250 Hz, 250 Hz range | 32.8 | 35.6 | 39.8 | uV rms | model, estimate | | H |
@@ -119,9 +119,10 @@ Runs:
 - F: `.ci/run` on a clean clone at commit a68cada, 70.7 minutes, green, with only the OTA drawn.
 - C: `make mismatch SAMPLES=30` at commit ffa5edf, with the logic as events, before the 100 Hz range
   (`doc/mismatch.md`).
-- D: the runs under trtol 1 of `make thd-transistors` at commit 205bee5, with the OTA extracted, the
-  other blocks from their schematics and the logic held in the 1 kHz range by sources; its runs under
-  trtol 1 with reltol 1e-4 were stopped unfinished, so the record stands open (`signoff/pending`).
+- D: `make thd-transistors` at commit 90c7089, with all four drawn leaves extracted, the switches,
+  the capacitor arrays and `kolvi_vcm` from their schematics and the logic held in the 1 kHz range
+  by sources, under trtol 1 and under trtol 1 with reltol 1e-4; every corner's figure moved by more
+  than 1 dB between them, so the row gives the tight setting's (`doc/thd_transistors.md`).
 - B: `signoff sim signoff/kolvi.toml bypass_gate` at the three corners, commit 5a72b02.
 
 ## Timing

@@ -255,27 +255,30 @@ keeps reltol 1e-4.
 ### What the model lacks
 
 The record at commit 2aca73a above ran with `xtrtol=7`, which set a false floor; its H5 and H7
-came from the time step. Under trtol 1, with the logic held in the 1 kHz range by sources
-(`make thd-transistors` at commit 205bee5, the half of the record under trtol 1; the half under
-trtol 1 with reltol 1e-4 was stopped unfinished), the whole filter on transistors
-read:
+came from the time step. `make thd-transistors` at commit 90c7089 (`doc/thd_transistors.md`) ran
+the whole filter with all four drawn leaves extracted and the logic held in the 1 kHz range by
+sources, at each corner under trtol 1 and under trtol 1 with reltol 1e-4. THD or one of H3, H5 and
+H7 moved by more than 1 dB between the two settings at every corner, so each row takes the tight
+setting:
 
-| Corner | Transistors, dBc | H3 | H5 | H7 | Model (run CI b048012), dBc | Model less transistors, dB |
+| Corner | Transistors, dBc | H3 | H5 | H7 | Model, dBc | Model less transistors, dB |
 |---|---|---|---|---|---|---|
-| tt | -113.7 | -116.9 | -117.2 | -126.6 | -128.3 | -14.6 |
-| ss | -98.8 | -100.2 | -108.1 | -107.7 | -110.8 | -12.0 |
-| ff | -105.8 | -106.7 | -116.7 | -124.5 | -120.6 | -14.8 |
+| tt | -109.8 | -110.7 | -117.8 | -127.3 | -128.4 | -18.6 |
+| ss | -99.5 | -99.7 | -112.8 | -120.9 | -109.9 | -10.4 |
+| ff | -120.9 | -123.6 | -133.1 | -129.9 | -119.9 | 1.0 |
 
-The model reads 12 to 15 dB less distortion than the transistors at every corner, so it misses the
-aim of 6 dB. It ranks the corners as the transistors do (ss worst, tt best), and its H3 follows
-theirs within 12 to 14 dB, but the transistors' H5 and H7 (-107 to -127 dBc) lie far above the model's
-(at most -119 dBc for H5, below -230 dBc for H7). The static terms are resolved, the OTA's DC curve
-and the held level of the sampling branch, so the difference lies in a mechanism that the model does
-not have. Two dynamic ones fit odd harmonics of high order. The first is charge that the integrators'
-switches inject in proportion to the signal, and the second is the OTA's settling inside a phase
-through its large-signal path (slewing and the level-dependent output stage), which the model takes
-as linear with the small-signal GBW. Neither was traced here. A model of either would have to come
-from a block run of the integrator with its switches over a phase, and not from a term tuned to the
+The model's column is the row `thd` from the same commit's block runs, made by the same command.
+The model lies within 6 dB of the transistors at ff only: it reads 18.6 dB less distortion at tt
+and 10.4 dB less at ss, so it misses the aim there. Part of that gap may be numerical: the
+harmonics of the record moved by up to 15.1 dB between its two settings (H7 at ss), and no third, tighter
+setting shows the tight one converged. At tt and ss the transistors' THD is nearly all H3, which lies
+10 to 18 dB above the model's whole THD. The static terms are resolved, the OTA's DC curve and the held
+level of the sampling branch (above), so that difference lies in a mechanism that the model does
+not have. Two dynamic ones fit odd harmonics. The first is charge that the integrators' switches
+inject in proportion to the signal, and the second is the OTA's settling inside a phase through its
+large-signal path (slewing and the level-dependent output stage), which the model takes as linear
+with the small-signal GBW. Neither was traced here. A model of either would have to come from a
+block run of the integrator with its switches over a phase, and not from a term tuned to the
 record. The row `thd` stays the model's, and both the model and the transistors lie more than 30 dB
 below the specification's -66 dBc at every corner.
 

@@ -7,11 +7,27 @@ period, 1 us before ph1 ends, as the ADC reads it, over four periods of the tone
 second to ninth harmonics of those 1,280 readings. The model's THD is that of the row `thd`, from
 the same corner's block runs. Only the model's figure is judged by sign-off.
 
-This record was made by `make thd-transistors` on 2026-12-26 at commit 2aca73a, with the extracted OTA, the
-control logic as events and the other blocks from their schematics.
+Every corner ran twice, under ngspice's trtol of 1 and under trtol 1 with reltol 1e-4. A row takes
+the looser setting only where THD and each of H3, H5 and H7 moved less than 1 dB
+between the two. The control logic is held in the 1 kHz range by a stand-in of sources and the
+logic's output buffers (`benches/logic_fixed.inc`), because the event view's Icarus shim voids a run
+whenever ngspice takes back a time point, which tight time-step control does often.
 
-| Corner | Output, V peak differential | THD on transistors, dBc | H3, dBc | H5, dBc | H7, dBc | THD of the model, dBc |
-|---|---|---|---|---|---|---|
-| tt_1v80_27c | 0.594 | -96.1 | -107.7 | -99.0 | -101.2 | -86.9 |
-| ss_1v62_0c | 0.593 | -83.8 | -92.1 | -86.2 | -91.6 | -91.1 |
-| ff_1v98_70c | 0.595 | -93.3 | -96.5 | -97.8 | -103.4 | -105.7 |
+This record was made by `make thd-transistors` on 2026-12-27 at commit 90c7089, with `kolvi_ota`, `kolvi_bias`, `kolvi_clkgen`, `kolvi_prefilter` extracted and the
+other leaves from their schematics.
+
+A row that takes the tight setting was not run against a tighter one, so its figures are not shown
+to have converged; the last column gives the largest move of THD, H3, H5 and H7 between the two
+settings.
+
+| Corner | Output, V peak differential | THD on transistors, dBc | THD of the model, dBc | Setting | Largest move, dB |
+|---|---|---|---|---|---|
+| tt_1v80_27c | 0.594 | -109.8 | -128.4 | trtol=1 reltol=1e-4 | 8.2 |
+| ss_1v62_0c | 0.593 | -99.5 | -109.9 | trtol=1 reltol=1e-4 | 15.1 |
+| ff_1v98_70c | 0.595 | -120.9 | -119.9 | trtol=1 reltol=1e-4 | 9.2 |
+
+| Corner | trtol 1: THD, dBc | H3 | H5 | H7 | trtol 1, reltol 1e-4: THD, dBc | H3 | H5 | H7 |
+|---|---|---|---|---|---|---|---|---|
+| tt_1v80_27c | -111.5 | -118.4 | -114.3 | -119.1 | -109.8 | -110.7 | -117.8 | -127.3 |
+| ss_1v62_0c | -98.4 | -101.3 | -104.0 | -105.8 | -99.5 | -99.7 | -112.8 | -120.9 |
+| ff_1v98_70c | -112.9 | -114.9 | -123.9 | -121.2 | -120.9 | -123.6 | -133.1 | -129.9 |
