@@ -586,6 +586,6 @@ CI's hard limit of 120 minutes. Two things were tried:
 commit 90c7089, all four drawn leaves extracted, ran each corner under trtol 1 and under trtol 1
 with reltol 1e-4. THD moved by 1.1 to 8.0 dB between them and the odd harmonics by up to 15.1 dB (H7
 at ss), so every row of `doc/thd_transistors.md` takes the tight setting. The tight runs took about
-3.5 to 4 hours of wall time each, the last of them beside a clean-clone `.ci/run`, so a third,
+3.5 to 4 hours of wall time each, their last hour or so beside a clean-clone `.ci/run`, so a third,
 tighter setting that would show the tight one converged was not run; the record says so in each
 row's largest move.
