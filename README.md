@@ -193,7 +193,7 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | 19e5438 | all four, the clock generator and the prefilter lumped | not read | | failed: `signoff/kolvi_clkgen.toml` and `signoff/kolvi_prefilter.toml` counted no catch of their planted layout faults, whose builds had failed (`doc/design_notes.md`) |
 | e500d0a | all four, the clock generator and the prefilter lumped | | | cut off when its machine was shut down |
 | 02e0351 | all four, the clock generator and the prefilter lumped | 99.7 min, shared | 429 min (25,544 s user, 180 s system) | green; the six runs of `make thd-transistors` shared the 8 cores throughout (load average about 22) |
-| 84cdd41 | all four, the clock generator and the prefilter lumped, one job a core | 114.9 min, shared | 602 min (35,871 s user, 230 s system) | green; the three tight runs of `make thd-transistors` shared the 8 cores for its first 80 minutes |
+| 84cdd41 | all four, the clock generator and the prefilter lumped, one job a core | 114.9 min, shared | 602 min (35,871 s user, 230 s system) | green; the three tight runs of `make thd-transistors` shared the 8 cores, the last of them for its first 80 minutes |
 
 Run CI 02e0351 is the first green run with all four leaves extracted in every whole-filter row. Its
 figures are above what CI takes alone: it shared the machine with the six ngspice runs of the THD

@@ -588,4 +588,4 @@ with reltol 1e-4. THD moved by 1.1 to 8.0 dB between them and the odd harmonics 
 at ss), so every row of `doc/thd_transistors.md` takes the tight setting. The tight runs took about
 3.5 to 4 hours of wall time each, their last hour or so beside a clean-clone `.ci/run`, so a third,
 tighter setting that would show the tight one converged was not run; the record says so in each
-row's largest move.
+row's largest move, and the record stands in `signoff/pending`.
