@@ -49,7 +49,7 @@ kolvi_bias ──► ibias_a, ibias_b        kolvi_vcm ──► vcm
 | Clock frequency | | 64 | | kHz |
 | Input signal, differential | | | 1.2 | Vpp |
 | Source resistance, each side | | 1 | | kOhm |
-| Load, each output to ground | | 2 | | pF |
+| Load, each output to ground | | 2 | 2 | pF |
 
 The figures below were simulated with the source, load and clock of the last three rows: 1 kOhm in
 series with each input, 2 pF on each output, and the clock through a kit buffer with real edges.
@@ -97,10 +97,10 @@ block simulations of the same corner (`doc/model.md`). Min and max are taken ove
 | Clock feedthrough | each output, common mode | 0.23 | 0.23 | 0.77 | mV | model | | H |
 | Model less transistors, gain at 1 kHz | 1 kHz range | -0.007 | -0.007 | -0.003 | dB | model and extracted, events | H |
 | OTA DC gain | | 91.13 | 92.19 | 92.39 | dB | extracted OTA | | H |
-| OTA unity-gain frequency | open loop, 3.5 pF a side | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | | H |
+| OTA unity-gain frequency | open loop, 3.5 pF a side, fixed 1 uA bias from an ideal source in place of `kolvi_bias` | 0.902 | 0.913 | 0.913 | MHz | extracted OTA | | H |
 | OTA phase margin | worst of both phases, capacitor sets and integrators | 77.6 | 84.7 | 93.2 | deg | extracted OTA | | H |
 | Common-mode loop phase margin | same | 83.7 | 86.4 | 88.7 | deg | extracted OTA | | H |
-| Output common mode at the end of reset | fast and slow supply ramps | 1.04 | 2.35 | 4.30 | mV from VDD/2 | extracted, transistors | H |
+| Output common mode at the end of reset | 10 us and 1 ms supply ramps, `rst_n` held low for 200 us after the ramp ends | 1.04 | 2.35 | 4.30 | mV from VDD/2 | extracted, transistors on the 10 us ramp and events on the 1 ms ramp | H |
 | Bias current, each output | | 0.812 | 1.003 | 1.303 | uA | extracted bias | H |
 | Bias start-up after the supply settles | 10 us and 1 ms ramps, 8 mismatch samples | 0 | 0 | 0.925 | us | extracted bias | H |
 
