@@ -179,7 +179,8 @@ still runs, because the logic divides and counts it. The extractions of the cloc
 prefilter add about a third to a 0.5 ms whole-filter run's CPU with the same time points, most of it
 the prefilter's 421 coupling capacitors (runs side by side at commit 64780b3, `doc/design_notes.md`),
 and in the clean-clone run at commit ba0d37a every whole-filter run took about twice the CPU of run
-a68cada. The whole-filter rows therefore keep those two leaves' schematics for now.
+a68cada. The whole-filter rows therefore simulate those two leaves through their lumped extractions
+(below).
 
 Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -v`:
 
@@ -194,6 +195,7 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | e500d0a | all four, the clock generator and the prefilter lumped | | | cut off when its machine was shut down |
 | 02e0351 | all four, the clock generator and the prefilter lumped | 99.7 min, shared | 429 min (25,544 s user, 180 s system) | green; the six runs of `make thd-transistors` shared the 8 cores throughout (load average about 22) |
 | 84cdd41 | all four, the clock generator and the prefilter lumped, one job a core | 114.9 min, shared | 602 min (35,871 s user, 230 s system) | green; the three tight runs of `make thd-transistors` shared the 8 cores, the last of them for its first 80 minutes |
+| 307a8bd | all four, the clock generator and the prefilter lumped, one job a core | 64.4 min | 384 min (22,826 s user, 197 s system) | green, with nothing else running on the machine |
 
 Run CI 02e0351 is the first green run with all four leaves extracted in every whole-filter row. Its
 figures are above what CI takes alone: it shared the machine with the six ngspice runs of the THD
