@@ -195,7 +195,14 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | e500d0a | all four, the clock generator and the prefilter lumped | | | cut off when its machine was shut down |
 | 02e0351 | all four, the clock generator and the prefilter lumped | 99.7 min, shared | 429 min (25,544 s user, 180 s system) | green; the six runs of `make thd-transistors` shared the 8 cores throughout (load average about 22) |
 | 84cdd41 | all four, the clock generator and the prefilter lumped, one job a core | 114.9 min, shared | 602 min (35,871 s user, 230 s system) | green; the three tight runs of `make thd-transistors` shared the 8 cores, the last of them for its first 80 minutes |
-| 307a8bd | all four, the clock generator and the prefilter lumped, one job a core | 64.4 min | 384 min (22,826 s user, 197 s system) | green, with nothing else running on the machine |
+| 307a8bd | all four, the clock generator and the prefilter lumped, one job a core | 64.4 min | 384 min (22,826 s user, 197 s system) | green, with nothing else running on the machine; lock not compared (see below) |
+| f643d72 | all four, the clock generator and the prefilter lumped, one job a core | 61.5 min | 360 min (21,435 s user, 190 s system) | green, with nothing else running on the machine but four lock-only `signoff run --only lock` calls of under a second each; lock not compared (see below) |
+
+These clones had no locked files beside them, so signoff's `lock` check printed N/A in each. Where
+the project's CI runs, the locked files are there: run 307a8bd failed that check, because
+`signoff/kolvi.limits.toml` was not the locked copy, which now lists the longest benches first.
+Commit f643d72 restores the copy; `signoff run CONFIG --only lock` in the working tree then passed
+for all five configurations.
 
 Run CI 02e0351 is the first green run with all four leaves extracted in every whole-filter row. Its
 figures are above what CI takes alone: it shared the machine with the six ngspice runs of the THD

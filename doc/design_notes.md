@@ -589,3 +589,11 @@ at ss), so every row of `doc/thd_transistors.md` takes the tight setting. The ti
 3.5 to 4 hours of wall time each, their last hour or so beside a clean-clone `.ci/run`, so a third,
 tighter setting that would show the tight one converged was not run; the record says so in each
 row's largest move, and the record stands in `signoff/pending`.
+
+**CI failed at the lock check while clean clones here passed.** The locked copy of the limits came
+to list the rows with the longest benches first, and `signoff/kolvi.limits.toml` still held the old
+order, so every configuration that includes it failed `lock` where the project's CI runs (run
+307a8bd, exit 2 after 3703 s). The clean clones here sit in `/tmp` with no locked files beside them,
+where signoff prints the lock check as N/A, so they could not show it. Fix: commit f643d72 copies the
+locked file again; before a CI run, `signoff run CONFIG --only lock` in the working tree, where the
+locked files are beside it, stands in for the check that the clone cannot make.
