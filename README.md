@@ -197,6 +197,7 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | 84cdd41 | all four, the clock generator and the prefilter lumped, one job a core | 114.9 min, shared | 602 min (35,871 s user, 230 s system) | green; the three tight runs of `make thd-transistors` shared the 8 cores, the last of them for its first 80 minutes |
 | 307a8bd | all four, the clock generator and the prefilter lumped, one job a core | 64.4 min | 384 min (22,826 s user, 197 s system) | green, with nothing else running on the machine; lock not compared (see below) |
 | f643d72 | all four, the clock generator and the prefilter lumped, one job a core | 61.5 min | 360 min (21,435 s user, 190 s system) | green, with nothing else running on the machine but four lock-only `signoff run --only lock` calls of under a second each; lock not compared (see below) |
+| 8ecf03c | all four, the clock generator and the prefilter lumped, one job a core | 72.9 min | 434 min (25,832 s user, 210 s system) | green, the clone beside a copy of the locked files, so `lock` passed in all five configurations; nothing else of this project ran |
 
 These clones had no locked files beside them, so signoff's `lock` check printed N/A in each. Where
 the project's CI runs, the locked files are there: run 307a8bd failed that check, because
