@@ -199,11 +199,8 @@ Clean-clone `.ci/run` runs with an empty HOME on 8 cores, under `/usr/bin/time -
 | f643d72 | all four, the clock generator and the prefilter lumped, one job a core | 61.5 min | 360 min (21,435 s user, 190 s system) | green, with nothing else running on the machine but four lock-only `signoff run --only lock` calls of under a second each; lock not compared (see below) |
 | 8ecf03c | all four, the clock generator and the prefilter lumped, one job a core | 72.9 min | 434 min (25,832 s user, 210 s system) | green, the clone beside a copy of the locked files, so `lock` passed in all five configurations; nothing else of this project ran |
 
-These clones had no locked files beside them, so signoff's `lock` check printed N/A in each. Where
-the project's CI runs, the locked files are there: run 307a8bd failed that check, because
-`signoff/kolvi.limits.toml` was not the locked copy, which now lists the longest benches first.
-Commit f643d72 restores the copy; `signoff run CONFIG --only lock` in the working tree then passed
-for all five configurations.
+The clones of runs 307a8bd and f643d72 had no locked files beside them, so signoff printed their
+`lock` check as N/A; where the project's CI runs, 307a8bd failed it (`doc/design_notes.md`).
 
 Run CI 02e0351 is the first green run with all four leaves extracted in every whole-filter row. Its
 figures are above what CI takes alone: it shared the machine with the six ngspice runs of the THD
